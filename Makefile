@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS = comparator_late
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layout test unit signoff clean
+
+all: layout
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
+	mkdir -p build/gds build/mag/$*
+	cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -30 magic.log; exit 1; }
+	test -s $@
+
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run signoff/sar_adc.toml
+
+clean:
+	rm -rf build

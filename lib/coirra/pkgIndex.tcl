@@ -1,0 +1,1 @@
+package ifneeded coirra::decision 0.1 [list source [file join $dir decision.tcl]]
