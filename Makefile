@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+# the machine may set PDK to another kit; the decks and .spiceinit need this one
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -8,9 +9,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS = comparator_late
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout test unit signoff clean
+.PHONY: all setup layout test unit signoff clean
 
-all: layout
+all: setup layout
+
+setup:
+	bash tools/setup.sh
 
 layout: $(GDS)
 
@@ -20,7 +24,7 @@ build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 		|| { tail -30 magic.log; exit 1; }
 	test -s $@
 
-test: unit signoff
+test: setup unit signoff
 
 unit:
 	tclsh tests/all.tcl

@@ -110,15 +110,19 @@ proc ::coirra::decision::analyse {columns vdd {small_input 1.5e-3}} {
     # clock edges
     set rises {}
     set falls {}
+    set previous_time ""
     set previous ""
     foreach time $times value $clk {
-        if {$previous ne ""} {
-            if {$previous < $half && $value >= $half} {
-                lappend rises $time
-            } elseif {$previous >= $half && $value < $half} {
-                lappend falls $time
+        if {$previous ne "" && ($previous < $half) != ($value < $half)} {
+            set fraction [expr {($half - $previous) / ($value - $previous)}]
+            set crossing [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            if {$value >= $half} {
+                lappend rises $crossing
+            } else {
+                lappend falls $crossing
             }
         }
+        set previous_time $time
         set previous $value
     }
 
