@@ -1,0 +1,118 @@
+Design review
+=============
+
+Each finding of the plan's design review, and each case of the second review that held for the plan, has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 25 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Late comparator noise counted in every late er(k)
+     - With 0.4 mV of late noise, er(10) is at least 1.3 LSB against q(10) of at most 0, so no weight set passes.
+     - high
+     - Late noise is transition noise, Csum(M) x sigma2, held by the noise and SNDR rows. Early steps keep 3 sigma1. The printed tables are checked in their own table mode.
+     - Not built yet. The error budget issue builds the engine and its tests (pending weights:error_budget, weights:paper_tables).
+   * - R2
+     - Unit capacitor too small for the mismatch rows
+     - A 2 um unit fails 38 of 300 seeds at the switch at comparison 2, so a 20-sample row passes by chance.
+     - high
+     - Switch-over and unit are chosen together from the margin report and at least 150 seeds before the array is drawn.
+     - Not built yet. The switch-over study of the behavioural converter issue (pending convert:loop), repeated on extracted weights with the cdac.
+   * - R3
+     - Capacitors read from the netlist text
+     - cap_cmim mismatch and corners live inside the kit's model, so every sample and corner would print the nominal figure.
+     - high
+     - The linearity bench measures weights, Cs and node capacitance with ngspice on the signoff header and the extracted netlist.
+     - Not built yet (pending cell:cdac and the linearity rows). The unit test on two seeds and the spread of Cu(1) comes with the linearity bench.
+   * - R4
+     - Node parasitic Cp missing from Csum and Dos
+     - With Cp of 18 units and the late offset at +55 mV an end code is cut and DNL reaches 0.56 LSB.
+     - high
+     - Cp is an engine input inside every Csum(k) and Dos, with two spare levels. The linearity bench reports whether the end codes are reached.
+     - Not built yet. Engine tests of the error budget and search issues (pending weights:error_budget, weights:search). The late comparator's input capacitance, about 26 fF a side from its operating point, is an input to the first estimate.
+   * - R5
+     - Weight-plate capacitance that does not scale with the weight
+     - 1 fF on both plates of weight 8 gives DNL 0.555 LSB, and offset subtraction from the zero-input code adds a code.
+     - high
+     - Identical stubs, switches from a repeated unit finger, at most 0.05 unit of non-proportional capacitance per plate, offset from a sub-LSB estimate.
+     - Not built yet. Behavioural tests of offset subtraction (pending convert:loop) and the plate-capacitance check of the cdac (pending cell:cdac).
+   * - R6
+     - CI time on a 2-core machine
+     - Eight extracted conversions at three corners take 60 to 120 minutes on 2 cores.
+     - high
+     - A 60-minute budget on 2 cores, the reduced CI form of the conversion bench, and every flow step timed when it first runs.
+     - .ci/run prints the time of each step. The closing note of each issue gives the times of make and signoff run.
+   * - R7
+     - Decap fill in the SAR logic breaks the standby row
+     - About 1100 um2 of decap fill leaks about 57 nA at tt, over the 50 nA row.
+     - high
+     - Fill cells only, a standby budget, and a header on the logic supply if the cells exceed 30 nA.
+     - Not built yet (pending cell:sar_logic, sar_adc:spec:standby).
+   * - R8
+     - Schematic stage missing from the locked pending list
+     - A bench declared before its cell is drawn leaves ROW/schematic uncovered and the verdict becomes FAIL.
+     - medium
+     - The locked list holds sar_adc:spec:*/schematic.
+     - The locked list itself. signoff run prints the schematic items of the rows whose cells are not drawn.
+   * - R9
+     - The halved-pair fault may fail nothing
+     - A comparator designed at 0.2 mV gives about 0.28 mV with the pair halved, still inside the 0.4 mV row.
+     - medium
+     - The fault's target follows the measured noise. Where the row holds, it fails the characterisation check against the datasheet.
+     - Not built yet (pending fault:late_pair_halved). The late comparator is sized for about 0.3 mV (doc/comparator_late.md, Noise), where halving the pair gives about 0.43 mV, over the row.
+   * - R10
+     - en changing during a conversion
+     - en falling and rising again while clk is low resumes the old conversion and gives a mixed code.
+     - medium
+     - en low resets the sequencer at once, and the first conversion after en rises has a full tracking phase.
+     - Not built yet (pending cell:sar_logic, stretch:first_conversion).
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. None of the parts they concern is built yet, so each rule is written here and the case is named in the reason of the pending row that holds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 25 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - S1
+     - The offset rows pass offsets outside the +-55 mV box
+     - The locked rows bound mean plus 3 sigma only. A signed offset with mean -20 mV and sigma 15 mV reads +25 mV and passes while samples reach -65 mV, where er(1) exceeds q(1) and DNL fails by several LSB.
+     - The offset bench reports the signed offset. Beside each locked offset row the project adds a row with min = -55 mV on the same figure (mean minus 3 sigma).
+     - Not built yet (pending sar_adc:spec:early_offset, sar_adc:spec:late_offset, comparators:offset_mc).
+   * - S2
+     - The carry-code row tests one major carry
+     - The CI form converts only zero and the two codes beside mid-scale. A late-settling second weight at ss that gives 2 LSB at codes 255 and 256 would pass.
+     - The conversion bench converts both codes of every major carry at every corner. Run time is recovered by merging parallel unit capacitors in the simulated netlist, not by dropping codes.
+     - Not built yet (pending sar_adc:spec:carry_codes).
+   * - S3
+     - The en-switched logic header loses the reset and the switch controls
+     - With the logic supply collapsed, the reset acts on unpowered registers, the one-hot chain can wake with two tokens, and switch gates falling to 0 V turn pmos switches on during sleep.
+     - Reset is held until the switched supply is up. Switch controls, d and done are driven from isolation cells on the permanent vdd, whose leakage is counted in the standby budget.
+     - Not built yet (pending cell:sar_logic, sar_adc:spec:standby, stretch:first_conversion).
+   * - S4
+     - Nothing defines how long d and done stay valid
+     - If the decision registers are cleared when clk rises, a done that rises 2 ns before clk at ss gives the hub a 2 ns window, and en low at the end of a burst clears d before it is read.
+     - The decisions are copied into output registers at done and held until the next done and through en low. done stays high until the next falling clk edge or en low.
+     - Not built yet (pending cell:sar_logic, sar_adc:spec:rate).
+   * - S5
+     - The planned capacitor array is about twice the area row
+     - At 55 mV the weights must sum to at least 572 units, so both sides need 2168 units. At 3 um x 3 um the plates alone take 19,500 um2, and at the 4.2 um pitch the array takes 38,200 um2 against the 20,000 um2 stretch row.
+     - The unit study of release 1 reports the array area beside DNL and energy, and chooses unit size, plate shape and legal pitch together, with Cs and the large weights drawn from larger plates.
+     - Not built yet (pending convert:loop for the study, stretch:array_area).

@@ -1,0 +1,44 @@
+# Coirra
+
+Coirra sizes charge-sharing successive-approximation converters. It is written in Tcl and run by tclsh. It starts from the error budget of the redundant (non-binary) search of "Non-binary SAR ADC with Digital Compensation for Comparator Offset Effects" and is proved on a real converter: a 10-bit, 11-step charge-sharing SAR ADC at 1 MS/s, 1.2 V, +-1 V differential input and a 1 V reference, drawn on IHP SG13G2 for a sensor hub that wakes, converts a burst and powers down.
+
+The repository holds the tool, the converter's cells (schematics, layout generators, benches) and the specification they are signed off against.
+
+## Set-up and use
+
+On a fresh machine, from the repository's root:
+
+    make          # set-up, then every netlist and layout of the built-in design, under build/
+    make test     # set-up, the unit tests (tests/all.tcl), then signoff run signoff/sar_adc.toml
+
+Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, rsync) and checks the tools that are not Debian packages. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the coirra tool, measurement scripts and unit tests (tcltest) |
+| ngspice | every simulation, with the kit's .spiceinit and PDK=ihp-sg13g2 |
+| Magic | layout generators and extraction |
+| netgen | LVS |
+| KLayout | the kit's DRC deck |
+| IHP SG13G2 kit | under PDK_ROOT (default /opt/pdk) |
+| signoff | the project's sign-off command |
+
+## Sign-off
+
+`signoff run signoff/sar_adc.toml` judges what `make` has built: DRC, LVS and extraction of every drawn cell, and every row of the specification (signoff/sar_adc.limits.toml, copied unchanged from the locked specification and included by signoff/sar_adc.toml) on the extracted netlists at every corner. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows, cells, faults and views that are not met or not built yet, which CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| bin/ | the coirra command (tclsh) |
+| lib/coirra/ | Tcl packages |
+| cells/ | SPICE schematics of every cell |
+| layout/ | Magic Tcl generators |
+| benches/ | ngspice decks and their measurement scripts |
+| signoff/ | sar_adc.toml, the copied limits and the pending list |
+| doc/ | cell documents, design review table, studies |
+| tests/ | tcltest files, tests/cases (written here), tests/fixtures (taken from elsewhere), tests/faults (patches) |
+| tools/ | set-up and design scripts |
