@@ -33,7 +33,6 @@ Both commands first run tools/setup.sh, which installs the Debian packages that 
 
 | folder | contents |
 |---|---|
-| bin/ | the coirra command (tclsh) |
 | lib/coirra/ | Tcl packages |
 | cells/ | SPICE schematics of every cell |
 | layout/ | Magic Tcl generators |
@@ -42,3 +41,5 @@ Both commands first run tools/setup.sh, which installs the Debian packages that 
 | doc/ | cell documents, design review table, studies |
 | tests/ | tcltest files, tests/cases (written here), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | tools/ | set-up and design scripts |
+
+The coirra command (bin/), the Verilog-A model (models/) and the committed LEF views (lef/) are added with the parts that need them.
