@@ -20,9 +20,10 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 	mkdir -p build/gds build/mag/$*
+	rm -f $@
 	cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -30 magic.log; exit 1; }
-	test -s $@
+	test -s $@ || { tail -30 build/mag/$*/magic.log; exit 1; }
 
 test: setup unit signoff
 
