@@ -111,8 +111,7 @@ proc layout::tie_strip {kind x1 y1 x2 y2} {
     }
 }
 
-# one diffusion island: sides alternate with gates, a side is 1 with contacts and 0 without,
-# a gate is {width length}; the diffusion hangs up from yref (bottom) or down from it (top)
+# diffusion island: sides (1 contacted, 0 not) between gates {width length}, aligned at yref
 
 proc layout::island {kind align yref x0 pitch items} {
     variable diff_over_contact

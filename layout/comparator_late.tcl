@@ -17,69 +17,106 @@ file delete -force comparator_late.mag
 load comparator_late
 box values 0 0 0 0
 
-# input pair: two-finger devices in the order A B B A ..., A on inp
+# input pair in the order A B B A ..., A on inp
 
-set pair_a [lsort [dict keys [dict filter $devices script {name device} {expr {[lindex [dict get $device nets] 1] eq "inp"}}]]]
-set pair_b [lsort [dict keys [dict filter $devices script {name device} {expr {[lindex [dict get $device nets] 1] eq "inn"}}]]]
-set pattern {A B B A A B B A A B B A}
-set order {}
-foreach side $pattern {
-    if {$side eq "A"} {
-        set pair_a [lassign $pair_a name]
-    } else {
-        set pair_b [lassign $pair_b name]
+set pair {A {} B {}}
+foreach name [lsort [dict keys $devices]] {
+    switch [lindex [size $name nets] 1] {
+        inp {dict lappend pair A $name}
+        inn {dict lappend pair B $name}
     }
+}
+set order {}
+foreach side {A B B A A B B A A B B A} {
+    set names [lassign [dict get $pair $side] name]
+    dict set pair $side $names
     if {[size $name ng] != 2} {
-        error "$name: the row is drawn for two-finger devices"
+        error "$name: the pair row is drawn for two-finger devices"
     }
     lappend order [list $side $name]
 }
+set side_nets {A {inp xn} B {inn xp}}
 set pair_length [size [lindex $order 0 1] l]
 set pair_width [size [lindex $order 0 1] finger]
 set pair_pitch [expr {ceil(($pair_length / 2.0 + $layout::gate_to_contact + 0.08) * 100.0) / 100.0}]
 set device_step [expr {4 * $pair_pitch}]
 set row_left [expr {-[llength $order] * $device_step / 2.0}]
 
+# latch and logic row: sides {nmos net, pmos net}, gates {nmos, pmos, net}; a * also ties the shields
+
+set row {
+    {vss outn} {xm20 xm21 outp} {outn -} {xm19 xm22 sp} {vss* vdd*} {xm11 xm12 on} {sp sp}
+    break
+    {{} xn} {{} xm9 clk} {{} vdd} {{} xm7 clk} {on on} {xm3 xm5 op} {xn vdd}
+    break
+    {vss vdd} {xm23 xm26 sp} {rdyb -} {xm24 xm25 sn} {vss rdyb}
+    break
+    {xp vdd} {xm4 xm6 on} {op op} {{} xm8 clk} {{} vdd} {{} xm10 clk} {{} xp}
+    break
+    {sn sn} {xm13 xm14 op} {vss* vdd*} {xm15 xm18 sn} {outp -} {xm16 xm17 outn} {vss outp}
+    break
+    {vss vdd} {xm27 xm28 rdyb} {rdy rdy}
+}
+set row_pitch 0.45
+set row_break 0.6
+set lanes {}
+set x 0
+set previous ""
+set n_width 0
+set p_width 0
+foreach entry $row {
+    if {$entry eq "break"} {
+        lappend lanes [list $x break]
+        set previous break
+        continue
+    }
+    if {$previous ne ""} {
+        set x [expr {$x + ($previous eq "break" ? $row_break : $row_pitch)}]
+    }
+    lappend lanes [list $x $entry]
+    set previous lane
+    if {$entry eq {rdyb -}} {
+        set centre $x
+    }
+    if {[llength $entry] == 3} {
+        lassign $entry nmos pmos
+        if {$nmos ne ""} {set n_width [expr {max($n_width, [size $nmos finger])}]}
+        if {$pmos ne ""} {set p_width [expr {max($p_width, [size $pmos finger])}]}
+    }
+}
+set shifted {}
+foreach lane $lanes {
+    lappend shifted [list [format %.3f [expr {[lindex $lane 0] - $centre}]] [lindex $lane 1]]
+}
+set lanes $shifted
+
 # heights
 
-set tail_tap 0.6
+set rail 0.6
 set clock_low 1.0
 set tail_bottom 1.35
 set tail_top [expr {$tail_bottom + [size xm0 finger]}]
-set tail_low [expr {$tail_top + 0.55}]
-set input_p [expr {$tail_low + 0.5}]
-set input_n [expr {$input_p + 0.5}]
-set tail_high [expr {$input_n + 0.5}]
-set pair_bottom [expr {$tail_high + 0.5}]
-set pair_top [expr {$pair_bottom + $pair_width}]
-set shield [expr {$pair_top + 0.55}]
-set bus_n [expr {$shield + 0.5}]
-set bus_p [expr {$bus_n + 0.5}]
-set middle_low [expr {$bus_p + 0.4}]
-set middle_high [expr {$middle_low + 0.6}]
-set latch_n_width 0
-set latch_p_width 0
-foreach {name device} $devices {
-    if {[dict get $device model] eq "sg13_lv_nmos" && [lindex [dict get $device nets] 2] ne "tail"} {
-        if {[lindex [dict get $device nets] 1] ni {inp inn clk}} {
-            set latch_n_width [expr {max($latch_n_width, [dict get $device finger])}]
-        }
-    }
-    if {[dict get $device model] eq "sg13_lv_pmos"} {
-        set latch_p_width [expr {max($latch_p_width, [dict get $device finger])}]
-    }
+set levels [dict create tail [expr {$tail_top + 0.55}]]
+foreach net {inp inn tail_high} {
+    dict set levels $net [expr {[lindex [dict values $levels] end] + 0.5}]
 }
-set n_top [expr {$middle_high + 0.3 + $latch_n_width}]
-set tracks {}
+set pair_bottom [expr {[dict get $levels tail_high] + 0.5}]
+set pair_top [expr {$pair_bottom + $pair_width}]
+dict set levels shield [expr {$pair_top + 0.55}]
+dict set levels xn_bus [expr {[dict get $levels shield] + 0.5}]
+dict set levels xp_bus [expr {[dict get $levels xn_bus] + 0.5}]
+set middle_low [expr {[dict get $levels xp_bus] + 0.4}]
+set middle_high [expr {$middle_low + $rail}]
+set n_top [expr {$middle_high + 0.3 + $n_width}]
 foreach net {rdyb outp outn {sp sn} vss on op vdd clk} number [layout::iota 9] {
     foreach one $net {
-        dict set tracks $one [expr {$n_top + 0.4 + 0.5 * $number}]
+        dict set levels $one [expr {$n_top + 0.4 + 0.5 * $number}]
     }
 }
-set p_bottom [expr {[dict get $tracks clk] + 0.4}]
-set p_top [expr {$p_bottom + $latch_p_width}]
+set p_bottom [expr {[dict get $levels clk] + 0.4}]
+set p_top [expr {$p_bottom + $p_width}]
 set top_low [expr {$p_top + 0.43}]
-set top_high [expr {$top_low + 0.6}]
+set top_high [expr {$top_low + $rail}]
 set cell_top [expr {$top_high + 0.22}]
 
 # width
@@ -88,10 +125,15 @@ set dummy_left [expr {$row_left - 4 * $pair_pitch}]
 set dummy_right [expr {-$row_left + 2 * $pair_pitch}]
 set tie_inner [expr {-$dummy_left + 0.15 + 0.21}]
 set half_width [expr {$tie_inner + 0.4}]
+foreach lane [list [lindex $lanes 0] [lindex $lanes end]] {
+    if {abs([lindex $lane 0]) + 0.5 > $half_width} {
+        error "the latch row is wider than the pair row"
+    }
+}
 
 # substrate ring, well and rails
 
-foreach {low high} [list 0 $tail_tap $middle_low $middle_high] {
+foreach {low high} [list 0 $rail $middle_low $middle_high] {
     layout::rect m1 -$half_width $low $half_width $high
     layout::tie_strip p [expr {-$half_width + 0.04}] [expr {$low + 0.12}] [expr {$half_width - 0.04}] [expr {$high - 0.12}]
 }
@@ -100,9 +142,7 @@ for {set x [expr {-$half_width + 0.4}]} {$x < $half_width - 0.3} {set x [expr {$
     layout::via 1 $x [expr {($middle_low + $middle_high) / 2.0}]
 }
 foreach sign {-1 1} {
-    set outer [expr {$sign * $half_width}]
-    set inner [expr {$sign * ($half_width - 0.5)}]
-    layout::rect m1 $outer 0 $inner $middle_high
+    layout::rect m1 [expr {$sign * $half_width}] 0 [expr {$sign * ($half_width - 0.5)}] $middle_high
     layout::tie_strip p [expr {$sign * ($half_width - 0.04)}] 0.12 [expr {$sign * $tie_inner}] [expr {$middle_high - 0.12}]
 }
 layout::rect nwell -$half_width [expr {$p_bottom - 0.5}] $half_width $cell_top
@@ -121,6 +161,7 @@ set bar_y [expr {$bar_top - 0.15}]
 set vias [dict create]
 foreach entry $order number [layout::iota [llength $order]] {
     lassign $entry side name
+    lassign [dict get $side_nets $side] gate_net drain_net
     set source [expr {$row_left + $number * $device_step}]
     set drain [expr {$source + 2 * $pair_pitch}]
     set half_length [expr {[size $name l] / 2.0}]
@@ -130,27 +171,20 @@ foreach entry $order number [layout::iota [llength $order]] {
         layout::rect poly [expr {$gate - $half_length}] $bar_top [expr {$gate + $half_length}] $pair_bottom
     }
     layout::poly_contact $drain $bar_y
-    layout::vertical m1 $drain [expr {$input_p - $layout::via_reach}] $bar_y [expr {2 * $layout::pad_half_width}]
-    layout::vertical m1 $drain [expr {$pair_bottom + 0.02}] [expr {$bus_p + $layout::via_reach}] $layout::stripe
-    if {$side eq "A"} {
-        set gate_net inp
-        set drain_net xn
-    } else {
-        set gate_net inn
-        set drain_net xp
-    }
-    layout::via 1 $drain [set input_[string index $gate_net 2]]
+    layout::vertical m1 $drain [expr {[dict get $levels inp] - $layout::via_reach}] $bar_y [expr {2 * $layout::pad_half_width}]
+    layout::vertical m1 $drain [expr {$pair_bottom + 0.02}] [expr {[dict get $levels xp_bus] + $layout::via_reach}] $layout::stripe
+    layout::via 1 $drain [dict get $levels $gate_net]
+    layout::via 1 $drain [dict get $levels ${drain_net}_bus]
     dict lappend vias $gate_net $drain
-    layout::via 1 $drain [set bus_[string index $drain_net 1]]
     dict lappend vias ${drain_net}_bus $drain
 }
 for {set number 0} {$number <= [llength $order]} {incr number} {
     set source [expr {$row_left + $number * $device_step}]
-    layout::vertical m1 $source [expr {$tail_low - $layout::via_reach}] [expr {$pair_top - 0.02}] $layout::stripe
-    layout::via 1 $source $tail_low
-    layout::via 1 $source $tail_high
-    dict lappend vias tail $source
-    dict lappend vias tail_high $source
+    layout::vertical m1 $source [expr {[dict get $levels tail] - $layout::via_reach}] [expr {$pair_top - 0.02}] $layout::stripe
+    foreach net {tail tail_high} {
+        layout::via 1 $source [dict get $levels $net]
+        dict lappend vias $net $source
+    }
 }
 
 # dummies tied to vss
@@ -161,8 +195,8 @@ foreach start [list $dummy_left $dummy_right] outer [list -$half_width $half_wid
     layout::rect poly [expr {$gate - $pair_length / 2.0}] $bar_top [expr {$gate + $pair_length / 2.0}] $pair_bottom
     layout::poly_contact $gate $bar_y
     set inner [expr {$start < 0 ? $start + 2 * $pair_pitch + 0.105 : $start - 0.105}]
-    layout::rect m1 $outer [expr {$bar_y - $layout::pad_half_height}] $inner [expr {$shield + $layout::via_reach}]
-    layout::via 1 $gate $shield
+    layout::rect m1 $outer [expr {$bar_y - $layout::pad_half_height}] $inner [expr {[dict get $levels shield] + $layout::via_reach}]
+    layout::via 1 $gate [dict get $levels shield]
     dict lappend vias shield $gate
 }
 
@@ -170,8 +204,7 @@ foreach start [list $dummy_left $dummy_right] outer [list -$half_width $half_wid
 
 set tail_pitch 0.3
 set tail_length [size xm0 l]
-set tail_items [list 1 [gate_of xm0] 1 [gate_of xm0] 1]
-layout::island n bottom $tail_bottom [expr {-2 * $tail_pitch}] $tail_pitch $tail_items
+layout::island n bottom $tail_bottom [expr {-2 * $tail_pitch}] $tail_pitch [list 1 [gate_of xm0] 1 [gate_of xm0] 1]
 layout::rect poly [expr {-$tail_pitch - $tail_length / 2.0}] [expr {$clock_low - 0.15}] \
     [expr {$tail_pitch + $tail_length / 2.0}] [expr {$tail_bottom - 0.2}]
 foreach gate [list -$tail_pitch $tail_pitch] {
@@ -181,50 +214,10 @@ layout::poly_contact 0 $clock_low
 layout::via 1 0 $clock_low
 layout::via 2 0 $clock_low
 foreach source [list [expr {-2 * $tail_pitch}] [expr {2 * $tail_pitch}]] {
-    layout::vertical m1 $source [expr {$tail_tap - 0.1}] [expr {$tail_top - 0.02}] $layout::stripe
+    layout::vertical m1 $source [expr {$rail - 0.1}] [expr {$tail_top - 0.02}] $layout::stripe
 }
-layout::vertical m1 0 [expr {$tail_bottom + 0.02}] [expr {$tail_low + $layout::via_reach}] $layout::stripe
+layout::vertical m1 0 [expr {$tail_bottom + 0.02}] [expr {[dict get $levels tail] + $layout::via_reach}] $layout::stripe
 layout::horizontal m2 $clock_low -$half_width $layout::via_reach $layout::track_width
-
-# latch and logic row: sides are {nmos net, pmos net}, gates {nmos, pmos, net}
-
-set row {
-    {vss outn} {xm20 xm21 outp} {outn -} {xm19 xm22 sp} {vss* vdd*} {xm11 xm12 on} {sp sp}
-    break
-    {{} xn} {{} xm9 clk} {{} vdd} {{} xm7 clk} {on on} {xm3 xm5 op} {xn vdd}
-    break
-    {vss vdd} {xm23 xm26 sp} {rdyb -} {xm24 xm25 sn} {vss rdyb}
-    break
-    {xp vdd} {xm4 xm6 on} {op op} {{} xm8 clk} {{} vdd} {{} xm10 clk} {{} xp}
-    break
-    {sn sn} {xm13 xm14 op} {vss* vdd*} {xm15 xm18 sn} {outp -} {xm16 xm17 outn} {vss outp}
-    break
-    {vss vdd} {xm27 xm28 rdyb} {rdy rdy}
-}
-set row_pitch 0.45
-set lanes {}
-set x 0
-set previous ""
-foreach entry $row {
-    if {$entry eq "break"} {
-        lappend lanes [list $x break]
-        set previous break
-        continue
-    }
-    if {$previous ne ""} {
-        set x [expr {$x + ($previous eq "break" ? 0.6 : $row_pitch)}]
-    }
-    lappend lanes [list $x $entry]
-    set previous lane
-    if {$entry eq {rdyb -}} {
-        set centre $x
-    }
-}
-set shifted {}
-foreach lane $lanes {
-    lappend shifted [list [format %.3f [expr {[lindex $lane 0] - $centre}]] [lindex $lane 1]]
-}
-set lanes $shifted
 
 # latch and logic transistors
 
@@ -232,27 +225,26 @@ foreach kind {n p} column {0 1} align {top bottom} yref [list $n_top $p_bottom] 
     set run {}
     foreach lane [concat $lanes {{0 break}}] {
         lassign $lane x entry
-        set present [expr {$entry ne "break" && [lindex $entry $column] ne ""}]
-        if {$present} {
+        if {$entry ne "break" && [lindex $entry $column] ne ""} {
             lappend run [list $x $entry]
             continue
         }
-        if {[llength $run] > 0} {
-            set items {}
-            foreach member $run {
-                set piece [lindex $member 1]
-                if {[llength $piece] == 2} {
-                    lappend items [expr {[lindex $piece $column] ne "-"}]
-                } else {
-                    lappend items [gate_of [lindex $piece $column]]
-                }
-            }
-            set strips [layout::island $kind $align $yref [lindex $run 0 0] $row_pitch $items]
-            foreach strip $strips {
-                dict set extent $kind [format %.3f [lindex $strip 0]] [lrange $strip 1 2]
-            }
-            set run {}
+        if {[llength $run] == 0} {
+            continue
         }
+        set items {}
+        foreach member $run {
+            set piece [lindex $member 1]
+            if {[llength $piece] == 2} {
+                lappend items [expr {[lindex $piece $column] ne "-"}]
+            } else {
+                lappend items [gate_of [lindex $piece $column]]
+            }
+        }
+        foreach strip [layout::island $kind $align $yref [lindex $run 0 0] $row_pitch $items] {
+            dict set extent $kind [format %.3f [lindex $strip 0]] [lrange $strip 1 2]
+        }
+        set run {}
     }
 }
 
@@ -265,7 +257,7 @@ foreach lane $lanes {
     }
     if {[llength $entry] == 3} {
         lassign $entry nmos pmos net
-        set y [dict get $tracks $net]
+        set y [dict get $levels $net]
         set length [size [expr {$nmos ne "" ? $nmos : $pmos}] l]
         if {$nmos ne ""} {
             layout::vertical poly $x $n_top $y $length
@@ -279,80 +271,79 @@ foreach lane $lanes {
         continue
     }
     lassign [string map {* {}} $entry] nmos pmos
+    if {[dict exists $extent n $x]} {
+        lassign [dict get $extent n $x] n_low n_high
+    }
+    if {[dict exists $extent p $x]} {
+        lassign [dict get $extent p $x] p_low p_high
+    }
     if {[string match {*\*} [lindex $entry 0]]} {
-        set lower [dict get $tracks vss]
-        set upper [dict get $tracks vdd]
-        layout::vertical m1 $x [expr {[lindex [dict get $extent n $x] 1] - 0.02}] [expr {$lower + $layout::via_reach}] $layout::stripe
-        layout::vertical m1 $x [expr {$upper - $layout::via_reach}] [expr {[lindex [dict get $extent p $x] 0] + 0.02}] $layout::stripe
-        layout::via 1 $x $lower
-        layout::via 1 $x $upper
-        dict lappend vias vss $x
-        dict lappend vias vdd $x
+        layout::vertical m1 $x [expr {$n_high - 0.02}] [expr {[dict get $levels vss] + $layout::via_reach}] $layout::stripe
+        layout::vertical m1 $x [expr {[dict get $levels vdd] - $layout::via_reach}] [expr {$p_low + 0.02}] $layout::stripe
+        foreach net {vss vdd} {
+            layout::via 1 $x [dict get $levels $net]
+            dict lappend vias $net $x
+        }
     }
     if {$nmos eq "vss"} {
-        layout::vertical m1 $x [expr {$middle_high - 0.1}] [expr {[lindex [dict get $extent n $x] 1] - 0.02}] $layout::stripe
+        layout::vertical m1 $x [expr {$middle_high - 0.1}] [expr {$n_high - 0.02}] $layout::stripe
     }
     if {$pmos eq "vdd"} {
-        layout::vertical m1 $x [expr {[lindex [dict get $extent p $x] 0] + 0.02}] [expr {$top_low + 0.1}] $layout::stripe
+        layout::vertical m1 $x [expr {$p_low + 0.02}] [expr {$top_low + 0.1}] $layout::stripe
     }
     if {$nmos in {xn xp}} {
-        lassign [dict get $extent n $x] low high
-        layout::stack $x [expr {($low + $high) / 2.0}]
-        dict set drains $nmos nmos $x
+        layout::stack $x [expr {($n_low + $n_high) / 2.0}]
+        dict set drains $nmos latch $x
         continue
     }
     if {$pmos in {xn xp}} {
-        lassign [dict get $extent p $x] low high
-        set reset_y [expr {($low + $high) / 2.0}]
-        layout::stack $x $reset_y
-        dict set drains $pmos pmos $x
+        set y [expr {($p_low + $p_high) / 2.0}]
+        layout::stack $x $y
+        dict set drains $pmos reset [list $x $y]
         continue
     }
     if {$nmos eq $pmos && $nmos ni {vss vdd - {}}} {
-        layout::vertical m1 $x [expr {[lindex [dict get $extent n $x] 0] + 0.02}] \
-            [expr {[lindex [dict get $extent p $x] 1] - 0.02}] $layout::stripe
-        if {[dict exists $tracks $nmos]} {
-            layout::via 1 $x [dict get $tracks $nmos]
+        layout::vertical m1 $x [expr {$n_low + 0.02}] [expr {$p_high - 0.02}] $layout::stripe
+        if {[dict exists $levels $nmos]} {
+            layout::via 1 $x [dict get $levels $nmos]
             dict lappend vias $nmos $x
         }
         continue
     }
     if {$nmos ni {vss - {}}} {
-        set y [dict get $tracks $nmos]
-        layout::vertical m1 $x [expr {[lindex [dict get $extent n $x] 0] + 0.02}] [expr {$y + $layout::via_reach}] $layout::stripe
+        set y [dict get $levels $nmos]
+        layout::vertical m1 $x [expr {$n_low + 0.02}] [expr {$y + $layout::via_reach}] $layout::stripe
         layout::via 1 $x $y
         dict lappend vias $nmos $x
     }
     if {$pmos ni {vdd - {}}} {
-        set y [dict get $tracks $pmos]
-        layout::vertical m1 $x [expr {$y - $layout::via_reach}] [expr {[lindex [dict get $extent p $x] 1] - 0.02}] $layout::stripe
+        set y [dict get $levels $pmos]
+        layout::vertical m1 $x [expr {$y - $layout::via_reach}] [expr {$p_high - 0.02}] $layout::stripe
         layout::via 1 $x $y
         dict lappend vias $pmos $x
     }
 }
 
-# pair drains up to the latch sources and reset drains, equal on both sides
+# pair drains up to the latch sources and reset drains, mirrored
 
 dict for {net ends} $drains {
-    set latch [dict get $ends nmos]
-    set reset [dict get $ends pmos]
-    layout::vertical m3 $latch [expr {$bus_n - $layout::via_reach}] [expr {$reset_y + 0.1}] $layout::track_width
+    set latch [dict get $ends latch]
+    lassign [dict get $ends reset] reset y
+    layout::vertical m3 $latch [expr {[dict get $levels xn_bus] - $layout::via_reach}] [expr {$y + 0.1}] $layout::track_width
     set outward [expr {$reset < $latch ? -$layout::via_reach : $layout::via_reach}]
-    layout::horizontal m3 $reset_y [expr {$reset + $outward}] $latch $layout::track_width
-    layout::via 2 $latch [set bus_[string index $net 1]]
+    layout::horizontal m3 $y [expr {$reset + $outward}] $latch $layout::track_width
+    layout::via 2 $latch [dict get $levels ${net}_bus]
     dict lappend vias ${net}_bus $latch
 }
 
 # clock from the tail gate up to the reset gates
 
-layout::vertical m3 0 [expr {$clock_low - $layout::via_reach}] [expr {[dict get $tracks clk] + $layout::via_reach}] $layout::track_width
-layout::via 2 0 [dict get $tracks clk]
+layout::vertical m3 0 [expr {$clock_low - $layout::via_reach}] [expr {[dict get $levels clk] + $layout::via_reach}] $layout::track_width
+layout::via 2 0 [dict get $levels clk]
 dict lappend vias clk 0
 
-# metal2 tracks
+# metal2 tracks, both drain buses as long
 
-set levels [dict merge $tracks [dict create inp $input_p inn $input_n tail $tail_low tail_high $tail_high \
-    shield $shield xn_bus $bus_n xp_bus $bus_p]]
 set bus_places [concat [dict get $vias xn_bus] [dict get $vias xp_bus]]
 dict set vias xn_bus $bus_places
 dict set vias xp_bus $bus_places
@@ -372,15 +363,17 @@ dict for {net places} $vias {
 
 # ports
 
-layout::pin clk m2 -$half_width [expr {$clock_low - 0.1}] [expr {-$half_width + 0.3}] [expr {$clock_low + 0.1}]
-layout::pin inp m2 -$half_width [expr {$input_p - 0.1}] [expr {-$half_width + 0.3}] [expr {$input_p + 0.1}]
-layout::pin inn m2 -$half_width [expr {$input_n - 0.1}] [expr {-$half_width + 0.3}] [expr {$input_n + 0.1}]
-set y [dict get $tracks outp]
-layout::pin outp m2 [expr {$half_width - 0.3}] [expr {$y - 0.1}] $half_width [expr {$y + 0.1}]
-set y [dict get $tracks outn]
-layout::pin outn m2 -$half_width [expr {$y - 0.1}] [expr {-$half_width + 0.3}] [expr {$y + 0.1}]
+set edge [expr {$half_width - 0.3}]
+foreach net {clk inp inn outp outn} {
+    set y [expr {$net eq "clk" ? $clock_low : [dict get $levels $net]}]
+    if {$net eq "outp"} {
+        layout::pin $net m2 $edge [expr {$y - 0.1}] $half_width [expr {$y + 0.1}]
+    } else {
+        layout::pin $net m2 -$half_width [expr {$y - 0.1}] -$edge [expr {$y + 0.1}]
+    }
+}
 set x [lindex [lsearch -inline -index 1 $lanes {rdy rdy}] 0]
-set y [expr {([dict get $tracks outp] + [dict get $tracks outn]) / 2.0}]
+set y [expr {([dict get $levels outp] + [dict get $levels outn]) / 2.0}]
 layout::pin rdy m1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 layout::pin vdd m1 [expr {-$half_width + 0.1}] [expr {$top_high - 0.1}] [expr {$half_width - 0.1}] [expr {$top_high - 0.02}]
 layout::pin vss m1 [expr {-$half_width + 0.1}] 0.02 [expr {$half_width - 0.1}] 0.1
