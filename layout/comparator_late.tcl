@@ -93,10 +93,10 @@ set lanes $shifted
 # heights
 
 set rail 0.6
-set clock_low 1.0
-set tail_bottom 1.35
+set tail_bottom 0.85
 set tail_top [expr {$tail_bottom + [size xm0 finger]}]
-set levels [dict create tail [expr {$tail_top + 0.55}]]
+set clock_low [expr {$tail_top + 0.35}]
+set levels [dict create tail [expr {$clock_low + 0.5}]]
 foreach net {inp inn tail_high} {
     dict set levels $net [expr {[lindex [dict values $levels] end] + 0.5}]
 }
@@ -200,23 +200,25 @@ foreach start [list $dummy_left $dummy_right] outer [list -$half_width $half_wid
     dict lappend vias shield $gate
 }
 
-# clocked tail
+# clocked tail, drains at both ends so that every pair finger meets the tail through the same vias
 
 set tail_pitch 0.3
 set tail_length [size xm0 l]
 layout::island n bottom $tail_bottom [expr {-2 * $tail_pitch}] $tail_pitch [list 1 [gate_of xm0] 1 [gate_of xm0] 1]
-layout::rect poly [expr {-$tail_pitch - $tail_length / 2.0}] [expr {$clock_low - 0.15}] \
-    [expr {$tail_pitch + $tail_length / 2.0}] [expr {$tail_bottom - 0.2}]
+layout::rect poly [expr {-$tail_pitch - $tail_length / 2.0}] [expr {$tail_top + 0.2}] \
+    [expr {$tail_pitch + $tail_length / 2.0}] [expr {$clock_low + 0.15}]
 foreach gate [list -$tail_pitch $tail_pitch] {
-    layout::rect poly [expr {$gate - $tail_length / 2.0}] [expr {$tail_bottom - 0.2}] [expr {$gate + $tail_length / 2.0}] $tail_bottom
+    layout::rect poly [expr {$gate - $tail_length / 2.0}] $tail_top [expr {$gate + $tail_length / 2.0}] [expr {$tail_top + 0.2}]
 }
 layout::poly_contact 0 $clock_low
 layout::via 1 0 $clock_low
 layout::via 2 0 $clock_low
-foreach source [list [expr {-2 * $tail_pitch}] [expr {2 * $tail_pitch}]] {
-    layout::vertical m1 $source [expr {$rail - 0.1}] [expr {$tail_top - 0.02}] $layout::stripe
+layout::vertical m1 0 [expr {$rail - 0.1}] [expr {$tail_top - 0.02}] $layout::stripe
+foreach drain [list [expr {-2 * $tail_pitch}] [expr {2 * $tail_pitch}]] {
+    layout::vertical m1 $drain [expr {$tail_bottom + 0.02}] [expr {[dict get $levels tail] + $layout::via_reach}] $layout::stripe
+    layout::via 1 $drain [dict get $levels tail]
+    dict lappend vias tail $drain
 }
-layout::vertical m1 0 [expr {$tail_bottom + 0.02}] [expr {[dict get $levels tail] + $layout::via_reach}] $layout::stripe
 layout::horizontal m2 $clock_low -$half_width $layout::via_reach $layout::track_width
 
 # latch and logic transistors
