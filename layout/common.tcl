@@ -1,6 +1,6 @@
 namespace eval layout {
     variable contact 0.16
-    variable diff_over_contact 0.07
+    variable diffusion_over_contact 0.07
     variable gate_to_contact 0.11
     variable poly_endcap 0.18
     variable stripe 0.21
@@ -111,32 +111,31 @@ proc layout::tie_strip {kind x1 y1 x2 y2} {
     }
 }
 
-# diffusion island: sides (1 contacted, 0 not) between gates {width length}, aligned at yref
+# diffusion island: sides (1 contacted, 0 not) between gates {width length}, aligned at reference
 
-proc layout::island {kind align yref x0 pitch items} {
-    variable diff_over_contact
+proc layout::island {kind align reference start pitch items} {
+    variable contact
+    variable diffusion_over_contact
     variable poly_endcap
     variable stripe
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set cut [expr {$kind eq "n" ? "ndc" : "pdc"}]
     set channel [expr {$kind eq "n" ? "nfet" : "pfet"}]
-    variable contact
     set half [expr {$contact / 2.0}]
-    set edge [expr {$half + $diff_over_contact}]
-    set spans {}
+    set edge [expr {$half + $diffusion_over_contact}]
     set gates {}
     set sides {}
     set index 0
     foreach item $items {
-        set x [expr {$x0 + $pitch * $index}]
+        set x [expr {$start + $pitch * $index}]
         if {$index % 2 == 0} {
             lappend sides [list $x $item]
         } else {
             lassign $item width length
             if {$align eq "bottom"} {
-                set span [list $yref [expr {$yref + $width}]]
+                set span [list $reference [expr {$reference + $width}]]
             } else {
-                set span [list [expr {$yref - $width}] $yref]
+                set span [list [expr {$reference - $width}] $reference]
             }
             lappend gates [list $x $length $span]
         }
@@ -158,31 +157,31 @@ proc layout::island {kind align yref x0 pitch items} {
         if {$contacted} {
             rect $diffusion [expr {$x - $edge}] $low [expr {$x + $edge}] $high
             foreach gate $neighbours {
-                lassign $gate gx length span
+                lassign $gate centre length span
                 lassign $span bottom top
-                if {$gx < $x} {
-                    rect $diffusion [expr {$gx + $length / 2.0}] $bottom [expr {$x - $edge}] $top
+                if {$centre < $x} {
+                    rect $diffusion [expr {$centre + $length / 2.0}] $bottom [expr {$x - $edge}] $top
                 } else {
-                    rect $diffusion [expr {$x + $edge}] $bottom [expr {$gx - $length / 2.0}] $top
+                    rect $diffusion [expr {$x + $edge}] $bottom [expr {$centre - $length / 2.0}] $top
                 }
             }
-            rect $cut [expr {$x - $half}] [expr {$low + $diff_over_contact}] \
-                [expr {$x + $half}] [expr {$high - $diff_over_contact}]
+            rect $cut [expr {$x - $half}] [expr {$low + $diffusion_over_contact}] \
+                [expr {$x + $half}] [expr {$high - $diffusion_over_contact}]
             vertical m1 $x [expr {$low + 0.02}] [expr {$high - 0.02}] $stripe
             lappend strips [list $x $low $high]
         } else {
-            lassign [lindex $neighbours 0] left leftlength span
-            lassign [lindex $neighbours 1] right rightlength
+            lassign [lindex $neighbours 0] left left_length span
+            lassign [lindex $neighbours 1] right right_length
             lassign $span bottom top
-            rect $diffusion [expr {$left + $leftlength / 2.0}] $bottom [expr {$right - $rightlength / 2.0}] $top
+            rect $diffusion [expr {$left + $left_length / 2.0}] $bottom [expr {$right - $right_length / 2.0}] $top
             lappend strips [list $x $bottom $top]
         }
     }
     foreach gate $gates {
-        lassign $gate gx length span
+        lassign $gate centre length span
         lassign $span bottom top
-        set left [expr {$gx - $length / 2.0}]
-        set right [expr {$gx + $length / 2.0}]
+        set left [expr {$centre - $length / 2.0}]
+        set right [expr {$centre + $length / 2.0}]
         rect $channel $left $bottom $right $top
         rect poly $left [expr {$bottom - $poly_endcap}] $right $bottom
         rect poly $left $top $right [expr {$top + $poly_endcap}]

@@ -62,8 +62,8 @@ set row_break 0.6
 set lanes {}
 set x 0
 set previous ""
-set n_width 0
-set p_width 0
+set nmos_width 0
+set pmos_width 0
 foreach entry $row {
     if {$entry eq "break"} {
         lappend lanes [list $x break]
@@ -80,8 +80,8 @@ foreach entry $row {
     }
     if {[llength $entry] == 3} {
         lassign $entry nmos pmos
-        if {$nmos ne ""} {set n_width [expr {max($n_width, [size $nmos finger])}]}
-        if {$pmos ne ""} {set p_width [expr {max($p_width, [size $pmos finger])}]}
+        if {$nmos ne ""} {set nmos_width [expr {max($nmos_width, [size $nmos finger])}]}
+        if {$pmos ne ""} {set pmos_width [expr {max($pmos_width, [size $pmos finger])}]}
     }
 }
 set shifted {}
@@ -107,15 +107,15 @@ dict set levels xn_bus [expr {[dict get $levels shield] + 0.5}]
 dict set levels xp_bus [expr {[dict get $levels xn_bus] + 0.5}]
 set middle_low [expr {[dict get $levels xp_bus] + 0.4}]
 set middle_high [expr {$middle_low + $rail}]
-set n_top [expr {$middle_high + 0.3 + $n_width}]
+set nmos_top [expr {$middle_high + 0.3 + $nmos_width}]
 foreach net {rdyb outp outn {sp sn} vss on op vdd clk} number [layout::iota 9] {
     foreach one $net {
-        dict set levels $one [expr {$n_top + 0.4 + 0.5 * $number}]
+        dict set levels $one [expr {$nmos_top + 0.4 + 0.5 * $number}]
     }
 }
-set p_bottom [expr {[dict get $levels clk] + 0.4}]
-set p_top [expr {$p_bottom + $p_width}]
-set top_low [expr {$p_top + 0.43}]
+set pmos_bottom [expr {[dict get $levels clk] + 0.4}]
+set pmos_top [expr {$pmos_bottom + $pmos_width}]
+set top_low [expr {$pmos_top + 0.43}]
 set top_high [expr {$top_low + $rail}]
 set cell_top [expr {$top_high + 0.22}]
 
@@ -145,7 +145,7 @@ foreach sign {-1 1} {
     layout::rect m1 [expr {$sign * $half_width}] 0 [expr {$sign * ($half_width - 0.5)}] $middle_high
     layout::tie_strip p [expr {$sign * ($half_width - 0.04)}] 0.12 [expr {$sign * $tie_inner}] [expr {$middle_high - 0.12}]
 }
-layout::rect nwell -$half_width [expr {$p_bottom - 0.5}] $half_width $cell_top
+layout::rect nwell -$half_width [expr {$pmos_bottom - 0.5}] $half_width $cell_top
 layout::rect m1 -$half_width $top_low $half_width $top_high
 layout::tie_strip n [expr {-$half_width + 0.32}] [expr {$top_low + 0.12}] [expr {$half_width - 0.32}] [expr {$top_high - 0.12}]
 
@@ -157,7 +157,7 @@ foreach entry $order {
 }
 layout::island n bottom $pair_bottom $row_left $pair_pitch $items
 set bar_top [expr {$pair_bottom - 0.2}]
-set bar_y [expr {$bar_top - 0.15}]
+set bar_middle [expr {$bar_top - 0.15}]
 set vias [dict create]
 foreach entry $order number [layout::iota [llength $order]] {
     lassign $entry side name
@@ -165,13 +165,13 @@ foreach entry $order number [layout::iota [llength $order]] {
     set source [expr {$row_left + $number * $device_step}]
     set drain [expr {$source + 2 * $pair_pitch}]
     set half_length [expr {[size $name l] / 2.0}]
-    layout::rect poly [expr {$source + $pair_pitch - $half_length}] [expr {$bar_y - 0.15}] \
+    layout::rect poly [expr {$source + $pair_pitch - $half_length}] [expr {$bar_middle - 0.15}] \
         [expr {$source + 3 * $pair_pitch + $half_length}] $bar_top
     foreach gate [list [expr {$source + $pair_pitch}] [expr {$source + 3 * $pair_pitch}]] {
         layout::rect poly [expr {$gate - $half_length}] $bar_top [expr {$gate + $half_length}] $pair_bottom
     }
-    layout::poly_contact $drain $bar_y
-    layout::vertical m1 $drain [expr {[dict get $levels inp] - $layout::via_reach}] $bar_y [expr {2 * $layout::pad_half_width}]
+    layout::poly_contact $drain $bar_middle
+    layout::vertical m1 $drain [expr {[dict get $levels inp] - $layout::via_reach}] $bar_middle [expr {2 * $layout::pad_half_width}]
     layout::vertical m1 $drain [expr {$pair_bottom + 0.02}] [expr {[dict get $levels xp_bus] + $layout::via_reach}] $layout::stripe
     layout::via 1 $drain [dict get $levels $gate_net]
     layout::via 1 $drain [dict get $levels ${drain_net}_bus]
@@ -193,9 +193,9 @@ foreach start [list $dummy_left $dummy_right] outer [list -$half_width $half_wid
     layout::island n bottom $pair_bottom $start $pair_pitch [list 1 [list $pair_width $pair_length] 1]
     set gate [expr {$start + $pair_pitch}]
     layout::rect poly [expr {$gate - $pair_length / 2.0}] $bar_top [expr {$gate + $pair_length / 2.0}] $pair_bottom
-    layout::poly_contact $gate $bar_y
+    layout::poly_contact $gate $bar_middle
     set inner [expr {$start < 0 ? $start + 2 * $pair_pitch + 0.105 : $start - 0.105}]
-    layout::rect m1 $outer [expr {$bar_y - $layout::pad_half_height}] $inner [expr {[dict get $levels shield] + $layout::via_reach}]
+    layout::rect m1 $outer [expr {$bar_middle - $layout::pad_half_height}] $inner [expr {[dict get $levels shield] + $layout::via_reach}]
     layout::via 1 $gate [dict get $levels shield]
     dict lappend vias shield $gate
 }
@@ -223,7 +223,7 @@ layout::horizontal m2 $clock_low -$half_width $layout::via_reach $layout::track_
 
 # latch and logic transistors
 
-foreach kind {n p} column {0 1} align {top bottom} yref [list $n_top $p_bottom] {
+foreach kind {n p} column {0 1} align {top bottom} reference [list $nmos_top $pmos_bottom] {
     set run {}
     foreach lane [concat $lanes {{0 break}}] {
         lassign $lane x entry
@@ -243,7 +243,7 @@ foreach kind {n p} column {0 1} align {top bottom} yref [list $n_top $p_bottom] 
                 lappend items [gate_of [lindex $piece $column]]
             }
         }
-        foreach strip [layout::island $kind $align $yref [lindex $run 0 0] $row_pitch $items] {
+        foreach strip [layout::island $kind $align $reference [lindex $run 0 0] $row_pitch $items] {
             dict set extent $kind [format %.3f [lindex $strip 0]] [lrange $strip 1 2]
         }
         set run {}
@@ -262,10 +262,10 @@ foreach lane $lanes {
         set y [dict get $levels $net]
         set length [size [expr {$nmos ne "" ? $nmos : $pmos}] l]
         if {$nmos ne ""} {
-            layout::vertical poly $x $n_top $y $length
+            layout::vertical poly $x $nmos_top $y $length
         }
         if {$pmos ne ""} {
-            layout::vertical poly $x $y $p_bottom $length
+            layout::vertical poly $x $y $pmos_bottom $length
         }
         layout::poly_contact $x $y
         layout::via 1 $x $y
@@ -274,38 +274,38 @@ foreach lane $lanes {
     }
     lassign [string map {* {}} $entry] nmos pmos
     if {[dict exists $extent n $x]} {
-        lassign [dict get $extent n $x] n_low n_high
+        lassign [dict get $extent n $x] nmos_low nmos_high
     }
     if {[dict exists $extent p $x]} {
-        lassign [dict get $extent p $x] p_low p_high
+        lassign [dict get $extent p $x] pmos_low pmos_high
     }
     if {[string match {*\*} [lindex $entry 0]]} {
-        layout::vertical m1 $x [expr {$n_high - 0.02}] [expr {[dict get $levels vss] + $layout::via_reach}] $layout::stripe
-        layout::vertical m1 $x [expr {[dict get $levels vdd] - $layout::via_reach}] [expr {$p_low + 0.02}] $layout::stripe
+        layout::vertical m1 $x [expr {$nmos_high - 0.02}] [expr {[dict get $levels vss] + $layout::via_reach}] $layout::stripe
+        layout::vertical m1 $x [expr {[dict get $levels vdd] - $layout::via_reach}] [expr {$pmos_low + 0.02}] $layout::stripe
         foreach net {vss vdd} {
             layout::via 1 $x [dict get $levels $net]
             dict lappend vias $net $x
         }
     }
     if {$nmos eq "vss"} {
-        layout::vertical m1 $x [expr {$middle_high - 0.1}] [expr {$n_high - 0.02}] $layout::stripe
+        layout::vertical m1 $x [expr {$middle_high - 0.1}] [expr {$nmos_high - 0.02}] $layout::stripe
     }
     if {$pmos eq "vdd"} {
-        layout::vertical m1 $x [expr {$p_low + 0.02}] [expr {$top_low + 0.1}] $layout::stripe
+        layout::vertical m1 $x [expr {$pmos_low + 0.02}] [expr {$top_low + 0.1}] $layout::stripe
     }
     if {$nmos in {xn xp}} {
-        layout::stack $x [expr {($n_low + $n_high) / 2.0}]
+        layout::stack $x [expr {($nmos_low + $nmos_high) / 2.0}]
         dict set drains $nmos latch $x
         continue
     }
     if {$pmos in {xn xp}} {
-        set y [expr {($p_low + $p_high) / 2.0}]
+        set y [expr {($pmos_low + $pmos_high) / 2.0}]
         layout::stack $x $y
         dict set drains $pmos reset [list $x $y]
         continue
     }
     if {$nmos eq $pmos && $nmos ni {vss vdd - {}}} {
-        layout::vertical m1 $x [expr {$n_low + 0.02}] [expr {$p_high - 0.02}] $layout::stripe
+        layout::vertical m1 $x [expr {$nmos_low + 0.02}] [expr {$pmos_high - 0.02}] $layout::stripe
         if {[dict exists $levels $nmos]} {
             layout::via 1 $x [dict get $levels $nmos]
             dict lappend vias $nmos $x
@@ -314,13 +314,13 @@ foreach lane $lanes {
     }
     if {$nmos ni {vss - {}}} {
         set y [dict get $levels $nmos]
-        layout::vertical m1 $x [expr {$n_low + 0.02}] [expr {$y + $layout::via_reach}] $layout::stripe
+        layout::vertical m1 $x [expr {$nmos_low + 0.02}] [expr {$y + $layout::via_reach}] $layout::stripe
         layout::via 1 $x $y
         dict lappend vias $nmos $x
     }
     if {$pmos ni {vdd - {}}} {
         set y [dict get $levels $pmos]
-        layout::vertical m1 $x [expr {$y - $layout::via_reach}] [expr {$p_high - 0.02}] $layout::stripe
+        layout::vertical m1 $x [expr {$y - $layout::via_reach}] [expr {$pmos_high - 0.02}] $layout::stripe
         layout::via 1 $x $y
         dict lappend vias $pmos $x
     }
