@@ -20,7 +20,7 @@ cloadr rdy 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 250n
+tran 20p 250n
 wrdata decision.dat v(clk) v(inp) v(inn) v(outp) v(outn) v(rdy)
 .endc
 
