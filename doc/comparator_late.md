@@ -70,7 +70,26 @@ The kit's mismatch model gives the threshold of an lv nmos a sigma of 3.9 mV um 
 
 ### Decision time
 
-The 750 ns after sampling hold 11 comparisons, about 68 ns a step at the slow corner. A step holds the decision, the sequencer's register and steering decode, and the settling of the steered weight to well under an LSB. A quarter of the step, 17 ns, is given to the comparator, which is the limit of the project's row late_decision_time (time from the rising clock to rdy at 1 mV input). The schematic needs under 1 ns at every corner, so the row is not what sizes the comparator.
+The 750 ns after sampling hold 11 comparisons, about 68 ns a step at the slow corner. A step holds the decision, the sequencer's register and steering decode, and the settling of the steered weight to well under an LSB. A quarter of the step, 17 ns, is given to the comparator, which is the limit of the project's row late_decision_time (time from the rising clock to rdy at 1 mV input). The extracted cell needs under 1 ns at every corner (Verification below), so the row is not what sizes the comparator.
+
+## Layout
+
+layout/comparator_late.tcl draws the cell in Magic from the sizes in cells/comparator_late.spice, so a change of size needs no change of the generator. `make` writes build/gds/comparator_late.gds. The cell is 19.44 um x 20.60 um (400 um2).
+
+The input pair is one row of the twelve two-finger devices in the order A B B A A B B A A B B A, with a dummy gate on its own diffusion at each end tied to vss. Every finger reaches the tail through the same vias, and the clocked tail device has its source in the middle and its drains at both ends for that reason. A ptap ring on vss surrounds the pair and the tail. The latch, reset, buffer and NOR-latch devices form one row mirrored about the ready gate in the middle, under one nwell with an ntap row beneath the vdd strap. The drain buses of xn and xp have equal length and lie between vss shields, and on and op lie between a vss and a vdd shield. inp and inn run on Metal2 across the whole width of the cell. Every port is labelled on drawn metal in the top cell.
+
+The extraction of `signoff extract signoff/sar_adc.toml comparator_late` gives equal wiring on the matched nets:
+
+| nets | wiring capacitance (fF) |
+|---|---|
+| xn, xp | 10.09, 10.06 |
+| on, op | 4.95, 4.96 |
+| sp, sn | 4.14, 4.25 |
+| inp, inn | 10.68, 10.67 |
+
+The clock couples 0.16 fF to inp and 0.06 fF to inn, because the clock track runs below the input tracks, behind a tail shield.
+
+The decision bench runs on the resistive extraction (parasitics = "rc"). An earlier drawing, in which the middle source of the pair met the tail drain in Metal1, passed on the capacitive extraction but gave about 1.1 mV of offset and two wrong decisions at ff and 0.72 V on the resistive one.
 
 ## Verification
 
@@ -82,3 +101,13 @@ signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LV
 | late_decision_time | comparator_decision.decision_ns | at most 17 ns |
 
 A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high.
+
+On the resistive extraction `signoff run signoff/sar_adc.toml` gives no wrong decision and these decision times at 1 mV:
+
+| corner | vcm 0.48 V (ns) | vcm 0.72 V (ns) |
+|---|---|---|
+| tt, 1.2 V, 27 C | 0.528 | 0.420 |
+| ss, 1.08 V, 125 C | 0.777 | 0.699 |
+| ff, 1.32 V, -40 C | 0.374 | 0.276 |
+
+The noise and offset rows of the specification (late_noise, late_noise_static, late_offset) stay on signoff/pending until the noise and offset benches of the comparator release are built.
