@@ -11,7 +11,7 @@ vinn inn 0 {vcm - 0.5m}
 xdut clk inp inn outp outn rdy vdd vss comparator_late
 
 .control
-save v(xdut.on) v(xdut.op) v(clk) v(rdy) i(vvdd)
+save v(xdut.on) v(xdut.op) v(clk) v(rdy)
 + @n.xdut.xm1a.nsg13_lv_nmos[gm] @n.xdut.xm2a.nsg13_lv_nmos[gm]
 + @n.xdut.xm1a.nsg13_lv_nmos[ids] @n.xdut.xm2a.nsg13_lv_nmos[ids]
 tran 1p 6n
@@ -23,12 +23,10 @@ meas tran t_clock when v(clk)=$&half rise=1
 meas tran t_end when common=$&half fall=1
 meas tran g_integral integ gm from=t_clock to=t_end
 meas tran q_integral integ id from=t_clock to=t_end
-meas tran charge integ i(vvdd) from=0.9n to=6n
 let gm_over_id = g_integral / q_integral
 let noise_uv = 1e6 * sqrt(4 * 1.380649e-23 * $&kelvin / g_integral)
 let window_ps = 1e12 * (t_end - t_clock)
-let energy_fj = -1e15 * charge * $&vdd
-echo "result" "$&window_ps" "$&g_integral" "$&gm_over_id" "$&noise_uv" "$&energy_fj"
+echo "result" "$&window_ps" "$&g_integral" "$&gm_over_id" "$&noise_uv"
 .endc
 
 .end

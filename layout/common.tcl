@@ -42,6 +42,11 @@ proc layout::read_devices {path} {
         if {[dict exists $sizes m]} {
             error "[lindex $words 0] uses m=, which the layout does not draw"
         }
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                error "[lindex $words 0] has no $key"
+            }
+        }
         set ng [dict get $sizes ng]
         dict set devices [lindex $words 0] [dict create \
             nets [lrange $words 1 4] model [lindex $words 5] ng $ng \

@@ -8,7 +8,7 @@ mkdir -p "$work"
 cp "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
 export PDK=ihp-sg13g2
 
-printf 'corner\tvcm_v\tvdd_v\ttemp_c\twindow_ps\tgm_integral_ff\tgm_over_id\tnoise_uv\tenergy_fj\n'
+printf 'corner\tvcm_v\tvdd_v\ttemp_c\twindow_ps\tgm_integral_ff\tgm_over_id\tnoise_uv\n'
 for corner in "tt 1.2 27" "ss 1.08 125" "ff 1.32 -40"; do
     read -r process vdd temp <<< "$corner"
     for vcm in 0.48 0.72; do
@@ -27,8 +27,8 @@ for corner in "tt 1.2 27" "ss 1.08 125" "ff 1.32 -40"; do
         ( cd "$work" && ngspice -b "$deck" > "$log" 2>&1 ) || { tail "$log" >&2; exit 1; }
         line=$(grep '^result ' "$log") || { echo "integration: no result at $process $vcm" >&2; exit 1; }
         echo "$line" | awk -v p="$process" -v c="$vcm" -v v="$vdd" -v t="$temp" '
-            NF != 6 { exit 1 }
-            { printf "%s\t%s\t%s\t%s\t%.0f\t%.1f\t%.1f\t%.0f\t%.1f\n", p, c, v, t, $2, $3 * 1e15, $4, $5, $6 }' \
+            NF != 5 { exit 1 }
+            { printf "%s\t%s\t%s\t%s\t%.0f\t%.1f\t%.1f\t%.0f\n", p, c, v, t, $2, $3 * 1e15, $4, $5 }' \
             || { echo "integration: garbled result at $process $vcm: $line" >&2; exit 1; }
     done
 done

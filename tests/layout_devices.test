@@ -1,0 +1,44 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout common.tcl]
+set cases [file join $root tests cases]
+
+test devices-read {sizes in microns, fingers and a continued line} -body {
+    set devices [layout::read_devices [file join $cases devices_good.spice]]
+    set first [dict get $devices xm1]
+    set second [dict get $devices xm2]
+    list [dict keys $devices] [dict get $first nets] [dict get $first model] \
+        [format %.3f [dict get $first w]] [format %.3f [dict get $first l]] [dict get $first ng] \
+        [format %.3f [dict get $first finger]] [format %.3f [dict get $second w]] [dict get $second ng]
+} -result {{xm1 xm2} {a b c vss} sg13_lv_nmos 4.000 0.260 2 2.000 1.000 1}
+
+test devices-schematic {the late comparator has 39 devices and 12 pair devices of 2 um fingers} -body {
+    set devices [layout::read_devices [file join $root cells comparator_late.spice]]
+    set pair 0
+    dict for {name sizes} $devices {
+        if {[lindex [dict get $sizes nets] 1] in {inp inn} && [dict get $sizes finger] == 2.0} {
+            incr pair
+        }
+    }
+    list [dict size $devices] $pair
+} -result {39 12}
+
+test devices-multiplied {m= is refused} -body {
+    layout::read_devices [file join $cases devices_multiplied.spice]
+} -returnCodes error -result {xm1 uses m=, which the layout does not draw}
+
+test devices-garbled {a size that is not a number fails} -body {
+    layout::read_devices [file join $cases devices_garbled.spice]
+} -returnCodes error -result {cannot read the size 4q}
+
+test devices-no-length {a device without l fails} -body {
+    layout::read_devices [file join $cases devices_no_length.spice]
+} -returnCodes error -result {xm1 has no l}
+
+test devices-missing-file {a missing schematic fails} -body {
+    layout::read_devices [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests

@@ -49,14 +49,14 @@ where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 
 
 The integral is measured on the schematic by `bash tools/integration.sh` (benches/comparator_late_integration.sp, 0.5 mV input, each corner of the specification at both common modes):
 
-| corner | vcm (V) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) | energy a decision (fJ) |
-|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.48 | 298 | 397 | 13.6 | 204 | 45 |
-| tt, 1.2 V, 27 C | 0.72 | 206 | 283 | 8.1 | 242 | 45 |
-| ss, 1.08 V, 125 C | 0.48 | 376 | 310 | 11.6 | 266 | 33 |
-| ss, 1.08 V, 125 C | 0.72 | 303 | 240 | 7.5 | 303 | 34 |
-| ff, 1.32 V, -40 C | 0.48 | 248 | 485 | 14.4 | 163 | 48 |
-| ff, 1.32 V, -40 C | 0.72 | 163 | 328 | 8.3 | 198 | 38 |
+| corner | vcm (V) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.48 | 298 | 397 | 13.6 | 204 |
+| tt, 1.2 V, 27 C | 0.72 | 206 | 283 | 8.1 | 242 |
+| ss, 1.08 V, 125 C | 0.48 | 376 | 310 | 11.6 | 266 |
+| ss, 1.08 V, 125 C | 0.72 | 303 | 240 | 7.5 | 303 |
+| ff, 1.32 V, -40 C | 0.48 | 248 | 485 | 14.4 | 163 |
+| ff, 1.32 V, -40 C | 0.72 | 163 | 328 | 8.3 | 198 |
 
 The worst figure, 0.30 mV at ss and 0.72 V, leaves 0.1 mV under the late noise row for the latch devices and for a noise factor above one. The noise rows themselves are measured by the noise bench of the comparator release (.noise on the static case and replay in .tran), which is not built yet.
 
