@@ -62,8 +62,8 @@ First review
      - Schematic stage missing from the locked pending list
      - A bench declared before its cell is drawn leaves ROW/schematic uncovered and the verdict becomes FAIL.
      - medium
-     - The locked list holds sar_adc:spec:*/schematic.
-     - The locked list itself. signoff run prints the schematic items of the rows whose cells are not drawn.
+     - The locked list holds ``sar_adc:spec:*/schematic``.
+     - The locked list. With comparator_late drawn and no other cell declared, signoff run found nothing under the row and asked for its removal, so the project's copy drops it. It returns when a cell is declared before its layout.
    * - R9
      - The halved-pair fault may fail nothing
      - A comparator designed at 0.2 mV gives about 0.28 mV with the pair halved, still inside the 0.4 mV row.
@@ -84,35 +84,41 @@ These cases were found by reading the plan and the specification. None of the pa
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 22 30 25 18
+   :widths: 5 20 28 8 22 17
 
    * - No.
      - Finding
      - Failing case
+     - Severity
      - Rule for the part
      - Covered by
    * - S1
      - The offset rows pass offsets outside the +-55 mV box
-     - The locked rows bound mean plus 3 sigma only. A signed offset with mean -20 mV and sigma 15 mV reads +25 mV and passes while samples reach -65 mV, where er(1) exceeds q(1) and DNL fails by several LSB.
+     - The locked rows bound mean plus 3 sigma only. A signed offset with mean -20 mV and sigma 15 mV reads +25 mV and passes while samples reach -65 mV. With the weights 273, 144, 76, 40, 21, 11, 6, 3, 2 and 1, 65 mV gives er(1) = 577 x 0.065 = 37.5 LSB against q(1) = 32, so DNL fails by several LSB.
+     - high
      - The offset bench reports the signed offset. Beside each locked offset row the project adds a row with min = -55 mV on the same figure (mean minus 3 sigma).
      - Not built yet (pending sar_adc:spec:early_offset, sar_adc:spec:late_offset, comparators:offset_mc).
    * - S2
      - The carry-code row tests one major carry
      - The CI form converts only zero and the two codes beside mid-scale. A late-settling second weight at ss that gives 2 LSB at codes 255 and 256 would pass.
+     - high
      - The conversion bench converts both codes of every major carry at every corner. Run time is recovered by merging parallel unit capacitors in the simulated netlist, not by dropping codes.
      - Not built yet (pending sar_adc:spec:carry_codes).
    * - S3
      - The en-switched logic header loses the reset and the switch controls
      - With the logic supply collapsed, the reset acts on unpowered registers, the one-hot chain can wake with two tokens, and switch gates falling to 0 V turn pmos switches on during sleep.
+     - high
      - Reset is held until the switched supply is up. Switch controls, d and done are driven from isolation cells on the permanent vdd, whose leakage is counted in the standby budget.
      - Not built yet (pending cell:sar_logic, sar_adc:spec:standby, stretch:first_conversion).
    * - S4
      - Nothing defines how long d and done stay valid
      - If the decision registers are cleared when clk rises, a done that rises 2 ns before clk at ss gives the hub a 2 ns window, and en low at the end of a burst clears d before it is read.
+     - medium
      - The decisions are copied into output registers at done and held until the next done and through en low. done stays high until the next falling clk edge or en low.
      - Not built yet (pending cell:sar_logic, sar_adc:spec:rate).
    * - S5
      - The planned capacitor array is about twice the area row
      - At 55 mV the weights must sum to at least 572 units, so both sides need 2168 units. At 3 um x 3 um the plates alone take 19,500 um2, and at the 4.2 um pitch the array takes 38,200 um2 against the 20,000 um2 stretch row.
+     - medium
      - The unit study of release 1 reports the array area beside DNL and energy, and chooses unit size, plate shape and legal pitch together, with Cs and the large weights drawn from larger plates.
      - Not built yet (pending convert:loop for the study, stretch:array_area).
