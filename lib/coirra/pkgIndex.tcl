@@ -1,1 +1,2 @@
 package ifneeded coirra::decision 0.1 [list source [file join $dir decision.tcl]]
+package ifneeded coirra::config 0.1 [list source [file join $dir config.tcl]]

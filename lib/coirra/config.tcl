@@ -1,0 +1,327 @@
+package require Tcl 8.6
+package provide coirra::config 0.1
+
+namespace eval ::coirra::config {
+    namespace export read_file corners cells specs
+}
+
+# Reads the part of TOML that the sign-off files use: tables, arrays of tables,
+# strings, numbers, booleans, arrays and inline tables. Anything else is an error.
+# Tables become dicts, arrays of tables lists of dicts, arrays Tcl lists.
+proc ::coirra::config::read_file {path} {
+    if {![file readable $path]} {
+        error "no configuration file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set document [dict create]
+    set table {}
+    set array_table 0
+    set number 0
+    set pending ""
+    set start 0
+    foreach line $lines {
+        incr number
+        set line [strip_comment $line]
+        if {$pending ne ""} {
+            append pending " " $line
+            if {![balanced $pending]} {
+                continue
+            }
+            set line $pending
+            set pending ""
+        } else {
+            set start $number
+        }
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+
+        if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]$} $line -> name]} {
+            set table $name
+            set array_table 1
+            set entries {}
+            if {[dict exists $document $name]} {
+                set entries [dict get $document $name]
+            }
+            lappend entries [dict create]
+            dict set document $name $entries
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z0-9_-]+)\s*\]$} $line -> name]} {
+            if {[dict exists $document $name]} {
+                error "$path:$number: table \[$name\] is defined twice"
+            }
+            set table $name
+            set array_table 0
+            dict set document $name [dict create]
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]} {
+            error "$path:$number: cannot read '$line'"
+        }
+        if {![balanced $text]} {
+            set pending $line
+            continue
+        }
+        if {[catch {value $text} result]} {
+            error "$path:$start: $result"
+        }
+        if {$table eq ""} {
+            set target $document
+        } elseif {$array_table} {
+            set target [lindex [dict get $document $table] end]
+        } else {
+            set target [dict get $document $table]
+        }
+        if {[dict exists $target $key]} {
+            error "$path:$start: key $key is given twice"
+        }
+        dict set target $key $result
+        if {$table eq ""} {
+            set document $target
+        } elseif {$array_table} {
+            set entries [dict get $document $table]
+            lset entries end $target
+            dict set document $table $entries
+        } else {
+            dict set document $table $target
+        }
+    }
+    if {$pending ne ""} {
+        error "$path:$start: unclosed value"
+    }
+    return $document
+}
+
+proc ::coirra::config::strip_comment {line} {
+    set quoted 0
+    set length [string length $line]
+    for {set index 0} {$index < $length} {incr index} {
+        set character [string index $line $index]
+        if {$quoted && $character eq "\\"} {
+            incr index
+        } elseif {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $character eq "#"} {
+            return [string range $line 0 [expr {$index - 1}]]
+        }
+    }
+    return $line
+}
+
+# brackets and braces outside strings are closed
+proc ::coirra::config::balanced {text} {
+    set depth 0
+    set quoted 0
+    set length [string length $text]
+    for {set index 0} {$index < $length} {incr index} {
+        set character [string index $text $index]
+        if {$quoted} {
+            if {$character eq "\\"} {
+                incr index
+            } elseif {$character eq "\""} {
+                set quoted 0
+            }
+        } elseif {$character eq "\""} {
+            set quoted 1
+        } elseif {$character in {[ \{}} {
+            incr depth
+        } elseif {$character in {] \}}} {
+            incr depth -1
+        }
+    }
+    return [expr {$depth <= 0 && !$quoted}]
+}
+
+proc ::coirra::config::value {text} {
+    set index 0
+    set result [parse_value $text index]
+    skip_space $text index
+    if {$index < [string length $text]} {
+        error "unexpected '[string range $text $index end]' after a value"
+    }
+    return $result
+}
+
+proc ::coirra::config::skip_space {text indexName} {
+    upvar 1 $indexName index
+    while {$index < [string length $text] && [string is space [string index $text $index]]} {
+        incr index
+    }
+}
+
+proc ::coirra::config::parse_value {text indexName} {
+    upvar 1 $indexName index
+    skip_space $text index
+    set character [string index $text $index]
+    switch -- $character {
+        "\"" {
+            return [parse_string $text index]
+        }
+        "\[" {
+            incr index
+            set items {}
+            while 1 {
+                skip_space $text index
+                if {[string index $text $index] eq "\]"} {
+                    incr index
+                    return $items
+                }
+                lappend items [parse_value $text index]
+                skip_space $text index
+                set separator [string index $text $index]
+                if {$separator eq ","} {
+                    incr index
+                } elseif {$separator ne "\]"} {
+                    error "expected ',' or '\]' in an array"
+                }
+            }
+        }
+        "\{" {
+            incr index
+            set table [dict create]
+            skip_space $text index
+            if {[string index $text $index] eq "\}"} {
+                incr index
+                return $table
+            }
+            while 1 {
+                skip_space $text index
+                if {![regexp -start $index {\A([A-Za-z0-9_-]+)\s*=} $text match key]} {
+                    error "expected a key in an inline table"
+                }
+                incr index [string length $match]
+                if {[dict exists $table $key]} {
+                    error "key $key is given twice in an inline table"
+                }
+                dict set table $key [parse_value $text index]
+                skip_space $text index
+                set separator [string index $text $index]
+                incr index
+                if {$separator eq "\}"} {
+                    return $table
+                }
+                if {$separator ne ","} {
+                    error "expected ',' or '\}' in an inline table"
+                }
+            }
+        }
+    }
+    if {[regexp -start $index {\A(true|false)(?![A-Za-z0-9_])} $text word]} {
+        incr index [string length $word]
+        return $word
+    }
+    if {[regexp -start $index {\A[-+]?[0-9][0-9_]*(\.[0-9_]+)?([eE][-+]?[0-9]+)?(?![A-Za-z0-9_.])} $text word]} {
+        incr index [string length $word]
+        return [string map {_ "" + ""} $word]
+    }
+    if {$index >= [string length $text]} {
+        error "missing value"
+    }
+    error "cannot read the value '[string range $text $index end]'"
+}
+
+proc ::coirra::config::parse_string {text indexName} {
+    upvar 1 $indexName index
+    incr index
+    set result ""
+    set length [string length $text]
+    while {$index < $length} {
+        set character [string index $text $index]
+        incr index
+        if {$character eq "\""} {
+            return $result
+        }
+        if {$character eq "\\"} {
+            set escape [string index $text $index]
+            incr index
+            switch -- $escape {
+                n {append result \n}
+                t {append result \t}
+                "\"" {append result "\""}
+                "\\" {append result "\\"}
+                default {error "unknown escape \\$escape in a string"}
+            }
+            continue
+        }
+        append result $character
+    }
+    error "unclosed string"
+}
+
+# A configuration and the files it includes, as one list of documents. Included
+# paths are relative to the project's root, the folder above signoff/.
+proc ::coirra::config::documents {path {root ""}} {
+    if {$root eq ""} {
+        set root [file dirname [file dirname [file normalize $path]]]
+    }
+    set document [read_file $path]
+    set result [list $document]
+    if {[dict exists $document include]} {
+        foreach included [dict get $document include] {
+            lappend result {*}[documents [file join $root $included] $root]
+        }
+    }
+    return $result
+}
+
+proc ::coirra::config::collect {path name {root ""}} {
+    set entries {}
+    foreach document [documents $path $root] {
+        if {[dict exists $document $name]} {
+            lappend entries {*}[dict get $document $name]
+        }
+    }
+    return $entries
+}
+
+# corners of a configuration: name, process, vdd, temp, and res and cap where given
+proc ::coirra::config::corners {path {root ""}} {
+    set corners [collect $path corner $root]
+    if {[llength $corners] == 0} {
+        error "$path defines no \[\[corner\]\]"
+    }
+    set names {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a corner in $path has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "corner $name is defined twice in $path"
+        }
+        lappend names $name
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "corner $name has a $key that is not a number"
+            }
+        }
+        if {[dict get $corner vdd] <= 0} {
+            error "corner $name has a supply that is not positive"
+        }
+    }
+    return $corners
+}
+
+proc ::coirra::config::cells {path {root ""}} {
+    set cells {}
+    foreach document [documents $path $root] {
+        if {[dict exists $document library cells]} {
+            lappend cells {*}[dict get $document library cells]
+        }
+    }
+    if {[llength $cells] == 0} {
+        error "$path lists no cells in \[library\]"
+    }
+    return $cells
+}
+
+proc ::coirra::config::specs {path {root ""}} {
+    return [collect $path spec $root]
+}
