@@ -1,0 +1,1 @@
+include = "tests/cases/no_such_file.toml"

@@ -1,0 +1,4 @@
+kind = "analog"
+
+[library]
+cells = ["one"]

@@ -1,0 +1,3 @@
+[library]
+cells = ["one"]
+cells = ["two"]
