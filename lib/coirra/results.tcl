@@ -1,0 +1,366 @@
+package require Tcl 8.6
+package require csv
+package require coirra::config
+package provide coirra::results 0.1
+
+namespace eval ::coirra::results {
+    namespace export read_csv read_tsv net_capacitance coupling render
+}
+
+proc ::coirra::results::read_lines {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set lines [split $text \n]
+    if {[llength $lines] < 2} {
+        error "$what $path has no rows"
+    }
+    return $lines
+}
+
+# rows of a CSV file with a header, as dicts; every row must have every column
+proc ::coirra::results::read_csv {path {required {}}} {
+    set lines [read_lines $path "values file"]
+    set names [::csv::split [lindex $lines 0]]
+    foreach name $required {
+        if {$name ni $names} {
+            error "values file $path has no column $name"
+        }
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $names]} {
+            error "values file $path, line $number: [llength $fields] fields for [llength $names] columns"
+        }
+        set row [dict create]
+        foreach name $names field $fields {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::coirra::results::read_tsv {path} {
+    set lines [read_lines $path "table"]
+    set names [split [lindex $lines 0] \t]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $names]} {
+            error "table $path, line $number: [llength $fields] fields for [llength $names] columns"
+        }
+        lappend rows $fields
+    }
+    return [list $names $rows]
+}
+
+# Wiring capacitance of each net of an extracted netlist, in fF. Magic names the
+# pieces of a net NET__SUFFIX; a coupling capacitor counts on both of its nets.
+proc ::coirra::results::capacitors {path} {
+    set channel [open $path r]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set capacitors {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            error "cannot read the capacitor '$line'"
+        }
+        lassign $words name first second value
+        set farad [farad $value]
+        lappend capacitors [list [net $first] [net $second] [expr {$farad * 1e15}]]
+    }
+    if {[llength $capacitors] == 0} {
+        error "no capacitor in $path"
+    }
+    return $capacitors
+}
+
+proc ::coirra::results::net {piece} {
+    regsub {__.*$} $piece {} net
+    return $net
+}
+
+proc ::coirra::results::farad {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "cannot read the capacitance $text"
+    }
+    if {$suffix eq ""} {
+        return $number
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+proc ::coirra::results::net_capacitance {path} {
+    set totals [dict create]
+    foreach capacitor [capacitors $path] {
+        lassign $capacitor first second value
+        foreach net [lsort -unique [list $first $second]] {
+            set sum [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0.0}]
+            dict set totals $net [expr {$sum + $value}]
+        }
+    }
+    return $totals
+}
+
+proc ::coirra::results::coupling {path first second} {
+    set nets [dict create]
+    set total 0.0
+    foreach capacitor [capacitors $path] {
+        lassign $capacitor a b value
+        dict set nets $a 1
+        dict set nets $b 1
+        if {($a eq $first && $b eq $second) || ($a eq $second && $b eq $first)} {
+            set total [expr {$total + $value}]
+        }
+    }
+    foreach net [list $first $second] {
+        if {![dict exists $nets $net]} {
+            error "net $net has no wiring capacitance in $path"
+        }
+    }
+    return $total
+}
+
+# tables
+
+proc ::coirra::results::limit_text {spec} {
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "at least [dict get $spec min]$unit"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "at most [dict get $spec max]$unit"
+    }
+    return [join $parts ", "]
+}
+
+proc ::coirra::results::number_text {value} {
+    if {![string is double -strict $value]} {
+        error "the figure '$value' is not a number"
+    }
+    if {$value == round($value) && abs($value) < 1e6} {
+        return [format %.0f $value]
+    }
+    return $value
+}
+
+proc ::coirra::results::markdown {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# One line for each corner and parameter set, one column for each row, the limits first.
+proc ::coirra::results::signoff_table {build config names} {
+    set report [file join $build report.json]
+    set values [file join $build spec values.csv]
+    if {![file readable $report]} {
+        error "no report $report"
+    }
+    set channel [open $report r]
+    set json [read $channel]
+    close $channel
+    if {![regexp {"version":\s*"([^"]+)"} $json -> version]
+            || ![regexp {"verdict":\s*"([A-Z]+)"} $json -> verdict]} {
+        error "report $report has no version or verdict"
+    }
+
+    set specs [dict create]
+    foreach spec [::coirra::config::specs $config] {
+        dict set specs [dict get $spec name] $spec
+    }
+    set corners [dict create]
+    foreach corner [::coirra::config::corners $config] {
+        dict set corners [dict get $corner name] $corner
+    }
+    foreach name $names {
+        if {![dict exists $specs $name]} {
+            error "no row $name in $config"
+        }
+    }
+
+    set figures [dict create]
+    set places {}
+    set parameters {}
+    foreach row [read_csv $values {row where value unit netlist}] {
+        set name [dict get $row row]
+        if {$name ni $names} {
+            continue
+        }
+        set where [dict get $row where]
+        if {$where ni $places} {
+            lappend places $where
+        }
+        foreach word [lrange $where 1 end] {
+            if {![regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                error "cannot read the place '$where' in $values"
+            }
+            if {$key ni $parameters} {
+                lappend parameters $key
+            }
+        }
+        dict set figures $name $where [number_text [dict get $row value]]
+        dict set figures $name netlist [dict get $row netlist]
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no figure of row $name in $values"
+        }
+        if {[dict get $figures $name netlist] ne "layout"} {
+            error "row $name was measured on the [dict get $figures $name netlist] netlist, not the extracted one"
+        }
+    }
+
+    set header [list corner {*}$parameters {*}$names]
+    set rows [list [list limit {*}[lrepeat [llength $parameters] ""] \
+        {*}[lmap name $names {limit_text [dict get $specs $name]}]]]
+    foreach where $places {
+        set corner_name [lindex $where 0]
+        if {![dict exists $corners $corner_name]} {
+            error "corner $corner_name of $values is not in $config"
+        }
+        set corner [dict get $corners $corner_name]
+        set line [list "$corner_name, [dict get $corner vdd] V, [dict get $corner temp] C"]
+        set given [dict create]
+        foreach word [lrange $where 1 end] {
+            regexp {^([^=]+)=(.*)$} $word -> key value
+            dict set given $key $value
+        }
+        foreach key $parameters {
+            lappend line [expr {[dict exists $given $key] ? [dict get $given $key] : ""}]
+        }
+        foreach name $names {
+            if {![dict exists $figures $name $where]} {
+                error "row $name has no figure at $where in $values"
+            }
+            lappend line [dict get $figures $name $where]
+        }
+        lappend rows $line
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff $version, extracted netlists, verdict $verdict)." ""]
+    return [concat $lines [markdown $header $rows]]
+}
+
+proc ::coirra::results::integration_table {path} {
+    lassign [read_tsv $path] names rows
+    set headings {
+        corner corner vcm_v {vcm (V)} vdd_v {vdd (V)} temp_c {temp (C)} window_ps {window (ps)}
+        gm_integral_ff {G (fF)} gm_over_id {gm/Id (1/V)} noise_uv {vn, gamma = 1 (uV rms)}
+    }
+    set header [lmap name $names {
+        expr {[dict exists $headings $name] ? [dict get $headings $name] : $name}
+    }]
+    set lines [list "Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.tcl` (schematic netlist)." ""]
+    return [concat $lines [markdown $header $rows]]
+}
+
+proc ::coirra::results::wiring_table {netlist groups} {
+    set totals [net_capacitance $netlist]
+    set rows {}
+    foreach group $groups {
+        set nets [split $group ,]
+        set figures {}
+        foreach net $nets {
+            if {![dict exists $totals $net]} {
+                error "net $net has no wiring capacitance in $netlist"
+            }
+            lappend figures [format %.2f [dict get $totals $net]]
+        }
+        lappend rows [list [join $nets ", "] [join $figures ", "]]
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`." ""]
+    return [concat $lines [markdown {nets {wiring capacitance (fF)}} $rows]]
+}
+
+proc ::coirra::results::coupling_table {netlist source nets} {
+    set rows {}
+    foreach net $nets {
+        lappend rows [list $source $net [format %.3f [coupling $netlist $source $net]]]
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`." ""]
+    return [concat $lines [markdown {from to {coupling capacitance (fF)}} $rows]]
+}
+
+# Replaces every block between a line `<!-- results KIND ARGUMENTS -->` and the
+# next `<!-- end results -->` by the table that KIND makes from the root's build folder.
+proc ::coirra::results::render {document root} {
+    set channel [open $document r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set config [file join $root signoff sar_adc.toml]
+    set build [file join $root build signoff sar_adc]
+    set output {}
+    set inside 0
+    set blocks 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^<!-- results (\S+)(.*) -->$} $line -> kind arguments]} {
+            if {$inside} {
+                error "$document:$number: a results block starts inside another"
+            }
+            set inside 1
+            incr blocks
+            lappend output $line
+            set arguments [string trim $arguments]
+            switch -- $kind {
+                signoff {
+                    set table [signoff_table $build $config $arguments]
+                }
+                integration {
+                    set table [integration_table [file join $root build integration table.tsv]]
+                }
+                wiring {
+                    set table [wiring_table [file join $build netlists [lindex $arguments 0].spice] \
+                        [lrange $arguments 1 end]]
+                }
+                coupling {
+                    set table [coupling_table [file join $build netlists [lindex $arguments 0].spice] \
+                        [lindex $arguments 1] [lrange $arguments 2 end]]
+                }
+                default {
+                    error "$document:$number: unknown kind of results '$kind'"
+                }
+            }
+            lappend output {*}$table
+            continue
+        }
+        if {$line eq "<!-- end results -->"} {
+            if {!$inside} {
+                error "$document:$number: an end of results without a start"
+            }
+            set inside 0
+            lappend output $line
+            continue
+        }
+        if {!$inside} {
+            lappend output $line
+        }
+    }
+    if {$inside} {
+        error "$document: a results block is not closed"
+    }
+    if {$blocks == 0} {
+        error "$document has no results block"
+    }
+    return [join $output \n]
+}

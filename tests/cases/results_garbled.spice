@@ -1,0 +1,3 @@
+.subckt pair a b vss
+Cw0 a b 1.5q
+.ends

@@ -1,0 +1,2 @@
+<!-- results coupling pair a b -->
+an old table

@@ -1,0 +1,2 @@
+<!-- results plot pair -->
+<!-- end results -->
