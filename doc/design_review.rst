@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review, and each case of the second review that held for the plan, has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
+Each finding of the plan's design review, each case of the second review that held for the plan, and each finding of the review of the release 2 plan has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
 
 First review
 ------------
@@ -50,8 +50,8 @@ First review
      - CI time on a 2-core machine
      - Eight extracted conversions at three corners take 60 to 120 minutes on 2 cores.
      - high
-     - A 60-minute budget on 2 cores, the reduced CI form of the conversion bench, and every flow step timed when it first runs.
-     - .ci/run prints the time of each step. The closing note of each issue gives the times of make and signoff run.
+     - A 60-minute budget, the reduced CI form of the conversion bench, and every flow step timed when it first runs. The budget was later set for the 8 cores that CI runs on (C4 below).
+     - .ci/run prints the time of each step. The closing note of each issue gives the times of make and signoff run on 8 and on 2 cores.
    * - R7
      - Decap fill in the SAR logic breaks the standby row
      - About 1100 um2 of decap fill leaks about 57 nA at tt, over the 50 nA row.
@@ -122,3 +122,49 @@ These cases were found by reading the plan and the specification. None of the pa
      - medium
      - The unit study of release 1 reports the array area beside DNL and energy, and chooses unit size, plate shape and legal pitch together, with Cs and the large weights drawn from larger plates.
      - Not built yet (pending convert:loop for the study, stretch:array_area).
+
+Review of the release 2 plan
+----------------------------
+
+These cases were worked on the schematic and the extraction of the late comparator. The rows name the issue that builds the part and the test or run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 8 22 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The static .noise point is in triode
+     - Held at mid-window at ss and 0.72 V, the pair has a Vds of 77 mV against a Vdsat of 242 mV, and its gm is 1.8 to 2.2 times its window average. The static figure read 0.347 mV while a replay from the same densities read 0.514 mV.
+     - high
+     - The static point holds the pair's drains where it is saturated, and the density is integrated over T_eff = G / gm_op from the noiseless .tran. G ends on a fixed differential split of the latch nodes, not on a common-mode crossing.
+     - Not built yet. "Late comparator noise: .noise on the static case and seeded replay in .tran, at every corner" compares the static and the replayed figure at one point as its second simulation (pending sar_adc:spec:late_noise_static, comparators:noise_replay).
+   * - C2
+     - Latch-device densities taken at the static point
+     - At the static point the latch sits at its crowbar trip (gm of xm3 0.081 mS), while its window average is 0.246 mS, so a gate source of 4kT gamma / gm_static injects at least three times the true noise.
+     - high
+     - Every replay source is sized from the gm(t) of the same noiseless .tran (4kT gamma x integral of gm / integral of gm^2). The static figure states that it leaves latch regeneration out.
+     - Not built yet. The same noise issue, with unit tests of the source sizing on a hand-computed gm(t) (pending comparators:noise_replay).
+   * - C3
+     - The replayed figure cannot resolve 0.35 mV from 0.4 mV
+     - trnoise draws anew in every run. With 240 decisions a 0.35 mV design fails the row in 9 % of runs, the halved pair escapes in 34 %, and sources that inject nothing give a sigma of 0, which passes a max row.
+     - high
+     - Seeded trrandom sources, inputs at about +-1.5 times the static figure centred on the offset, decisions for a standard error of 10 %, a fit that fails on separated outcomes and on a sigma far below the static figure, clock edges off the noise grid.
+     - Not built yet. The same noise issue, with fit tests on a behavioural comparator of known noise (pending sar_adc:spec:late_noise).
+   * - C4
+     - The CI time budget of the conversions
+     - At 45 s a conversion, the carry codes take 15 minutes a corner and 51 minutes on the resistive extraction, past the CI budget and the default run limit of signoff.
+     - high
+     - The budget is set for the 8 cores that CI runs on, with 240 core-minutes of carry codes spread over the cores and at most 4 minutes an extracted conversion. A 2-core machine is a known risk, reported and not met by dropping codes.
+     - In part now: .ci/run prints the time of every step, and the closing note of "Repairs of the first review" gives them on 8 and on 2 cores. The rest comes with the timing run of the sequencer and of the conversion bench (pending cell:sar_logic, sar_adc:spec:carry_codes).
+   * - C5
+     - The halved-pair fault is not reliably caught by a noise row
+     - The halved pair raises the noise by 1.30 to 1.40. The replay row lets it escape in about a third of runs for a 0.30 mV design, and the static row catches it at ss only.
+     - high
+     - The fault is aimed at the integration gain G through a characterisation goal that holds G within 10 % of the datasheet value. Halving the pair drops G to 0.51 to 0.59 of its value at every corner.
+     - Not built yet. The [[fault]] entry of the noise issue (pending fault:late_pair_halved).

@@ -29,6 +29,22 @@ Both commands first run tools/setup.sh, which installs the Debian packages that 
 
 `signoff run signoff/sar_adc.toml` judges what `make` has built: DRC, LVS and extraction of every drawn cell, and every row of the specification (signoff/sar_adc.limits.toml, copied unchanged from the locked specification and included by signoff/sar_adc.toml) on the extracted netlists at every corner. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows, cells, faults and views that are not met or not built yet, which CI prints.
 
+## Cells
+
+The cell list of the build and of sign-off is `[library] cells` in signoff/sar_adc.toml.
+
+| cell | schematic | layout | benches | document | state |
+|---|---|---|---|---|---|
+| comparator_late | cells/comparator_late.spice | layout/comparator_late.tcl | benches/comparator_decision.sp | doc/comparator_late.md | drc, lvs and pex pass; decision rows met at every corner; noise and offset rows on signoff/pending |
+| comparator_early | | | | | not drawn yet (signoff/pending) |
+| cdac | | | | | not drawn yet (signoff/pending) |
+| sar_logic | | | | | not drawn yet (signoff/pending) |
+| sar_adc | | | | | not drawn yet (signoff/pending) |
+
+## Results in the documents
+
+Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc and from the integration-gain study in build/integration. Each table names the run that made it.
+
 ## Layout of the repository
 
 | folder | contents |
