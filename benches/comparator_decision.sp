@@ -1,10 +1,12 @@
 comparator decision bench
 
 * clock and inputs: +10m, -1m, +1m, -10m, +1m, -1m, one decision per period
+* periods sets the number of clock pulses, and the post script judges exactly that many
 .param tper=40n
+.param periods=6
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vclk clk 0 pulse(0 {vdd} 10n 100p 100p {tper/2-100p} {tper})
+vclk clk 0 pulse(0 {vdd} 10n 100p 100p {tper/2-100p} {tper} {periods})
 vdiff d 0 pwl(0 10m 40n 10m 40.1n -1m 80n -1m 80.1n 1m 120n 1m 120.1n -10m 160n -10m
 + 160.1n 1m 200n 1m 200.1n -1m 260n -1m)
 einp inp 0 value={vcm + v(d)/2}

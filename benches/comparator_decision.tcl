@@ -2,16 +2,24 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require coirra::decision
 
-if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDD)]} {
-    puts stderr "comparator_decision: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    exit 1
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "comparator_decision: $name is not set"
+        exit 1
+    }
 }
 if {[catch {
+    set periods [::coirra::decision::deck_periods [file join $::env(SIGNOFF_DIR) run.sp]]
     set columns [::coirra::decision::read_table [file join $::env(SIGNOFF_DIR) decision.dat]]
-    set result [::coirra::decision::analyse $columns $::env(SIGNOFF_VDD)]
+    set result [::coirra::decision::analyse $columns $::env(SIGNOFF_VDD) $periods]
 } message]} {
     puts stderr "comparator_decision: $message"
     exit 1
+}
+
+# reasons carry no '=', so signoff reads no figure from them
+foreach reason [dict get $result reasons] {
+    puts "wrong decision in $reason"
 }
 puts "wrong_decisions = [dict get $result wrong_decisions]"
 puts "decision_ns = [format %.4f [dict get $result decision_ns]]"

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide coirra::decision 0.1
 
 namespace eval ::coirra::decision {
-    namespace export read_table analyse
+    namespace export read_table deck_periods analyse
 }
 
 # Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
@@ -23,6 +23,13 @@ proc ::coirra::decision::read_table {path} {
     set count [llength $names]
     set columns [dict create]
     foreach name $names {
+        if {[string is double -strict $name]} {
+            error "waveform file $path has no line of column names"
+        }
+        # without wr_singlescale, wrdata writes a time column before every vector
+        if {[dict exists $columns $name]} {
+            error "waveform file $path repeats column $name"
+        }
         dict set columns $name {}
     }
     set row 1
@@ -40,6 +47,42 @@ proc ::coirra::decision::read_table {path} {
         }
     }
     return $columns
+}
+
+# Number of clock periods that a bench deck drives, from its one .param periods=N.
+proc ::coirra::decision::deck_periods {path} {
+    if {![file readable $path]} {
+        error "no deck $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # continuation lines
+    regsub -all {\n\+} $text { } text
+
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
+            continue
+        }
+        foreach {match name value} [regexp -all -inline {([^\s=]+)\s*=\s*(\{[^\}]*\}|[^\s=]*)} $assignments] {
+            if {[string equal -nocase $name periods]} {
+                lappend values $value
+            }
+        }
+    }
+    if {[llength $values] == 0} {
+        error "deck $path states no period count (.param periods)"
+    }
+    if {[llength $values] > 1} {
+        error "deck $path states the period count [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "deck $path: period count '$value' is not a positive whole number"
+    }
+    return $value
 }
 
 # time at which a rising crossing of level happens first in (start, stop), or "" if none
@@ -87,22 +130,35 @@ proc ::coirra::decision::column {columns name} {
     error "waveform has no column $name"
 }
 
-# Judges every clock period of a comparator run.
+# Judges exactly the given number of clock periods of a comparator run.
 # A decision is right when the latched outputs are at full level with the sign of
 # inp - inn at the rising clock edge, and ready is high, just before the clock falls.
 # Decision time is taken from the rising clock to the rising ready, both at vdd / 2,
 # over the periods whose input lies within small_input of zero.
-proc ::coirra::decision::analyse {columns vdd {small_input 1.5e-3}} {
+proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
     }
+    if {![string is entier -strict $periods] || $periods <= 0} {
+        error "period count '$periods' is not a positive whole number"
+    }
+    set names {clk inp inn outp outn rdy}
     set times [column $columns time]
-    set clk [column $columns clk]
-    set inp [column $columns inp]
-    set inn [column $columns inn]
-    set outp [column $columns outp]
-    set outn [column $columns outn]
-    set rdy [column $columns rdy]
+    foreach name $names {
+        set $name [column $columns $name]
+        if {[llength [set $name]] != [llength $times]} {
+            error "column $name has [llength [set $name]] values against [llength $times] times"
+        }
+    }
+    set sample 0
+    set previous ""
+    foreach time $times {
+        incr sample
+        if {$previous ne "" && $time <= $previous} {
+            error "time does not increase at sample $sample ([format %.6g $time] s after [format %.6g $previous] s)"
+        }
+        set previous $time
+    }
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
@@ -126,35 +182,59 @@ proc ::coirra::decision::analyse {columns vdd {small_input 1.5e-3}} {
         set previous $value
     }
 
-    set periods 0
-    set wrong 0
-    set slowest ""
+    # complete periods, a rise with its fall
+    set edges {}
     foreach rise $rises {
-        set fall ""
         foreach candidate $falls {
             if {$candidate > $rise} {
-                set fall $candidate
+                lappend edges $rise $candidate
                 break
             }
         }
-        if {$fall eq ""} {
-            continue
-        }
-        incr periods
+    }
+    set found [expr {[llength $edges] / 2}]
+    if {$found != $periods} {
+        error "waveform has $found complete clock periods, the deck drives $periods"
+    }
+
+    set wrong 0
+    set reasons {}
+    set slowest ""
+    set index 0
+    foreach {rise fall} $edges {
+        incr index
         set input [expr {[value_at $times $inp $rise] - [value_at $times $inn $rise]}]
         set sample [expr {$fall - 0.02 * ($fall - $rise)}]
-        set p [value_at $times $outp $sample]
-        set n [value_at $times $outn $sample]
-        set ready [value_at $times $rdy $sample]
+        set levels [dict create \
+            outp [value_at $times $outp $sample] \
+            outn [value_at $times $outn $sample] \
+            rdy [value_at $times $rdy $sample]]
         if {$input > 0} {
-            set right [expr {$p >= $high && $n <= $low}]
+            set highs {outp rdy}
+            set lows {outn}
         } elseif {$input < 0} {
-            set right [expr {$n >= $high && $p <= $low}]
+            set highs {outn rdy}
+            set lows {outp}
         } else {
             error "input is zero at the clock edge at [format %.4g $rise] s"
         }
-        if {!$right || $ready < $high} {
+        set misses {}
+        foreach name $highs {
+            set level [dict get $levels $name]
+            if {$level < $high} {
+                lappend misses [format "%s %.3f V under %.3f V (0.9 vdd)" $name $level $high]
+            }
+        }
+        foreach name $lows {
+            set level [dict get $levels $name]
+            if {$level > $low} {
+                lappend misses [format "%s %.3f V over %.3f V (0.1 vdd)" $name $level $low]
+            }
+        }
+        if {[llength $misses] > 0} {
             incr wrong
+            lappend reasons [format "period %d (clock rise at %.3f ns, input %+.3f mV): %s" \
+                $index [expr {$rise * 1e9}] [expr {$input * 1e3}] [join $misses ", "]]
         }
         if {abs($input) <= $small_input} {
             set ready_time [rising $times $rdy $half $rise $fall]
@@ -168,11 +248,9 @@ proc ::coirra::decision::analyse {columns vdd {small_input 1.5e-3}} {
             }
         }
     }
-    if {$periods == 0} {
-        error "no complete clock period in the waveform"
-    }
     if {$slowest eq ""} {
         error "no period with an input within [format %g $small_input] V"
     }
-    return [dict create periods $periods wrong_decisions $wrong decision_ns [expr {$slowest * 1e9}]]
+    return [dict create periods $periods wrong_decisions $wrong reasons $reasons \
+        decision_ns [expr {$slowest * 1e9}]]
 }
