@@ -77,7 +77,7 @@ proc row_of {corner vcm} {
 
 test integration-rows {one row for each corner and common mode} -body {
     list $header [llength $rows]
-} -result [list [join {corner vcm_v vdd_v temp_c window_ps gm_integral_ff gm_over_id noise_uv} \t] 6]
+} -result [list [join {corner vcm_v vdd_v temp_c window_ps gm_integral_ff gm_over_id noise_uv end_common_v} \t] 6]
 
 test integration-table-file {the printed table is the table in build/integration} -body {
     string equal [slurp [file join $work integration.tsv]] $output\n
@@ -163,6 +163,20 @@ test integration-window {each window lasts 50 ps to 1 ns and gm over Id lies bet
     }
     set bad
 } -result {}
+
+# Most of G is gathered early (a window cut to half its length keeps about 0.8
+# of G at ss, 0.72 V), so the end of the window is checked on its own: on and
+# op must average vdd / 2 there.
+test integration-window-end {every window ends with on and op at vdd / 2} -body {
+    set bad {}
+    foreach row $rows {
+        lassign $row corner vcm vdd temp window integral ratio noise end
+        if {abs($end / $vdd - 0.5) > 0.01} {
+            lappend bad "$corner/$vcm $end"
+        }
+    }
+    list [llength $rows] $bad
+} -result {6 {}}
 
 # Hand estimate of G at ss, 1.08 V, 125 C, vcm 0.72 V, from two operating
 # points of the cell's own devices, G_hand = (gm/Id) x (Cx x vdd + Con x vdd / 2).
@@ -333,15 +347,15 @@ test integration-run-garbled {a log with a garbled result line fails the tool} -
     with_ngspice "cat '[file join $cases integration_garbled.txt]'" {
         run_tool -work $folder
     }
-} -result [list 1 "integration: tt_0.48: garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s  gm_integral_s  id_integral_c', see [file join $scratch garbled tt_0.48.log]"]
+} -result [list 1 "integration: tt_0.48: garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s  gm_integral_s  id_integral_c  end_common_v', see [file join $scratch garbled tt_0.48.log]"]
 
 test integration-log-good {a whole log gives the figures of its result line} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_good.txt]]
-} -result {corner ss temp_c 125.000000 vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14}
+} -result {corner ss temp_c 125.000000 vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14 end_common_v 0.54}
 
 test integration-log-row {a row of the table from a log} -body {
     ::coirra::integration::row [::coirra::integration::read_log [slurp [file join $cases integration_good.txt]]]
-} -result {ss 0.72 1.08 125 303 239.7 7.5 303}
+} -result {ss 0.72 1.08 125 303 239.7 7.5 303 0.540}
 
 test integration-log-no-result {a log cut before its result line fails} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_no_result.txt]]
@@ -349,7 +363,7 @@ test integration-log-no-result {a log cut before its result line fails} -body {
 
 test integration-log-garbled {a result line with failed measurements fails} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_garbled.txt]]
-} -returnCodes error -result {garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s  gm_integral_s  id_integral_c'}
+} -returnCodes error -result {garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s  gm_integral_s  id_integral_c  end_common_v'}
 
 test integration-log-no-temperature {a log without the analysis temperature fails} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_no_temp.txt]]
@@ -372,7 +386,7 @@ test integration-log-two-results {a log with two result lines fails} -body {
 
 test integration-log-nan {a result that is not a number fails} -body {
     ::coirra::integration::read_log [string map {2.39665E-13 nan} $good]
-} -returnCodes error -result {garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s nan id_integral_c 3.20283E-14'}
+} -returnCodes error -result {garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s nan id_integral_c 3.20283E-14 end_common_v 0.54'}
 
 test integration-log-garbled-temperature {an analysis temperature that is not a number fails} -body {
     ::coirra::integration::read_log [string map {"TEMP = 125.000000" "TEMP = 125.0.0"} $good]
@@ -382,7 +396,7 @@ test integration-log-window-zero {a window of zero fails and the shortest positi
     set zero [catch {::coirra::integration::read_log [string map {3.02906E-10 0.0} $good]} message]
     set small [::coirra::integration::read_log [string map {3.02906E-10 1e-300} $good]]
     list $zero $message [dict get $small window_s]
-} -result {1 {result line with a window_s that is not positive: 'result vdd_v 1.08 vcm_v 0.72 window_s 0.0 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14'} 1e-300}
+} -result {1 {result line with a window_s that is not positive: 'result vdd_v 1.08 vcm_v 0.72 window_s 0.0 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14 end_common_v 0.54'} 1e-300}
 
 test integration-deck-sections {a corner without res and cap loads the typical sections, and its params are set} -body {
     set devices {inp {{xm1a sg13_lv_nmos}} inn {{xm2a sg13_lv_nmos}}}

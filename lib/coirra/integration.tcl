@@ -4,7 +4,7 @@ package provide coirra::integration 0.1
 
 namespace eval ::coirra::integration {
     namespace export main deck read_log input_devices
-    variable columns {corner vcm_v vdd_v temp_c window_ps gm_integral_ff gm_over_id noise_uv}
+    variable columns {corner vcm_v vdd_v temp_c window_ps gm_integral_ff gm_over_id noise_uv end_common_v}
     variable common_modes {0.48 0.72}
     variable boltzmann 1.380649e-23
     variable cell comparator_late
@@ -136,10 +136,11 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         "let half = supply / 2" \
         "meas tran t_clock when v(clk)=\$&half rise=1" \
         "meas tran t_end when common=\$&half fall=1" \
+        "meas tran end_common find common at=t_end" \
         "meas tran gm_integral integ gm_side from=t_clock to=t_end" \
         "meas tran id_integral integ id_side from=t_clock to=t_end" \
         "let window = t_end - t_clock" \
-        "echo \"result vdd_v \$&supply vcm_v \$&input_common window_s \$&window gm_integral_s \$&gm_integral id_integral_c \$&id_integral\"" \
+        "echo \"result vdd_v \$&supply vcm_v \$&input_common window_s \$&window gm_integral_s \$&gm_integral id_integral_c \$&id_integral end_common_v \$&end_common\"" \
         ".endc" \
         "" \
         ".end" \
@@ -182,7 +183,7 @@ proc ::coirra::integration::read_log {text} {
     }
     set line [string trim [lindex $lines 0]]
     set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    set keys {vdd_v vcm_v window_s gm_integral_s id_integral_c}
+    set keys {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}
     if {[llength $words] != 2 * [llength $keys]} {
         error "garbled result line '$line'"
     }
@@ -213,7 +214,8 @@ proc ::coirra::integration::row {result} {
         [format %.0f [expr {1e12 * $window_s}]] \
         [format %.1f [expr {1e15 * $gm_integral_s}]] \
         [format %.1f [expr {$gm_integral_s / $id_integral_c}]] \
-        [format %.0f $noise]]
+        [format %.0f $noise] \
+        [format %.3f $end_common_v]]
 }
 
 proc ::coirra::integration::start {work name} {
