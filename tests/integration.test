@@ -161,8 +161,8 @@ test integration-window {each window lasts 50 ps to 1 ns and gm over Id lies bet
             lappend bad $corner/$vcm
         }
     }
-    set bad
-} -result {}
+    list [llength $rows] $bad
+} -result {6 {}}
 
 # Most of G is gathered early (a window cut to half its length keeps about 0.8
 # of G at ss, 0.72 V), so the end of the window is checked on its own: on and
