@@ -182,18 +182,20 @@ test integration-window-end {every window ends with on and op at vdd / 2} -body 
 # points of the cell's own devices, G_hand = (gm/Id) x (Cx x vdd + Con x vdd / 2).
 #
 # gm/Id, integration phase: with clk high the tail sits near 0.2 V, so the pair
-# has 0.5 V of gate drive against a threshold near 0.4 V at ss and 125 C, which
-# is moderate inversion. The weak-inversion bound 1 / (n kT/q) is 22 /V (n = 1.3,
-# kT/q = 34.3 mV) and the square law gives 2 / 0.1 V = 20 /V; between the two,
-# about 9 /V. The drains are held at 3/4 vdd (0.81 V), 0.6 V above the tail and
-# well past the saturation voltage of about 0.2 V.
+# has 0.51 V of gate drive against a threshold near 0.36 V at ss and 125 C. The
+# weak-inversion bound 1 / (n kT/q) is 22 /V (n = 1.3, kT/q = 34.3 mV) and the
+# square law gives 2 / 0.15 V = 13 /V; moderate inversion and velocity
+# saturation at l = 0.26 um put it below both, at about 9 /V. The drains are
+# held at 3/4 vdd (0.81 V), 0.6 V above the tail and well past the saturation
+# voltage of about 0.2 V.
 #
-# Cx, reset: six input drains of two 2 um fingers sharing one drain, about
-# 1.9 fF of overlap and fringe and 0.7 fF of junction each (15.6 fF), the source
-# of xm3 (2 um, 1.8 fF) and the drain of xm9 (1 um, 1.2 fF), so about 19 fF.
-# Con, reset: drains of xm3, xm5 and xm7 (1.8, 1.8 and 1.2 fF), gates of xm4 and
-# xm6 (2 um, about 2.4 and 2.1 fF) and of the buffer xm11, xm12 (about 1 fF
-# each), so about 11 fF.
+# Cx and Con, reset: each terminal on the node adds its intrinsic, overlap and
+# junction capacitance. Cx holds six input drains of two 2 um fingers sharing
+# one drain, about 1.9 fF of overlap and fringe and 0.7 fF of junction each
+# (15.6 fF), the source of xm3 (2 um, 1.8 fF) and the drain of xm9 (1 um,
+# 1.2 fF), so about 19 fF. Con holds the drains of xm3, xm5 and xm7 (1.8, 1.8 and
+# 1.2 fF), the gates of xm4 and xm6 (2 um, about 2.5 and 2.1 fF) and those of the
+# buffer xm11 and xm12 (about 1 fF each), so about 11 fF.
 #
 # Q = 19 fF x 1.08 V + 11 fF x 0.54 V = 26.5 fC and G_hand = 9 x 26.5 fC, about
 # 240 fF. The measured G must lie within 0.7 to 1.4 of G_hand, so a G of twice or
@@ -334,6 +336,22 @@ test integration-run-fails {a run whose ngspice exits non-zero fails the tool} -
     }
     list $status [lindex [split $message \n] 0] [llength [split $message \n]]
 } -result [list 1 "integration: tt_0.48: ngspice failed (exit 1), see [file join $scratch failed tt_0.48.log]" 2]
+
+test integration-jobs-one {one job at a time runs every deck} -body {
+    set folder [file join $scratch one]
+    with_ngspice "cat '[file join $cases integration_good.txt]'" {
+        lassign [run_tool -jobs 1 -work $folder] status table
+    }
+    list $status [llength [split $table \n]] [lsort [glob -tails -directory $folder *.log]]
+} -result {0 7 {ff_0.48.log ff_0.72.log ss_0.48.log ss_0.72.log tt_0.48.log tt_0.72.log}}
+
+test integration-no-ngspice {a missing ngspice fails the tool} -body {
+    set folder [file join $scratch empty_path]
+    file mkdir $folder
+    set status [catch {exec env PATH=$folder [info nameofexecutable] $tool -work $folder 2>@1} message]
+    regsub {\nchild process exited abnormally$} $message {} message
+    list $status $message
+} -result {1 {integration: tt_0.48: ngspice did not start: couldn't execute "ngspice": no such file or directory}}
 
 test integration-run-no-result {a log without its result line fails the tool} -body {
     set folder [file join $scratch noresult]
