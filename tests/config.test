@@ -95,4 +95,18 @@ test config-no-cells {a file without a cell list fails} -body {
     ::coirra::config::cells [case config_included.toml] $root
 } -returnCodes error -match glob -result {*config_included.toml lists no cells in \[library\]}
 
+test config-quoted-supply {a supply written as a string fails} -body {
+    ::coirra::config::corners [case config_quoted_supply.toml] $root
+} -returnCodes error -result {corner tt has a vdd that is not a number}
+
+test config-table-then-array {a table and an array of tables of one name fail} -body {
+    ::coirra::config::read_file [case config_table_then_array.toml]
+} -returnCodes error -match glob -result {*config_table_then_array.toml:4: corner is already a table or a key, not an array of tables}
+
+test config-numbers-kept {a number keeps its text and a quoted number stays a string} -body {
+    set typed [::coirra::config::read_typed [case config_quoted_supply.toml]]
+    set corner [lindex [dict get $typed corner] 1 0]
+    list [dict get $corner vdd] [dict get $corner temp]
+} -result {{string 1.2} {number 27}}
+
 cleanupTests

@@ -9,6 +9,12 @@ namespace eval ::coirra::config {
 # strings, numbers, booleans, arrays and inline tables. Anything else is an error.
 # Tables become dicts, arrays of tables lists of dicts, arrays Tcl lists.
 proc ::coirra::config::read_file {path} {
+    return [plain [read_typed $path]]
+}
+
+# The same document with every value tagged by its kind: {string TEXT}, {number N},
+# {boolean B}, {array ITEMS}, {table DICT}, and {tables DICTS} for an array of tables.
+proc ::coirra::config::read_typed {path} {
     if {![file readable $path]} {
         error "no configuration file $path"
     }
@@ -18,7 +24,6 @@ proc ::coirra::config::read_file {path} {
 
     set document [dict create]
     set table {}
-    set array_table 0
     set number 0
     set pending ""
     set start 0
@@ -41,23 +46,24 @@ proc ::coirra::config::read_file {path} {
         }
 
         if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]$} $line -> name]} {
-            set table $name
-            set array_table 1
             set entries {}
             if {[dict exists $document $name]} {
-                set entries [dict get $document $name]
+                lassign [dict get $document $name] kind entries
+                if {$kind ne "tables"} {
+                    error "$path:$number: $name is already a table or a key, not an array of tables"
+                }
             }
             lappend entries [dict create]
-            dict set document $name $entries
+            dict set document $name [list tables $entries]
+            set table $name
             continue
         }
         if {[regexp {^\[\s*([A-Za-z0-9_-]+)\s*\]$} $line -> name]} {
             if {[dict exists $document $name]} {
-                error "$path:$number: table \[$name\] is defined twice"
+                error "$path:$number: $name is defined twice"
             }
+            dict set document $name [list table [dict create]]
             set table $name
-            set array_table 0
-            dict set document $name [dict create]
             continue
         }
         if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]} {
@@ -71,30 +77,52 @@ proc ::coirra::config::read_file {path} {
             error "$path:$start: $result"
         }
         if {$table eq ""} {
-            set target $document
-        } elseif {$array_table} {
-            set target [lindex [dict get $document $table] end]
-        } else {
-            set target [dict get $document $table]
+            if {[dict exists $document $key]} {
+                error "$path:$start: key $key is given twice"
+            }
+            dict set document $key $result
+            continue
         }
+        lassign [dict get $document $table] kind payload
+        set target [expr {$kind eq "tables" ? [lindex $payload end] : $payload}]
         if {[dict exists $target $key]} {
             error "$path:$start: key $key is given twice"
         }
         dict set target $key $result
-        if {$table eq ""} {
-            set document $target
-        } elseif {$array_table} {
-            set entries [dict get $document $table]
-            lset entries end $target
-            dict set document $table $entries
+        if {$kind eq "tables"} {
+            lset payload end $target
         } else {
-            dict set document $table $target
+            set payload $target
         }
+        dict set document $table [list $kind $payload]
     }
     if {$pending ne ""} {
         error "$path:$start: unclosed value"
     }
     return $document
+}
+
+# a document or value without its tags
+proc ::coirra::config::plain {document} {
+    return [dict map {key value} $document {untag $value}]
+}
+
+proc ::coirra::config::untag {value} {
+    lassign $value kind payload
+    switch -- $kind {
+        array {
+            return [lmap item $payload {untag $item}]
+        }
+        table {
+            return [plain $payload]
+        }
+        tables {
+            return [lmap entry $payload {plain $entry}]
+        }
+        default {
+            return $payload
+        }
+    }
 }
 
 proc ::coirra::config::strip_comment {line} {
@@ -160,7 +188,7 @@ proc ::coirra::config::parse_value {text indexName} {
     set character [string index $text $index]
     switch -- $character {
         "\"" {
-            return [parse_string $text index]
+            return [list string [parse_string $text index]]
         }
         "\[" {
             incr index
@@ -169,7 +197,7 @@ proc ::coirra::config::parse_value {text indexName} {
                 skip_space $text index
                 if {[string index $text $index] eq "\]"} {
                     incr index
-                    return $items
+                    return [list array $items]
                 }
                 lappend items [parse_value $text index]
                 skip_space $text index
@@ -187,7 +215,7 @@ proc ::coirra::config::parse_value {text indexName} {
             skip_space $text index
             if {[string index $text $index] eq "\}"} {
                 incr index
-                return $table
+                return [list table $table]
             }
             while 1 {
                 skip_space $text index
@@ -203,7 +231,7 @@ proc ::coirra::config::parse_value {text indexName} {
                 set separator [string index $text $index]
                 incr index
                 if {$separator eq "\}"} {
-                    return $table
+                    return [list table $table]
                 }
                 if {$separator ne ","} {
                     error "expected ',' or '\}' in an inline table"
@@ -213,11 +241,11 @@ proc ::coirra::config::parse_value {text indexName} {
     }
     if {[regexp -start $index {\A(true|false)(?![A-Za-z0-9_])} $text word]} {
         incr index [string length $word]
-        return $word
+        return [list boolean $word]
     }
     if {[regexp -start $index {\A[-+]?[0-9][0-9_]*(\.[0-9_]+)?([eE][-+]?[0-9]+)?(?![A-Za-z0-9_.])} $text word]} {
         incr index [string length $word]
-        return [string map {_ "" + ""} $word]
+        return [list number [string map {_ "" + ""} $word]]
     }
     if {$index >= [string length $text]} {
         error "missing value"
@@ -259,21 +287,26 @@ proc ::coirra::config::documents {path {root ""}} {
     if {$root eq ""} {
         set root [file dirname [file dirname [file normalize $path]]]
     }
-    set document [read_file $path]
+    set document [read_typed $path]
     set result [list $document]
     if {[dict exists $document include]} {
-        foreach included [dict get $document include] {
+        foreach included [untag [dict get $document include]] {
             lappend result {*}[documents [file join $root $included] $root]
         }
     }
     return $result
 }
 
+# the entries of one array of tables over a configuration and its includes, still tagged
 proc ::coirra::config::collect {path name {root ""}} {
     set entries {}
     foreach document [documents $path $root] {
         if {[dict exists $document $name]} {
-            lappend entries {*}[dict get $document $name]
+            lassign [dict get $document $name] kind payload
+            if {$kind ne "tables"} {
+                error "$name in $path is not an array of tables"
+            }
+            lappend entries {*}$payload
         }
     }
     return $entries
@@ -286,34 +319,39 @@ proc ::coirra::config::corners {path {root ""}} {
         error "$path defines no \[\[corner\]\]"
     }
     set names {}
+    set result {}
     foreach corner $corners {
-        foreach key {name process vdd temp} {
+        foreach {key kind} {name string process string vdd number temp number} {
             if {![dict exists $corner $key]} {
                 error "a corner in $path has no $key"
             }
+            if {[lindex [dict get $corner $key] 0] ne $kind} {
+                set label [expr {[dict exists $corner name] ? [untag [dict get $corner name]] : "?"}]
+                error "corner $label has a $key that is not a $kind"
+            }
         }
+        set corner [plain $corner]
         set name [dict get $corner name]
         if {$name in $names} {
             error "corner $name is defined twice in $path"
         }
         lappend names $name
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "corner $name has a $key that is not a number"
-            }
-        }
         if {[dict get $corner vdd] <= 0} {
             error "corner $name has a supply that is not positive"
         }
+        lappend result $corner
     }
-    return $corners
+    return $result
 }
 
 proc ::coirra::config::cells {path {root ""}} {
     set cells {}
     foreach document [documents $path $root] {
-        if {[dict exists $document library cells]} {
-            lappend cells {*}[dict get $document library cells]
+        if {[dict exists $document library]} {
+            set library [untag [dict get $document library]]
+            if {[dict exists $library cells]} {
+                lappend cells {*}[dict get $library cells]
+            }
         }
     }
     if {[llength $cells] == 0} {
@@ -323,5 +361,5 @@ proc ::coirra::config::cells {path {root ""}} {
 }
 
 proc ::coirra::config::specs {path {root ""}} {
-    return [collect $path spec $root]
+    return [lmap spec [collect $path spec $root] {plain $spec}]
 }

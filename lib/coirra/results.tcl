@@ -265,6 +265,7 @@ proc ::coirra::results::integration_table {path} {
     set headings {
         corner corner vcm_v {vcm (V)} vdd_v {vdd (V)} temp_c {temp (C)} window_ps {window (ps)}
         gm_integral_ff {G (fF)} gm_over_id {gm/Id (1/V)} noise_uv {vn, gamma = 1 (uV rms)}
+        end_common_v {latch common mode at the end (V)}
     }
     set header [lmap name $names {
         expr {[dict exists $headings $name] ? [dict get $headings $name] : $name}
@@ -327,7 +328,7 @@ proc ::coirra::results::render {document root} {
                     set table [signoff_table $build $config $arguments]
                 }
                 integration {
-                    set table [integration_table [file join $root build integration table.tsv]]
+                    set table [integration_table [file join $root build integration integration.tsv]]
                 }
                 wiring {
                     set table [wiring_table [file join $build netlists [lindex $arguments 0].spice] \
