@@ -1,0 +1,7 @@
+package require tcltest
+namespace import ::tcltest::*
+
+test sample-one {one passes} -body {expr {1 + 1}} -result 2
+error "sample file stops here"
+
+cleanupTests

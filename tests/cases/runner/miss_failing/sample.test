@@ -1,0 +1,8 @@
+package require tcltest
+namespace import ::tcltest::*
+
+test sample-one {one passes} -body {expr {1 + 1}} -result 2
+test sample-wrong {one fails} -body {expr {1 + 1}} -result 3
+test sample-error {one raises an error} -body {error broken} -result {}
+
+cleanupTests
