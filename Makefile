@@ -5,18 +5,24 @@ export PDK_ROOT PDK
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG = signoff/sar_adc.toml
 
-CELLS = comparator_late
+# The cell list is the [library] list of the configuration. It is read on first
+# use only, so that set-up can install tclsh before anything needs it.
+CELLS = $(eval CELLS := $$(read_cells))$(CELLS)
+read_cells = $(shell tclsh tools/cells.tcl $(CONFIG))$(if $(filter 0,$(.SHELLSTATUS)),,$(error tools/cells.tcl cannot give the cell list of $(CONFIG)))
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all setup layout test unit signoff clean
+.SECONDEXPANSION:
 
-all: setup layout
+all: setup
+	@$(MAKE) --no-print-directory layout
 
 setup:
 	bash tools/setup.sh
 
-layout: $(GDS)
+layout: $$(GDS)
 
 build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 	mkdir -p build/gds build/mag/$*
@@ -31,7 +37,7 @@ unit:
 	tclsh tests/all.tcl
 
 signoff: layout
-	signoff run signoff/sar_adc.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -1,0 +1,141 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require coirra::config
+
+# a scratch copy of what make layout reads
+proc copy_sources {} {
+    set copy [exec mktemp -d]
+    foreach folder {layout cells tools lib signoff} {
+        file mkdir [file join $copy $folder]
+    }
+    file copy [file join $::root Makefile] $copy
+    file copy [file join $::root lib coirra] [file join $copy lib]
+    foreach path [concat [glob -directory [file join $::root layout] *.tcl] \
+            [glob -directory [file join $::root cells] *.spice] \
+            [glob -directory [file join $::root signoff] *.toml]] {
+        file copy $path [file join $copy [file tail [file dirname $path]]]
+    }
+    file copy [file join $::root tools cells.tcl] [file join $copy tools]
+    return $copy
+}
+
+# exit code and output of a command
+proc run {args} {
+    set channel [open |[list {*}$args 2>@1] r]
+    set output [read $channel]
+    set code 0
+    if {[catch {close $channel} message options]} {
+        set code -1
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind eq "CHILDSTATUS"} {
+            set code $status
+        }
+    }
+    return [list $code $output]
+}
+
+# generators in the order make would run them
+proc generators {folder} {
+    lassign [run make -C $folder -nB layout] code output
+    if {$code != 0} {
+        error "make -nB layout failed: $output"
+    }
+    set names {}
+    foreach {match name} [regexp -all -inline {/layout/(\w+)\.tcl < /dev/null} $output] {
+        lappend names $name
+    }
+    return $names
+}
+
+proc replace_in {path from to} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "$path does not hold '$from'"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}
+
+test build-cells-same {make builds the [library] cells of signoff/sar_adc.toml} -body {
+    set expected [::coirra::config::cells [file join $root signoff sar_adc.toml]]
+    list [expr {[generators $root] eq $expected}] [llength $expected]
+} -result {1 1}
+
+test build-cells-follow {a cell added to the configuration is built by make, in its order} -setup {
+    set copy [copy_sources]
+} -body {
+    foreach {folder extension} {layout tcl cells spice} {
+        file copy [file join $copy $folder comparator_late.$extension] [file join $copy $folder comparator_copy.$extension]
+    }
+    replace_in [file join $copy signoff sar_adc.toml] {cells = ["comparator_late"]} {cells = ["comparator_copy", "comparator_late"]}
+    generators $copy
+} -cleanup {
+    file delete -force $copy
+} -result {comparator_copy comparator_late}
+
+test build-cells-empty {an empty cell list stops make with the reader's message} -setup {
+    set copy [copy_sources]
+} -body {
+    replace_in [file join $copy signoff sar_adc.toml] {cells = ["comparator_late"]} {cells = []}
+    lassign [run make -C $copy layout] code output
+    list $code [string match "*cells: signoff/sar_adc.toml lists no cells in \\\[library\\\]*" $output] \
+        [string match "*tools/cells.tcl cannot give the cell list of signoff/sar_adc.toml*" $output] \
+        [file exists [file join $copy build]]
+} -cleanup {
+    file delete -force $copy
+} -result {2 1 1 0}
+
+test build-cells-garbled {a configuration that cannot be read stops make} -setup {
+    set copy [copy_sources]
+} -body {
+    replace_in [file join $copy signoff sar_adc.toml] {cells = ["comparator_late"]} {cells = ["comparator_late"}
+    lassign [run make -C $copy layout] code output
+    list $code [string match "*cells: signoff/sar_adc.toml:*: *" $output] \
+        [string match "*tools/cells.tcl cannot give the cell list*" $output]
+} -cleanup {
+    file delete -force $copy
+} -result {2 1 1}
+
+test build-cells-missing {a missing configuration stops make} -setup {
+    set copy [copy_sources]
+} -body {
+    file delete [file join $copy signoff sar_adc.toml]
+    lassign [run make -C $copy layout] code output
+    list $code [string match "*cells: no configuration file signoff/sar_adc.toml*" $output]
+} -cleanup {
+    file delete -force $copy
+} -result {2 1}
+
+test build-cells-reader {the reader prints the cells on one line} -body {
+    run tclsh [file join $root tools cells.tcl] [file join $root signoff sar_adc.toml]
+} -result [list 0 "comparator_late\n"]
+
+test build-cells-word {a cell name that is not a plain word fails} -setup {
+    set copy [copy_sources]
+} -body {
+    replace_in [file join $copy signoff sar_adc.toml] {cells = ["comparator_late"]} {cells = ["comparator late"]}
+    run tclsh [file join $copy tools cells.tcl] [file join $copy signoff sar_adc.toml]
+} -cleanup {
+    file delete -force $copy
+} -match glob -result {1 {cells: */signoff/sar_adc.toml lists the cell 'comparator late', which is not a plain word*}}
+
+test build-cells-twice {a cell listed twice fails} -setup {
+    set copy [copy_sources]
+} -body {
+    replace_in [file join $copy signoff sar_adc.toml] {cells = ["comparator_late"]} {cells = ["comparator_late", "comparator_late"]}
+    run tclsh [file join $copy tools cells.tcl] [file join $copy signoff sar_adc.toml]
+} -cleanup {
+    file delete -force $copy
+} -match glob -result {1 {cells: */signoff/sar_adc.toml lists the cell comparator_late twice*}}
+
+test build-cells-usage {the reader wants exactly one configuration} -body {
+    run tclsh [file join $root tools cells.tcl]
+} -result [list 1 "usage: tclsh tools/cells.tcl signoff/NAME.toml\n"]
+
+cleanupTests
