@@ -14,6 +14,7 @@ read_cells = $(shell tclsh tools/cells.tcl $(CONFIG))$(if $(filter 0,$(.SHELLSTA
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all setup layout test unit signoff clean
+.DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: setup
@@ -24,12 +25,20 @@ setup:
 
 layout: $$(GDS)
 
+# Magic exits 0 when its script stops on an error. The generator prints the
+# marker just before it quits, and only that line shows that it ran to the end.
 build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 	mkdir -p build/gds build/mag/$*
 	rm -f $@
-	cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
-		|| { tail -30 magic.log; exit 1; }
-	test -s $@ || { tail -30 build/mag/$*/magic.log; exit 1; }
+	@echo "magic layout/$*.tcl"
+	@cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -qx 'generated $*' magic.log || [ ! -s $(CURDIR)/$@ ]; then \
+		tail -20 magic.log; \
+		rm -f $(CURDIR)/$@; \
+		echo "layout/$*.tcl did not run to its end (Magic exit $$status), see build/mag/$*/magic.log" >&2; \
+		exit 1; \
+	fi
 
 test: setup unit signoff
 

@@ -385,4 +385,5 @@ layout::pin vss m1 [expr {-$half_width + 0.1}] 0.02 [expr {$half_width - 0.1}] 0
 save comparator_late
 gds write $output
 puts "cell [format %.2f [expr {2 * $half_width}]] x [format %.2f $cell_top] um"
+puts "generated comparator_late"
 quit -noprompt

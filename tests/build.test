@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require coirra::config
+set faults [file join $root tests faults]
 
 # a scratch copy of what make layout reads
 proc copy_sources {} {
@@ -137,5 +138,33 @@ test build-cells-twice {a cell listed twice fails} -setup {
 test build-cells-usage {the reader wants exactly one configuration} -body {
     run tclsh [file join $root tools cells.tcl]
 } -result [list 1 "usage: tclsh tools/cells.tcl signoff/NAME.toml\n"]
+
+test build-layout {an unchanged copy builds every layout, and a second make finds it up to date} -setup {
+    set copy [copy_sources]
+} -body {
+    lassign [run make -C $copy layout] first output
+    set gds [file join $copy build gds comparator_late.gds]
+    lassign [run make -C $copy layout] second again
+    list $first [expr {[file size $gds] > 0}] $second [string match "*Nothing to be done for 'layout'*" $again]
+} -cleanup {
+    file delete -force $copy
+} -result {0 1 0 1}
+
+test build-generator-error {an error after gds write fails make, names the generator and leaves no GDS} -setup {
+    set copy [copy_sources]
+} -body {
+    lassign [run patch -p1 -d $copy -i [file join $faults generator_error_after_write.patch]] patched
+    lassign [run make -C $copy layout] first output
+    set gds [file join $copy build gds comparator_late.gds]
+    set left [file exists $gds]
+    lassign [run make -C $copy layout] second again
+    list $patched $first \
+        [string match "*layout/comparator_late.tcl did not run to its end (Magic exit 0)*" $output] \
+        [string match {*invalid command name "no_such_command"*} $output] \
+        $left $second [string match "*layout/comparator_late.tcl did not run to its end*" $again] \
+        [file exists $gds]
+} -cleanup {
+    file delete -force $copy
+} -result {0 2 1 1 0 2 1 0}
 
 cleanupTests
