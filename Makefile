@@ -13,6 +13,11 @@ CELLS = $(eval CELLS := $$(read_cells))$(CELLS)
 read_cells = $(shell tclsh tools/cells.tcl $(CONFIG))$(if $(filter 0,$(.SHELLSTATUS)),,$(error tools/cells.tcl cannot give the cell list of $(CONFIG)))
 GDS = $(CELLS:%=build/gds/%.gds)
 
+# step name, command: runs it, prints its exit code and time, and sets status to 1 on failure
+step = start=$$(date +%s); $(2); result=$$?; \
+	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
+	[ $$result -eq 0 ] || status=1
+
 .PHONY: all setup layout test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -40,7 +45,18 @@ build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 		exit 1; \
 	fi
 
-test: setup unit signoff
+# signoff runs whatever the unit tests gave; set-up must work for anything to start
+test:
+	@status=0; \
+	$(call step,setup,bash tools/setup.sh); \
+	if [ $$status -ne 0 ]; then \
+		echo "make test: set-up failed, so the layouts, unit tests and signoff run are not started" >&2; \
+		exit 1; \
+	fi; \
+	$(call step,layout,$(MAKE) --no-print-directory layout); \
+	$(call step,unit,tclsh tests/all.tcl); \
+	$(call step,signoff,signoff run $(CONFIG)); \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl
