@@ -14,6 +14,33 @@ test devices-read {sizes in microns, fingers and a continued line} -body {
         [format %.3f [dict get $first finger]] [format %.3f [dict get $second w]] [dict get $second ng]
 } -result {{xm1 xm2} {a b c vss} sg13_lv_nmos 4.000 0.260 2 2.000 1.000 1}
 
+test devices-one-finger {the finger of a single-finger device is its whole width, with or without ng} -body {
+    set devices [layout::read_devices [file join $cases devices_suffixes.spice]]
+    set result {}
+    foreach name {xm1 xm2} {
+        set sizes [dict get $devices $name]
+        lappend result [dict get $sizes ng] [format %.3f [dict get $sizes w]] \
+            [format %.3f [dict get $sizes finger]] [format %.3f [dict get $sizes l]]
+    }
+    set result
+} -result {1 1.500 1.500 0.130 1 3.000 3.000 0.130}
+
+test devices-milli {the m suffix is milli, in either case} -body {
+    set result {}
+    foreach size {0.002m 0.002M 1.3e-4m} {
+        lappend result [format %.3f [layout::micron $size]]
+    }
+    set result
+} -result {2.000 2.000 0.130}
+
+test devices-mega {the meg suffix is not a layout size} -body {
+    layout::micron 1meg
+} -returnCodes error -result {cannot read the size 1meg}
+
+test devices-garbled-number {a number with two points fails with the reader's message} -body {
+    layout::micron 1.2.3u
+} -returnCodes error -result {cannot read the size 1.2.3u}
+
 test devices-schematic {the late comparator has 39 devices and 12 pair devices of 2 um fingers} -body {
     set devices [layout::read_devices [file join $root cells comparator_late.spice]]
     set pair 0
