@@ -66,7 +66,7 @@ if {[llength $files] == 0} {
 set defined {}
 foreach file $files {
     set file_name [file tail $file]
-    set channel [open |[list [info nameofexecutable] $file -verbose {start pass skip} 2>@1] r]
+    set channel [open |[list [info nameofexecutable] $file -verbose {body start pass skip} 2>@1] r]
     set output [read $channel]
     set crashed [catch {close $channel} message]
 
@@ -128,7 +128,11 @@ foreach file $files {
     incr passed $ok
 
     if {$skip > 0} {
-        puts "$file_name: $skip skipped, counted as failed: [join $skipped_names {, }]"
+        if {[llength $skipped_names] > 0} {
+            puts "$file_name: $skip skipped, counted as failed: [join $skipped_names {, }]"
+        } else {
+            puts "$file_name: $skip skipped, counted as failed"
+        }
         incr failed $skip
         lappend failed_names {*}$skipped_names
     }
