@@ -5,33 +5,64 @@ export PDK_ROOT PDK
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG = signoff/sar_adc.toml
 
-CELLS = comparator_late
+# The cell list is the [library] list of the configuration. It is read on first
+# use only, so that set-up can install tclsh before anything needs it.
+CELLS = $(eval CELLS := $$(read_cells))$(CELLS)
+read_cells = $(shell tclsh tools/cells.tcl $(CONFIG))$(if $(filter 0,$(.SHELLSTATUS)),,$(error tools/cells.tcl cannot give the cell list of $(CONFIG)))
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup layout test unit signoff clean
+# step name, command: runs it, prints its exit code and time, and sets status to 1 on failure
+step = start=$$(date +%s); $(2); result=$$?; \
+	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
+	[ $$result -eq 0 ] || status=1
 
-all: setup layout
+.PHONY: all setup layout test unit signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: setup
+	@$(MAKE) --no-print-directory layout
 
 setup:
 	bash tools/setup.sh
 
-layout: $(GDS)
+layout: $$(GDS)
 
+# Magic exits 0 when its script stops on an error. The generator prints the
+# marker just before it quits, and only that line shows that it ran to the end.
 build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
 	mkdir -p build/gds build/mag/$*
 	rm -f $@
-	cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
-		|| { tail -30 magic.log; exit 1; }
-	test -s $@ || { tail -30 build/mag/$*/magic.log; exit 1; }
+	@echo "magic layout/$*.tcl"
+	@cd build/mag/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -qx 'generated $*' magic.log || [ ! -s $(CURDIR)/$@ ]; then \
+		tail -20 magic.log; \
+		rm -f $(CURDIR)/$@; \
+		echo "layout/$*.tcl did not run to its end (Magic exit $$status), see build/mag/$*/magic.log" >&2; \
+		exit 1; \
+	fi
 
-test: setup unit signoff
+# signoff runs whatever the unit tests gave; set-up must work for anything to start
+test:
+	@status=0; \
+	$(call step,setup,bash tools/setup.sh); \
+	if [ $$status -ne 0 ]; then \
+		echo "make test: set-up failed, so the layouts, unit tests and signoff run are not started" >&2; \
+		exit 1; \
+	fi; \
+	$(call step,layout,$(MAKE) --no-print-directory layout); \
+	$(call step,unit,tclsh tests/all.tcl); \
+	$(call step,signoff,signoff run $(CONFIG)); \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl
 
 signoff: layout
-	signoff run signoff/sar_adc.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
