@@ -18,7 +18,7 @@ step = start=$$(date +%s); $(2); result=$$?; \
 	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
 	[ $$result -eq 0 ] || status=1
 
-.PHONY: all setup layout test unit signoff clean
+.PHONY: all setup layout test unit signoff integration results clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,6 +63,14 @@ unit:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# sizing study of the late comparator on its schematic, decks and table in build/integration
+integration:
+	tclsh tools/integration.tcl
+
+# tables of the documents, from the last signoff run and the integration study
+results:
+	tclsh tools/results.tcl doc/comparator_late.md
 
 clean:
 	rm -rf build

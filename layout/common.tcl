@@ -14,7 +14,8 @@ namespace eval layout {
 
 proc layout::micron {text} {
     set scales {f 1e-9 p 1e-6 n 1e-3 u 1 m 1e3}
-    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]} {
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]
+            || ![string is double -strict $number] || $number <= 0} {
         error "cannot read the size $text"
     }
     if {$suffix eq ""} {

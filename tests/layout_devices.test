@@ -41,6 +41,14 @@ test devices-garbled-number {a number with two points fails with the reader's me
     layout::micron 1.2.3u
 } -returnCodes error -result {cannot read the size 1.2.3u}
 
+test devices-negative {a size below zero fails} -body {
+    layout::micron -1u
+} -returnCodes error -result {cannot read the size -1u}
+
+test devices-bare-exponent {an exponent without digits fails} -body {
+    layout::micron 2e
+} -returnCodes error -result {cannot read the size 2e}
+
 test devices-schematic {the late comparator has 39 devices and 12 pair devices of 2 um fingers} -body {
     set devices [layout::read_devices [file join $root cells comparator_late.spice]]
     set pair 0

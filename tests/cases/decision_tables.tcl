@@ -55,7 +55,7 @@ proc deck {stop singlescale} {
     }
     set count [llength $periods]
     set text "ideal comparator for the decision tables\n"
-    append text ".options reltol=1e-4\n"
+    append text ".options reltol=1e-4 num_threads=1\n"
     append text "vclk clk 0 pulse(0 $vdd 10n 100p 100p 19.9n 40n $count)\n"
     append text "vdiff d 0 pwl([points $inputs])\n"
     append text "einp inp 0 value={$vcm + v(d)/2}\n"

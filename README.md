@@ -8,10 +8,12 @@ The repository holds the tool, the converter's cells (schematics, layout generat
 
 On a fresh machine, from the repository's root:
 
-    make          # set-up, then every netlist and layout of the built-in design, under build/
-    make test     # set-up, the unit tests (tests/all.tcl), then signoff run signoff/sar_adc.toml
+    make          # set-up, then every layout of the built-in design, under build/
+    make test     # set-up, every layout, the unit tests (tests/all.tcl), then signoff run signoff/sar_adc.toml
 
-Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, rsync) and checks the tools that are not Debian packages. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure.
+Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, patch, rsync) and checks the tools that are not Debian packages. `make test` runs signoff run whatever the unit tests gave, prints the exit code and time of each step, and exits non-zero if either failed. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure. A skipped test counts as failed. A test that is known to fail is listed in tests/misses (its name, two or more spaces, the reason), printed by name and not counted, and a listed test that passes must be removed from the list.
+
+Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), and `make results` writes the tables of the documents.
 
 ## Tools
 
@@ -43,7 +45,7 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 ## Results in the documents
 
-Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc and from the integration-gain study in build/integration. Each table names the run that made it.
+Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc and from the integration-gain study in build/integration (tclsh tools/integration.tcl). Each table names the run that made it.
 
 ## Layout of the repository
 

@@ -47,16 +47,25 @@ The window ends when the latch nodes have fallen to vdd / 2, after which the cro
 
 where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 5.50e-21 J) and gamma = 1, G must be at least 4 kT / vn^2 = 2.20e-20 / 9e-8 = 244 fF (S s). At the worst common mode of 0.72 V the pair is in moderate inversion with gm/Id of about 7.5, so Q must be about 33 fC, which at 1.08 V is about 30 fF at each drain. Twelve 2 um fingers of the input pair give about 20 fF of drain junction and overlap capacitance, and the latch, reset and buffer devices add the rest. Halving the pair would halve both gm and the drain capacitance and raise the noise by about the square root of two (from the hand figure, to about 0.43 mV).
 
-The integral is measured on the schematic by `bash tools/integration.sh` (benches/comparator_late_integration.sp, 0.5 mV input, each corner of the specification at both common modes):
+The integral is measured on the schematic by `tclsh tools/integration.tcl` (0.5 mV input, each corner of the specification at both common modes). Each of its decks runs on its own and is kept under build/integration.
 
-| corner | vcm (V) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.48 | 298 | 397 | 13.6 | 204 |
-| tt, 1.2 V, 27 C | 0.72 | 206 | 283 | 8.1 | 242 |
-| ss, 1.08 V, 125 C | 0.48 | 376 | 310 | 11.6 | 266 |
-| ss, 1.08 V, 125 C | 0.72 | 303 | 240 | 7.5 | 303 |
-| ff, 1.32 V, -40 C | 0.48 | 248 | 485 | 14.4 | 163 |
-| ff, 1.32 V, -40 C | 0.72 | 163 | 328 | 8.3 | 198 |
+<!-- results integration -->
+Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.tcl` (schematic netlist).
+
+| corner | vcm (V) | vdd (V) | temp (C) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) | latch common mode at the end (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.48 | 1.2 | 27 | 298 | 397.3 | 13.6 | 204 | 0.600 |
+| tt | 0.72 | 1.2 | 27 | 206 | 283.4 | 8.1 | 242 | 0.600 |
+| ss | 0.48 | 1.08 | 125 | 376 | 310.4 | 11.6 | 266 | 0.540 |
+| ss | 0.72 | 1.08 | 125 | 303 | 239.7 | 7.5 | 303 | 0.540 |
+| ff | 0.48 | 1.32 | -40 | 248 | 485.4 | 14.4 | 163 | 0.660 |
+| ff | 0.72 | 1.32 | -40 | 163 | 328.2 | 8.3 | 198 | 0.660 |
+
+<!-- end results -->
+
+The window of the study ends on the common mode of on and op, which the last column shows at vdd / 2 for every row. The noise bench of the comparator release ends it on a fixed differential split of the latch nodes instead, which every decision reaches.
+
+The unit test of the study (`tclsh tests/integration.test`) holds G at ss, 0.72 V to a hand estimate made from operating points alone. One input device with the clock high and its drain held at 0.81 V gives gm/Id = 8.76. The device capacitances at the reset operating point give Cx = 18.6 fF and Con = 11.3 fF, so Q = 26.2 fC and G = 230 fF, against 240 fF from the transient. The test fails when the ratio leaves 0.7 to 1.4, so a factor of two either way is caught. It also checks the corner name, supply and temperature that ngspice reports for every row against the corners of signoff/sar_adc.limits.toml, and the model section that each deck loads.
 
 The worst figure, 0.30 mV at ss and 0.72 V, leaves 0.1 mV under the late noise row for the latch devices and for a noise factor above one. The noise rows themselves are measured by the noise bench of the comparator release (.noise on the static case and replay in .tran), which is not built yet.
 
@@ -78,36 +87,53 @@ layout/comparator_late.tcl draws the cell in Magic from the sizes in cells/compa
 
 The input pair is one row of the twelve two-finger devices in the order A B B A A B B A A B B A, with a dummy gate on its own diffusion at each end tied to vss. Every finger reaches the tail through the same vias, and the clocked tail device has its source in the middle and its drains at both ends for that reason. A ptap ring on vss surrounds the pair and the tail. The latch, reset, buffer and NOR-latch devices form one row mirrored about the ready gate in the middle, under one nwell with an ntap row beneath the vdd strap. The drain buses of xn and xp have equal length and lie between vss shields, and on and op lie between a vss and a vdd shield. inp and inn run on Metal2 across the whole width of the cell. Every port is labelled on drawn metal in the top cell.
 
-The extraction of `signoff extract signoff/sar_adc.toml comparator_late` gives equal wiring on the matched nets:
+The resistive extraction of the last sign-off run gives equal wiring on the matched nets.
+
+<!-- results wiring comparator_late xn,xp on,op sp,sn inp,inn -->
+Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
 
 | nets | wiring capacitance (fF) |
 |---|---|
 | xn, xp | 10.09, 10.06 |
 | on, op | 4.95, 4.96 |
-| sp, sn | 4.14, 4.25 |
+| sp, sn | 4.14, 4.24 |
 | inp, inn | 10.68, 10.67 |
 
-The clock couples 0.16 fF to inp and 0.06 fF to inn, because the clock track runs below the input tracks, behind a tail shield.
+<!-- end results -->
+
+The clock couples more to inp than to inn, which the layout does not match yet.
+
+<!-- results coupling comparator_late clk inp inn -->
+Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
+
+| from | to | coupling capacitance (fF) |
+|---|---|---|
+| clk | inp | 0.160 |
+| clk | inn | 0.064 |
+
+<!-- end results -->
 
 The decision bench runs on the resistive extraction (parasitics = "rc"). An earlier drawing, in which the middle source of the pair met the tail drain in Metal1, passed on the capacitive extraction but gave about 1.1 mV of offset and two wrong decisions at ff and 0.72 V on the resistive one.
 
 ## Verification
 
-signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LVS with device sizes and extraction, and runs benches/comparator_decision.sp on the extracted netlist at tt, ss and ff with the input common mode at 0.48 V and 0.72 V. The bench clocks the comparator at 25 MHz with +10 mV, -1 mV, +1 mV, -10 mV, +1 mV and -1 mV, and its post script (benches/comparator_decision.tcl) prints the number of wrong decisions and the slowest time to rdy at 1 mV.
+signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LVS with device sizes and extraction, and runs benches/comparator_decision.sp on the extracted netlist at tt, ss and ff with the input common mode at 0.48 V and 0.72 V. The bench clocks the comparator at 25 MHz for the number of periods that its `.param periods` states (six), with +10 mV, -1 mV, +1 mV, -10 mV, +1 mV and -1 mV. Its post script (benches/comparator_decision.tcl) reads that count from the deck as run, judges exactly that many complete periods, and prints the number of wrong decisions, a line for each wrong decision that names the period, its input and the output that missed its level, and the slowest time to rdy at 1 mV. A waveform with another number of periods, time that does not increase, a repeated column or columns of unequal length fails the run.
 
-| row | figure | limit |
-|---|---|---|
-| late_decisions | comparator_decision.wrong_decisions | at most 0 |
-| late_decision_time | comparator_decision.decision_ns | at most 17 ns |
+A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The rows late_decisions and late_decision_time are the project's own.
 
-A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high.
+<!-- results signoff late_decisions late_decision_time -->
+Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
 
-On the resistive extraction `signoff run signoff/sar_adc.toml` gives no wrong decision and these decision times at 1 mV:
+| corner | vcm | late_decisions | late_decision_time |
+|---|---|---|---|
+| limit |  | at most 0 decisions | at most 17 ns |
+| tt, 1.2 V, 27 C | 0.48 | 0 | 0.5275 |
+| tt, 1.2 V, 27 C | 0.72 | 0 | 0.4204 |
+| ss, 1.08 V, 125 C | 0.48 | 0 | 0.7765 |
+| ss, 1.08 V, 125 C | 0.72 | 0 | 0.6989 |
+| ff, 1.32 V, -40 C | 0.48 | 0 | 0.3732 |
+| ff, 1.32 V, -40 C | 0.72 | 0 | 0.2758 |
 
-| corner | vcm 0.48 V (ns) | vcm 0.72 V (ns) |
-|---|---|---|
-| tt, 1.2 V, 27 C | 0.528 | 0.420 |
-| ss, 1.08 V, 125 C | 0.777 | 0.699 |
-| ff, 1.32 V, -40 C | 0.374 | 0.276 |
+<!-- end results -->
 
 The noise and offset rows of the specification (late_noise, late_noise_static, late_offset) stay on signoff/pending until the noise and offset benches of the comparator release are built.
