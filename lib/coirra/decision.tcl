@@ -5,15 +5,20 @@ namespace eval ::coirra::decision {
     namespace export read_table deck_periods analyse
 }
 
-# Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
-# Returns a dict of column name to list of values; every row must be complete.
-proc ::coirra::decision::read_table {path} {
+proc ::coirra::decision::text_of {path what} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+# Returns a dict of column name to list of values; every row must be complete.
+proc ::coirra::decision::read_table {path} {
+    set text [text_of $path "waveform file"]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
@@ -51,12 +56,7 @@ proc ::coirra::decision::read_table {path} {
 
 # Number of clock periods that a bench deck drives, from its one .param periods=N.
 proc ::coirra::decision::deck_periods {path} {
-    if {![file readable $path]} {
-        error "no deck $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text_of $path deck]
 
     # continuation lines
     regsub -all {\n\+} $text { } text
