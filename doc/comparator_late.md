@@ -1,6 +1,6 @@
 # Late comparator
 
-The late comparator (cell comparator_late) makes the low-noise decisions of the converter. It is a StrongARM latch on sg13_lv_nmos and sg13_lv_pmos with an nmos input pair, a clocked nmos tail and pmos reset devices. Two inverters buffer the latch nodes with equal loads, a NOR latch holds the decision while the StrongARM is reset, and a NOR gate with an inverter gives the ready output that clocks the sequencer.
+The late comparator (cell comparator_late) makes the low-noise decisions of the converter. It is a StrongARM latch on sg13_lv_nmos and sg13_lv_pmos with an nmos input pair, a clocked nmos tail and pmos reset devices. Two inverters buffer the latch nodes with equal loads, a NOR latch holds the decision while the StrongARM is reset, and an AOI22 gate with an inverter gives the ready output on which the sequencer stores the decision.
 
 ## Ports
 
@@ -10,12 +10,14 @@ The late comparator (cell comparator_late) makes the low-noise decisions of the 
 | inp, inn | input | comparator nodes of the two sides, common mode 0.48 V to 0.72 V |
 | outp | output | high when inp was above inn at the last evaluation, held through reset |
 | outn | output | complement of outp, held through reset |
-| rdy | output | rises when the evaluation has decided, falls when clk falls |
+| rdy | output | rises once both outputs hold the new decision, falls when clk falls |
 | vdd, vss | supply | 1.2 V +- 10 % |
 
 ## Operation
 
-While clk is low, the four pmos reset devices hold the drains of the input pair (xn, xp) and the latch nodes (on, op) at vdd, both buffer outputs (sp, sn) are low and the NOR latch keeps the previous decision. When clk rises, the tail conducts and the input pair discharges xn and xp at rates set by inp and inn. The cross-coupled nmos devices then pass the imbalance to on and op, and the cross-coupled pmos devices regenerate it to full levels. With inp above inn, xn and on fall first, so sp rises, which sets outp high and outn low. rdy is the OR of sp and sn, so it rises one gate after the first latch node falls, when the decision is already stored in the NOR latch.
+While clk is low, the four pmos reset devices hold the drains of the input pair (xn, xp) and the latch nodes (on, op) at vdd, both buffer outputs (sp, sn) are low and the NOR latch keeps the previous decision. When clk rises, the tail conducts and the input pair discharges xn and xp at rates set by inp and inn. The cross-coupled nmos devices then pass the imbalance to on and op, and the cross-coupled pmos devices regenerate it to full levels. With inp above inn, xn and on fall first, so sp rises, which pulls outn low, and outp rises once outn is low.
+
+rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rdy rises after it, and when a decision repeats the one before, the held output is already high and rdy follows sp alone. The buffers have a strong nmos and a weak pmos, which puts their threshold below the level at which a balanced latch rests (the threshold of its own inverters). While the latch has not resolved, sp and sn both stay low, rdy stays low and the NOR latch keeps the previous decision. So rdy cannot rise with an output between levels, however slow the decision is. Two benches hold this on the extracted cell (Verification below).
 
 ## Devices
 
@@ -27,9 +29,10 @@ While clk is low, the four pmos reset devices hold the drains of the input pair 
 | xm3, xm4 | nmos | 2 | 0.13 | 1 | cross-coupled latch |
 | xm5, xm6 | pmos | 2 | 0.13 | 1 | cross-coupled latch |
 | xm7 to xm10 | pmos | 1 | 0.13 | 1 | reset of on, op, xn, xp |
-| xm11 to xm14 | nmos, pmos | 0.5, 1 | 0.13 | 1 | buffers sp, sn |
-| xm15 to xm22 | nmos, pmos | 0.5, 1 | 0.13 | 1 | NOR latch outp, outn |
-| xm23 to xm28 | nmos, pmos | 0.5, 1 | 0.13 | 1 | ready (NOR and inverter) |
+| xm11 to xm14 | nmos, pmos | 1, 0.3 | 0.13 | 1 | buffers sp, sn, threshold below the latch's |
+| xm15 to xm22 | nmos, pmos | 0.5, 2 | 0.13 | 1 | NOR latch outp, outn |
+| xm23 to xm30 | nmos, pmos | 0.5, 1 | 0.13 | 1 | ready, AOI22 of sp, outp, sn, outn |
+| xm31, xm32 | nmos, pmos | 0.5, 1 | 0.13 | 1 | ready inverter |
 
 Each side of the input pair is six two-finger devices of 4 um, 24 um and 12 fingers in all, so that the layout can interleave the two sides.
 
@@ -45,7 +48,7 @@ The window ends when the latch nodes have fallen to vdd / 2, after which the cro
 
     G = (gm / Id) x Q,   Q = Cx x vdd + Con x vdd / 2
 
-where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 5.50e-21 J) and gamma = 1, G must be at least 4 kT / vn^2 = 2.20e-20 / 9e-8 = 244 fF (S s). At the worst common mode of 0.72 V the pair is in moderate inversion with gm/Id of about 7.5, so Q must be about 33 fC, which at 1.08 V is about 30 fF at each drain. Twelve 2 um fingers of the input pair give about 20 fF of drain junction and overlap capacitance, and the latch, reset and buffer devices add the rest. Halving the pair would halve both gm and the drain capacitance and raise the noise by about the square root of two (from the hand figure, to about 0.43 mV).
+where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 5.50e-21 J) and gamma = 1, G must be at least 4 kT / vn^2 = 2.20e-20 / 9e-8 = 244 fF (S s). At the worst common mode of 0.72 V the pair is in moderate inversion with gm/Id of about 7.5, so Q must be about 33 fC. With the 11 fF of the latch node charged to vdd / 2, each drain needs about 25 fF at 1.08 V (30 fF would be needed only if the latch node took no charge). Twelve 2 um fingers of the input pair give about 20 fF of drain junction and overlap capacitance, and the latch and reset devices add the rest. Halving the pair would halve both gm and the drain capacitance and raise the noise by about the square root of two (from the hand figure, to about 0.43 mV).
 
 The integral is measured on the schematic by `tclsh tools/integration.tcl` (0.5 mV input, each corner of the specification at both common modes). Each of its decks runs on its own and is kept under build/integration.
 
@@ -67,7 +70,9 @@ The window of the study ends on the common mode of on and op, which the last col
 
 The unit test of the study (`tclsh tests/integration.test`) holds G at ss, 0.72 V to a hand estimate made from operating points alone. One input device with the clock high and its drain held at 0.81 V gives gm/Id = 8.76. The device capacitances at the reset operating point give Cx = 18.6 fF and Con = 11.3 fF, so Q = 26.2 fC and G = 230 fF, against 240 fF from the transient. The test fails when the ratio leaves 0.7 to 1.4, so a factor of two either way is caught. It also checks the corner name, supply and temperature that ngspice reports for every row against the corners of signoff/sar_adc.limits.toml, and the model section that each deck loads.
 
-The worst figure, 0.30 mV at ss and 0.72 V, leaves 0.1 mV under the late noise row for the latch devices and for a noise factor above one. The noise rows themselves are measured by the noise bench of the comparator release (.noise on the static case and replay in .tran), which is not built yet.
+The worst figure, 0.30 mV at ss and 0.72 V, leaves 0.1 mV under the late noise row for the latch devices and for a noise factor above one.
+
+The hand figure has limits. It counts the input pair only, with gamma = 1. Its window ends when the latch common mode reaches vdd / 2, so it misses the noise that the pair still integrates while a small input regenerates slowly near threshold. The review of the signed-off cell found it 10 to 25 % below a probit fit of a transient replay of the same input-pair noise at tt. The noise rows themselves are measured by the noise bench of the comparator release (.noise on the static case and replay in .tran), which is not built yet.
 
 ### Common mode
 
@@ -75,7 +80,13 @@ The comparator nodes start at vdd - 0.6 V and move towards vref / 2, so the inpu
 
 ### Offset
 
-The kit's mismatch model gives the threshold of an lv nmos a sigma of 3.9 mV um / sqrt(W L) for each instance. The six instances of one side, 6.24 um2 in all, give 1.56 mV, so the pair has a sigma of 2.2 mV and a 3 sigma offset near 7 mV before the latch devices, which the integration gain divides. This is well inside the 55 mV box. The offset Monte Carlo of the comparator release measures it.
+The kit's mismatch model gives each instance a threshold sigma of 3.9 mV um / sqrt(W L) for lv nmos and 2.2 mV um / sqrt(W L) for lv pmos. The six instances of one side, 6.24 um2 in all, give 1.56 mV, so the pair alone has a sigma of 2.2 mV.
+
+The latch devices add their own offset, divided by the gain of the integration before they act. The cross-coupled nmos xm3 and xm4 (0.26 um2, 7.6 mV each) start to conduct when xn and xp have fallen by about a threshold, about 0.4 V, and by then the pair has amplified the input by about (gm/Id) x 0.4 V. With gm/Id from the integration study (8.2 at tt and 0.72 V, 13.6 at 0.48 V), their 10.8 mV of differential threshold refers to 3.3 mV and 2.0 mV at the input. The cross-coupled pmos act later, behind a further gain, and the reset devices are off during evaluation, so both are left out. The estimate of the offset sigma is
+
+    sqrt(2.2^2 + 3.3^2) = 4.0 mV at 0.72 V,   sqrt(2.2^2 + 2.0^2) = 3.0 mV at 0.48 V
+
+or 12 mV at 3 sigma at the worst common mode. A 40-seed Monte Carlo of the review on the extracted cell gave a sigma near 3 mV (Coirra architecture, Comparators). Both are well inside the 55 mV box. The offset bench of the comparator release measures it at every corner.
 
 ### Decision time
 
