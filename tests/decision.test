@@ -309,26 +309,26 @@ test table-analysed {the small table gives one right and one wrong decision} -bo
         [dict get $result reasons]
 } -result {1 1.500 {{period 2 (clock rise at 5.500 ns, input -1.000 mV): outn 0.000 V under 1.080 V (0.9 vdd), outp 1.200 V over 0.120 V (0.1 vdd)}}}
 
-test ideal-table {the six periods of an ideal comparator in ngspice's table are right} -body {
+test ideal-table {the eight periods of an ideal comparator in ngspice's table are right} -body {
     set result [::coirra::decision::analyse \
-        [::coirra::decision::read_table [file join $cases decision_ideal.dat]] 1.2 6]
+        [::coirra::decision::read_table [file join $cases decision_ideal.dat]] 1.2 8]
     list [dict get $result periods] [dict get $result wrong_decisions] \
         [format %.4f [dict get $result decision_ns]]
-} -result {6 0 0.7750}
+} -result {8 0 0.7750}
 
 # The slowest 1 mV period raises ready 0.8 ns after the clock starts to rise; both cross
 # vdd / 2 halfway through 0.1 ns and 50 ps ramps: 0.8 + 0.025 - 0.05 = 0.775 ns.
 
-test ideal-table-count {the six-period table fails a count of 5 and of 7} -body {
+test ideal-table-count {the eight-period table fails a count of 7 and of 9} -body {
     set columns [::coirra::decision::read_table [file join $cases decision_ideal.dat]]
-    list [catch {::coirra::decision::analyse $columns 1.2 5} under] $under \
-        [catch {::coirra::decision::analyse $columns 1.2 7} over] $over
-} -result {1 {waveform has 6 complete clock periods, the deck drives 5} 1 {waveform has 6 complete clock periods, the deck drives 7}}
+    list [catch {::coirra::decision::analyse $columns 1.2 7} under] $under \
+        [catch {::coirra::decision::analyse $columns 1.2 9} over] $over
+} -result {1 {waveform has 8 complete clock periods, the deck drives 7} 1 {waveform has 8 complete clock periods, the deck drives 9}}
 
-test cut-table {a run cut at 90 ns fails the count of six periods} -body {
+test cut-table {a run cut at 90 ns fails the count of eight periods} -body {
     ::coirra::decision::analyse \
-        [::coirra::decision::read_table [file join $cases decision_cut.dat]] 1.2 6
-} -returnCodes error -result {waveform has 2 complete clock periods, the deck drives 6}
+        [::coirra::decision::read_table [file join $cases decision_cut.dat]] 1.2 8
+} -returnCodes error -result {waveform has 2 complete clock periods, the deck drives 8}
 
 test appended-table {a run appended to itself fails where time runs back} -body {
     ::coirra::decision::analyse \
@@ -366,9 +366,40 @@ proc deck_with {name statement} {
     return [makeFile $text $name]
 }
 
-test bench-count {the bench deck states six periods} -body {
+test bench-count {the bench deck states eight periods} -body {
     ::coirra::decision::deck_periods $bench
-} -result 6
+} -result 8
+
+# the bench's input difference at each clock rise, from its pwl
+proc bench_inputs {} {
+    set channel [open $::bench r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    if {![regexp {\nvdiff d 0 pwl\(([^)]*)\)} $text -> points]} {
+        error "bench deck has no pwl for vdiff"
+    }
+    set scale {n 1e-9 m 1e-3}
+    set values [lmap point $points {
+        regexp {^([-0-9.]+)([nm]?)$} $point -> number unit
+        expr {$unit eq "" ? $number : $number * [dict get $scale $unit]}
+    }]
+    set inputs {}
+    for {set period 0} {$period < [::coirra::decision::deck_periods $::bench]} {incr period} {
+        set at [expr {10e-9 + 40e-9 * $period}]
+        foreach {time value} $values {
+            if {$time <= $at} {
+                set input $value
+            }
+        }
+        lappend inputs [format %+g [expr {$input * 1e3}]]
+    }
+    return $inputs
+}
+
+test bench-sequence {the bench repeats a decision after each sign change but the last} -body {
+    bench_inputs
+} -result {+10 -1 +1 +1 -10 -1 -1 +1}
 
 test deck-count-forms {a count among other parameters, in capitals or on a continuation line is read} -body {
     list [::coirra::decision::deck_periods [deck_with other.sp ".param tper2=40n periods=7"]] \
@@ -445,7 +476,7 @@ proc post {settings} {
     return [list $code $output]
 }
 
-test post-prints-figures {the post script judges the bench's six periods and prints the two figures} -setup {
+test post-prints-figures {the post script judges the bench's eight periods and prints the two figures} -setup {
     set directory [run_folder post_good [file join $cases decision_ideal.dat]]
 } -body {
     post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
@@ -460,7 +491,7 @@ test post-cut-run {the post script fails a run cut at 90 ns} -setup {
     post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
 } -cleanup {
     removeDirectory post_cut
-} -result {1 {comparator_decision: waveform has 2 complete clock periods, the deck drives 6
+} -result {1 {comparator_decision: waveform has 2 complete clock periods, the deck drives 8
 child process exited abnormally}}
 
 test post-appended-run {the post script fails a run appended to itself} -setup {

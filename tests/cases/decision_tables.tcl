@@ -6,7 +6,8 @@ set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk
 
 # the bench's sequence: input in volts, ready delay in ns after the clock starts to rise
 set periods {
-    {10e-3 0.40} {-1e-3 0.75} {1e-3 0.60} {-10e-3 0.45} {1e-3 0.80} {-1e-3 0.70}
+    {10e-3 0.40} {-1e-3 0.75} {1e-3 0.60} {1e-3 0.65}
+    {-10e-3 0.45} {-1e-3 0.80} {-1e-3 0.70} {1e-3 0.55}
 }
 set vdd 1.2
 set vcm 0.6
@@ -21,8 +22,8 @@ proc points {list} {
 
 # outputs switch 0.1 ns before ready and hold through the reset phase, ready falls
 # 0.2 ns after the clock; every edge takes 50 ps
-proc deck {stop singlescale} {
-    global periods vdd vcm
+proc deck {periods stop singlescale} {
+    global vdd vcm
     set inputs {}
     set outp [list 0 0]
     set outn [list 0 $vdd]
@@ -74,10 +75,10 @@ proc deck {stop singlescale} {
     return $text
 }
 
-proc run {name stop singlescale} {
+proc run {name sequence stop singlescale} {
     global work cases pdk_root
     set channel [open [file join $work $name.sp] w]
-    puts -nonewline $channel [deck $stop $singlescale]
+    puts -nonewline $channel [deck $sequence $stop $singlescale]
     close $channel
     file delete -force [file join $work table.dat]
     exec env PDK_ROOT=$pdk_root PDK=ihp-sg13g2 ngspice -b $name.sp > [file join $work $name.log] 2>@1
@@ -87,9 +88,9 @@ proc run {name stop singlescale} {
 file mkdir $work
 file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $work
 cd $work
-run decision_ideal 250 1
-run decision_no_singlescale 250 0
-run decision_cut 90 1
+run decision_ideal $periods 330 1
+run decision_no_singlescale $periods 330 0
+run decision_cut $periods 90 1
 
 # the cut table with its rows written twice, so that time runs back
 set channel [open [file join $cases decision_cut.dat] r]

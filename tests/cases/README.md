@@ -2,7 +2,7 @@
 
 Each line names a generated file of this folder and the script that writes it. The other files are written by hand.
 
-- decision_ideal.dat: decision_tables.tcl, six periods of an ideal comparator at 1.2 V, written with wr_singlescale
+- decision_ideal.dat: decision_tables.tcl, the bench's eight periods on an ideal comparator at 1.2 V, written with wr_singlescale
 - decision_no_singlescale.dat: decision_tables.tcl, the same run written without wr_singlescale
 - decision_cut.dat: decision_tables.tcl, the same run stopped at 90 ns
 - decision_appended.dat: decision_tables.tcl, the rows of decision_cut.dat written twice
