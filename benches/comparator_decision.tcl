@@ -21,5 +21,16 @@ if {[catch {
 foreach reason [dict get $result reasons] {
     puts "wrong decision in $reason"
 }
+foreach reason [dict get $result ready_reasons] {
+    puts "no ready in $reason"
+}
 puts "wrong_decisions = [dict get $result wrong_decisions]"
 puts "decision_ns = [format %.4f [dict get $result decision_ns]]"
+
+# without a rising ready in every period the level at ready is not measured
+set missing [llength [dict get $result ready_reasons]]
+if {$missing > 0} {
+    puts stderr "comparator_decision: outputs_at_ready_vdd is not measured, because rdy does not rise in $missing of $periods periods"
+    exit 1
+}
+puts "outputs_at_ready_vdd = [format %.4f [dict get $result outputs_at_ready_vdd]]"

@@ -297,6 +297,167 @@ test no-clock {a waveform without a full clock period fails} -body {
     ::coirra::decision::analyse $columns 1.2 1
 } -returnCodes error -result {waveform has 0 complete clock periods, the deck drives 1}
 
+# Builds a waveform sampled every 0.1 ns in which the outputs hold their levels through
+# reset, as the output latch does. Each period is a list
+# {input_volts ready_edges_ns output_delay_ns ?ramp_ns? ?high? ?low?}: the clock is timed as
+# in waveform, and the outputs start from the levels of a negative decision. Output_delay_ns
+# after the rise, each output ramps over ramp_ns (0.4 unless given) from its level to high
+# (vdd) or low (0) as the sign of the input gives it. Ready_edges_ns are the times after the
+# rise at which ready starts to rise, fall, rise again and so on, each edge taking 0.1 ns,
+# and ready is low again from the clock fall; an empty list leaves it low.
+proc latch_waveform {periods {vdd 1.2} {vcm 0.6}} {
+    set targets {}
+    set p 0.0
+    set n $vdd
+    foreach period $periods {
+        lassign $period input edges delay ramp high low
+        if {$ramp eq ""} {
+            set ramp 0.4
+        }
+        if {$high eq ""} {
+            set high $vdd
+        }
+        if {$low eq ""} {
+            set low 0.0
+        }
+        if {$input > 0} {
+            lappend targets [list $p $n $high $low $delay $ramp]
+            set p $high
+            set n $low
+        } else {
+            lappend targets [list $p $n $low $high $delay $ramp]
+            set p $low
+            set n $high
+        }
+    }
+    set columns [dict create time {} v(clk) {} v(inp) {} v(inn) {} v(outp) {} v(outn) {} v(rdy) {}]
+    set stop [expr {40 * [llength $periods] + 10}]
+    for {set step 0} {$step <= $stop * 10} {incr step} {
+        set time [expr {$step * 0.1}]
+        set index [expr {min(int(floor($time / 40.0)), [llength $periods] - 1)}]
+        set edges [lindex $periods $index 1]
+        set input [lindex $periods $index 0]
+        lassign [lindex $targets $index] from_p from_n to_p to_n delay ramp
+        set rise [expr {10.0 + 40.0 * $index}]
+        set phase [expr {$time - $rise}]
+        set clk [expr {($phase >= 0 && $phase < 20) ? $vdd : 0.0}]
+        set part [expr {max(0.0, min(1.0, ($phase - $delay) / $ramp))}]
+        set ready 0.0
+        if {$phase < 20} {
+            set rising 1
+            foreach edge $edges {
+                if {$phase >= $edge} {
+                    set part_edge [expr {min(1.0, ($phase - $edge) / 0.1)}]
+                    set ready [expr {($rising ? $part_edge : 1.0 - $part_edge) * $vdd}]
+                }
+                set rising [expr {!$rising}]
+            }
+        }
+        dict lappend columns time [expr {$time * 1e-9}]
+        dict lappend columns v(clk) $clk
+        dict lappend columns v(inp) [expr {$vcm + $input / 2.0}]
+        dict lappend columns v(inn) [expr {$vcm - $input / 2.0}]
+        dict lappend columns v(outp) [expr {$from_p + $part * ($to_p - $from_p)}]
+        dict lappend columns v(outn) [expr {$from_n + $part * ($to_n - $from_n)}]
+        dict lappend columns v(rdy) $ready
+    }
+    return $columns
+}
+
+# the figure to four places and where it was found
+proc at_ready {periods {vdd 1.2}} {
+    set result [::coirra::decision::analyse [latch_waveform $periods $vdd] $vdd [llength $periods]]
+    set figure [dict get $result outputs_at_ready_vdd]
+    if {$figure ne ""} {
+        set figure [format %.4f $figure]
+    }
+    list $figure [dict get $result outputs_at_ready_where]
+}
+
+# Ready rises from 0.5 ns and crosses vdd / 2 at 0.55 ns; outputs ramped from 0.1 ns to 0.5 ns
+# are at their final levels there.
+
+test ready-final-outputs {outputs at their final levels at ready give 1} -body {
+    list [at_ready {{1e-3 0.5 0.1} {-1e-3 0.5 0.1}}] \
+        [format %.4f [dict get [::coirra::decision::analyse \
+            [latch_waveform {{1e-3 0.5 0.1} {-1e-3 0.5 0.1}}] 1.2 2] decision_ns]]
+} -result {{1.0000 {1 outp}} 0.6000}
+
+test ready-rising-edge {a rising output at 0.901 vdd and at 0.899 vdd when ready rises} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 1.0812}}] [at_ready {{1e-3 0.5 0.1 0.4 1.0788}}] \
+        [at_ready {{-1e-3 0.5 0.1 0.4 1.0812}}] [at_ready {{-1e-3 0.5 0.1 0.4 1.0788}}]
+} -result {{0.9010 {1 outp}} {0.8990 {1 outp}} {0.9010 {1 outn}} {0.8990 {1 outn}}}
+
+test ready-falling-edge {a falling output at 0.099 vdd and at 0.101 vdd when ready rises} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 1.2 0.1188}}] [at_ready {{1e-3 0.5 0.1 0.4 1.2 0.1212}}] \
+        [at_ready {{-1e-3 0.5 0.1 0.4 1.2 0.1188}}] [at_ready {{-1e-3 0.5 0.1 0.4 1.2 0.1212}}]
+} -result {{0.9010 {1 outn}} {0.8990 {1 outn}} {0.9010 {1 outp}} {0.8990 {1 outp}}}
+
+test ready-worst-period {the lowest period sets the figure, first or last} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 1.02} {-1e-3 0.5 0.1 0.4 1.14}}] \
+        [at_ready {{1e-3 0.5 0.1 0.4 1.14} {-1e-3 0.5 0.1 0.4 1.02}}] \
+        [at_ready {{1e-3 0.5 0.1 0.4 1.02} {1e-3 0.5 0.1 0.4 1.14} {-1e-3 0.5 0.1 0.4 1.14}}] \
+        [at_ready {{1e-3 0.5 0.1 0.4 1.14} {1e-3 0.5 0.1 0.4 1.14} {-1e-3 0.5 0.1 0.4 1.02}}]
+} -result {{0.8500 {1 outp}} {0.8500 {2 outn}} {0.8500 {1 outp}} {0.8500 {3 outn}}}
+
+test ready-worst-output {the lower of the high and the low output sets the figure} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 1.02 0.06}}] [at_ready {{1e-3 0.5 0.1 0.4 1.14 0.18}}] \
+        [at_ready {{-1e-3 0.5 0.1 0.4 1.02 0.06}}] [at_ready {{-1e-3 0.5 0.1 0.4 1.14 0.18}}]
+} -result {{0.8500 {1 outp}} {0.8500 {1 outn}} {0.8500 {1 outn}} {0.8500 {1 outp}}}
+
+# Ready crosses vdd / 2 at 0.45 ns, 0.05 ns into outputs that ramp from 0.4 ns over 0.4 ns,
+# so both are an eighth of the way: the rising one crosses vdd / 2 0.15 ns after ready.
+test ready-before-outputs {ready that rises before the outputs gives a figure under 0.9} -body {
+    lindex [at_ready {{10e-3 0.4 0.4} {-1e-3 0.4 0.4} {1e-3 0.4 0.4} {1e-3 0.4 0.4}}] 0
+} -result 0.1250
+
+test ready-first-rise {the first rise of ready in a period is taken, not a later one} -body {
+    list [lindex [at_ready {{1e-3 {0.4 1.0 2.0} 0.4}}] 0] [lindex [at_ready {{1e-3 {2.0} 0.4}}] 0]
+} -result {0.1250 1.0000}
+
+test ready-at-ready-not-clock {the outputs are read at ready, not at the clock edge} -body {
+    at_ready {{1e-3 3.0 0.1 0.4 1.2 0.0}}
+} -result {1.0000 {1 outp}}
+
+# In the repeated period the outputs do not move, so they are at their levels at ready.
+test ready-equal-decisions {a repeated decision is judged by the input sign} -body {
+    list [at_ready {{1e-3 0.5 0.1} {1e-3 0.4 0.4}}] [at_ready {{-1e-3 0.5 0.1} {-1e-3 0.4 0.4}}] \
+        [lindex [at_ready {{1e-3 0.5 0.1} {-1e-3 0.4 0.4}}] 0] \
+        [at_ready {{1e-3 0.5 0.1} {1e-3 0.4 0.4} {1e-3 0.5 0.1 0.4 1.02}}]
+} -result {{1.0000 {1 outp}} {1.0000 {1 outn}} 0.1250 {0.8500 {3 outp}}}
+
+test ready-equal-without-ready {a repeated decision without ready gives no figure, although the outputs hold} -body {
+    set result [::coirra::decision::analyse [latch_waveform {{1e-3 0.5 0.1} {1e-3 {} 0.4}}] 1.2 2]
+    list [dict get $result outputs_at_ready_vdd] [dict get $result ready_reasons]
+} -result {{} {{period 2 (clock rise at 49.950 ns, input +1.000 mV): rdy does not rise through 0.600 V (vdd / 2) before the clock falls}}}
+
+test ready-missing {a period without a rising ready gives its reason and no figure} -body {
+    set result [::coirra::decision::analyse \
+        [latch_waveform {{10e-3 0.5 0.1} {-1e-3 0.5 0.1} {1e-3 {} 0.1} {-1e-3 0.5 0.1}}] 1.2 4]
+    list [dict get $result outputs_at_ready_vdd] [dict get $result outputs_at_ready_where] \
+        [dict get $result ready_reasons] [dict get $result wrong_decisions]
+} -result {{} {} {{period 3 (clock rise at 89.950 ns, input +1.000 mV): rdy does not rise through 0.600 V (vdd / 2) before the clock falls}} 1}
+
+test ready-missing-each {every period without a rising ready is named} -body {
+    set result [::coirra::decision::analyse \
+        [latch_waveform {{1e-3 {} 0.1} {-1e-3 0.5 0.1} {-1e-3 {} 0.1}} 1.32] 1.32 3]
+    dict get $result ready_reasons
+} -result {{period 1 (clock rise at 9.950 ns, input +1.000 mV): rdy does not rise through 0.660 V (vdd / 2) before the clock falls} {period 3 (clock rise at 89.950 ns, input -1.000 mV): rdy does not rise through 0.660 V (vdd / 2) before the clock falls}}
+
+test ready-low-supply {at 1.08 V the fraction is of 1.08 V} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 0.9828}} 1.08] [at_ready {{1e-3 0.5 0.1 0.4 0.9612}} 1.08] \
+        [at_ready {{1e-3 0.5 0.1 0.4 1.08 0.0972}} 1.08] [at_ready {{1e-3 0.5 0.1 0.4 1.08 0.1188}} 1.08]
+} -result {{0.9100 {1 outp}} {0.8900 {1 outp}} {0.9100 {1 outn}} {0.8900 {1 outn}}}
+
+test ready-high-supply {at 1.32 V the fraction is of 1.32 V} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 1.2012}} 1.32] [at_ready {{1e-3 0.5 0.1 0.4 1.1748}} 1.32] \
+        [at_ready {{1e-3 0.5 0.1 0.4 1.32 0.1188}} 1.32] [at_ready {{1e-3 0.5 0.1 0.4 1.32 0.1452}} 1.32]
+} -result {{0.9100 {1 outp}} {0.8900 {1 outp}} {0.9100 {1 outn}} {0.8900 {1 outn}}}
+
+test ready-beyond-rails {an output beyond the rails at ready gives a figure outside 0 to 1} -body {
+    list [at_ready {{1e-3 0.5 0.1 0.4 -0.12 0.0}}] [at_ready {{1e-3 0.5 0.1 0.4 1.32 0.0}}]
+} -result {{-0.1000 {1 outp}} {1.0000 {1 outn}}}
+
 test read-table {a table in ngspice's wrdata form is read by column name} -body {
     set columns [::coirra::decision::read_table [file join $cases decision_two_periods.dat]]
     list [llength [dict get $columns time]] [expr {[lindex [dict get $columns v(rdy)] 3] == 1.2}]
@@ -313,8 +474,9 @@ test ideal-table {the eight periods of an ideal comparator in ngspice's table ar
     set result [::coirra::decision::analyse \
         [::coirra::decision::read_table [file join $cases decision_ideal.dat]] 1.2 8]
     list [dict get $result periods] [dict get $result wrong_decisions] \
-        [format %.4f [dict get $result decision_ns]]
-} -result {8 0 0.7750}
+        [format %.4f [dict get $result decision_ns]] \
+        [format %.4f [dict get $result outputs_at_ready_vdd]]
+} -result {8 0 0.7750 1.0000}
 
 # The slowest 1 mV period raises ready 0.8 ns after the clock starts to rise; both cross
 # vdd / 2 halfway through 0.1 ns and 50 ps ramps: 0.8 + 0.025 - 0.05 = 0.775 ns.
@@ -324,6 +486,20 @@ test ideal-table-count {the eight-period table fails a count of 7 and of 9} -bod
     list [catch {::coirra::decision::analyse $columns 1.2 7} under] $under \
         [catch {::coirra::decision::analyse $columns 1.2 9} over] $over
 } -result {1 {waveform has 8 complete clock periods, the deck drives 7} 1 {waveform has 8 complete clock periods, the deck drives 9}}
+
+# Outputs that start with ready and take 0.3 ns are a twelfth of the way when ready
+# crosses vdd / 2, 25 ps into its 50 ps ramp, and cross vdd / 2 0.125 ns later.
+test late-outputs-table {outputs that follow ready in ngspice's table give a figure under 0.9} -body {
+    set result [::coirra::decision::analyse \
+        [::coirra::decision::read_table [file join $cases decision_late_outputs.dat]] 1.2 8]
+    list [dict get $result wrong_decisions] [format %.4f [dict get $result outputs_at_ready_vdd]]
+} -result {0 0.0833}
+
+test no-ready-table {a period of ngspice's table without ready gives no figure} -body {
+    set result [::coirra::decision::analyse \
+        [::coirra::decision::read_table [file join $cases decision_no_ready.dat]] 1.2 8]
+    list [dict get $result outputs_at_ready_vdd] [dict get $result ready_reasons]
+} -result {{} {{period 6 (clock rise at 210.050 ns, input -1.000 mV): rdy does not rise through 0.600 V (vdd / 2) before the clock falls}}}
 
 test cut-table {a run cut at 90 ns fails the count of eight periods} -body {
     ::coirra::decision::analyse \
@@ -476,14 +652,51 @@ proc post {settings} {
     return [list $code $output]
 }
 
-test post-prints-figures {the post script judges the bench's eight periods and prints the two figures} -setup {
+test post-prints-figures {the post script judges the bench's eight periods and prints the three figures} -setup {
     set directory [run_folder post_good [file join $cases decision_ideal.dat]]
 } -body {
     post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
 } -cleanup {
     removeDirectory post_good
 } -result {0 {wrong_decisions = 0
-decision_ns = 0.7750}}
+decision_ns = 0.7750
+outputs_at_ready_vdd = 1.0000}}
+
+test post-late-outputs {the post script prints the level of outputs that follow ready} -setup {
+    set directory [run_folder post_late [file join $cases decision_late_outputs.dat]]
+} -body {
+    post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
+} -cleanup {
+    removeDirectory post_late
+} -result {0 {wrong_decisions = 0
+decision_ns = 0.7750
+outputs_at_ready_vdd = 0.0833}}
+
+test post-no-ready {without ready in one period the post script prints the rest and exits 1} -setup {
+    set directory [run_folder post_no_ready [file join $cases decision_no_ready.dat]]
+} -body {
+    post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
+} -cleanup {
+    removeDirectory post_no_ready
+} -result {1 {wrong decision in period 6 (clock rise at 210.050 ns, input -1.000 mV): rdy 0.000 V under 1.080 V (0.9 vdd)
+no ready in period 6 (clock rise at 210.050 ns, input -1.000 mV): rdy does not rise through 0.600 V (vdd / 2) before the clock falls
+wrong_decisions = 1
+decision_ns = 20.0000
+comparator_decision: outputs_at_ready_vdd is not measured, because rdy does not rise in 1 of 8 periods
+child process exited abnormally}}
+
+test post-supply-at-ready {the post script takes the level at ready as a fraction of SIGNOFF_VDD} -setup {
+    set directory [run_folder post_ready_supply \
+        [latch_waveform {{1e-3 0.5 0.1 0.4 1.2012} {-1e-3 0.5 0.1 0.4 1.32 0.1452}} 1.32] \
+        ".param periods=2"]
+} -body {
+    post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.32]
+} -cleanup {
+    removeDirectory post_ready_supply
+} -result {0 {wrong decision in period 2 (clock rise at 49.950 ns, input -1.000 mV): outp 0.145 V over 0.132 V (0.1 vdd)
+wrong_decisions = 1
+decision_ns = 0.6000
+outputs_at_ready_vdd = 0.8900}}
 
 test post-cut-run {the post script fails a run cut at 90 ns} -setup {
     set directory [run_folder post_cut [file join $cases decision_cut.dat]]
@@ -518,7 +731,8 @@ test post-deck-count {the post script takes the count from the deck as run} -set
 } -cleanup {
     removeDirectory post_count
 } -result {0 {wrong_decisions = 0
-decision_ns = 0.7250}}
+decision_ns = 0.7250
+outputs_at_ready_vdd = 1.0000}}
 
 test post-garbled-count {the post script fails a deck whose count is garbled} -setup {
     set directory [run_folder post_garbled [file join $cases decision_ideal.dat] ".param periods=6x"]
@@ -579,6 +793,9 @@ child process exited abnormally}} {1 {comparator_decision: supply '-1.2' is not 
 child process exited abnormally}} {1 {comparator_decision: supply '1.2V' is not a positive number
 child process exited abnormally}}}
 
+# In waveform the outputs switch 1 ns after the clock, after ready, so they are at 0 V
+# when ready rises.
+
 test post-high-supply {at SIGNOFF_VDD 1.32 V an output of 1.15 V is a wrong decision, with its reason} -setup {
     set directory [run_folder post_high [waveform {{1e-3 1.15 0 0.4} {-1e-3 0 1.32 0.6}} 1.32] \
         ".param periods=2"]
@@ -588,7 +805,8 @@ test post-high-supply {at SIGNOFF_VDD 1.32 V an output of 1.15 V is a wrong deci
     removeDirectory post_high
 } -result {0 {wrong decision in period 1 (clock rise at 9.950 ns, input +1.000 mV): outp 1.150 V under 1.188 V (0.9 vdd)
 wrong_decisions = 1
-decision_ns = 0.7000}}
+decision_ns = 0.7000
+outputs_at_ready_vdd = 0.0000}}
 
 test post-low-supply {at SIGNOFF_VDD 1.08 V outputs of 1.0 V are decisions} -setup {
     set directory [run_folder post_low [waveform {{1e-3 1.0 0 0.4 1.0} {-1e-3 0 1.0 0.6 1.0}} 1.08] \
@@ -598,7 +816,8 @@ test post-low-supply {at SIGNOFF_VDD 1.08 V outputs of 1.0 V are decisions} -set
 } -cleanup {
     removeDirectory post_low
 } -result {0 {wrong_decisions = 0
-decision_ns = 0.7040}}
+decision_ns = 0.7040
+outputs_at_ready_vdd = 0.0000}}
 
 # Ready ramps to 1.0 V, so it crosses 0.54 V 54 % into its 0.1 ns ramp: 0.6 + 0.054 + 0.05 ns.
 
@@ -610,19 +829,26 @@ test post-half-supply {at SIGNOFF_VDD 1.32 V the decision time is taken at 0.66 
     removeDirectory post_half
 } -result {wrong decision in period 1 (clock rise at 9.950 ns, input +1.000 mV): rdy 0.900 V under 1.188 V (0.9 vdd)
 wrong_decisions = 1
-decision_ns = 0.5233}
+decision_ns = 0.5233
+outputs_at_ready_vdd = 0.0000}
 
 # 0.66 V is 73.3 % of the ramp to 0.9 V: 0.4 + 0.0733 + 0.05 = 0.5233 ns.
 
-test post-figures-only {every line of the post script but the two figures has no '='} -setup {
-    set directory [run_folder post_lines [waveform {
+test post-figures-only {every line of the post script but the figures has no '='} -setup {
+    set missing [run_folder post_lines [waveform {
         {10e-3 1.2 0 0.4} {-1e-3 0.6 0.6 0.4} {1e-3 1.2 0 ""} {-10e-3 1.2 0 0.4}
     }] ".param periods=4"]
+    set ready [run_folder post_lines_ready [waveform {
+        {10e-3 1.2 0 0.4} {-1e-3 0.6 0.6 0.4} {1e-3 1.2 0 1.5} {-10e-3 1.2 0 0.4}
+    }] ".param periods=4"]
 } -body {
-    set lines [split [lindex [post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]] 1] \n]
-    list [llength $lines] [lsearch -all -inline $lines *=*]
+    lmap directory [list $missing $ready] {
+        set lines [split [lindex [post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]] 1] \n]
+        list [llength $lines] [lsearch -all -inline $lines *=*]
+    }
 } -cleanup {
     removeDirectory post_lines
-} -result {5 {{wrong_decisions = 3} {decision_ns = 20.0000}}}
+    removeDirectory post_lines_ready
+} -result {{8 {{wrong_decisions = 3} {decision_ns = 20.0000}}} {5 {{wrong_decisions = 2} {decision_ns = 1.6000} {outputs_at_ready_vdd = 0.0000}}}}
 
 cleanupTests

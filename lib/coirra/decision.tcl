@@ -135,6 +135,10 @@ proc ::coirra::decision::column {columns name} {
 # inp - inn at the rising clock edge, and ready is high, just before the clock falls.
 # Decision time is taken from the rising clock to the rising ready, both at vdd / 2,
 # over the periods whose input lies within small_input of zero.
+# At the first rising crossing of vdd / 2 by ready in each period, the level of each
+# output towards its final one is taken as a fraction of vdd, v / vdd for the output that
+# must end high and 1 - v / vdd for the other. outputs_at_ready_vdd is the smallest of
+# these. It is empty when ready does not rise in a period, which ready_reasons then name.
 proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
@@ -200,6 +204,9 @@ proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
     set wrong 0
     set reasons {}
     set slowest ""
+    set ready_reasons {}
+    set lowest ""
+    set lowest_where {}
     set index 0
     foreach {rise fall} $edges {
         incr index
@@ -231,13 +238,31 @@ proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
                 lappend misses [format "%s %.3f V over %.3f V (0.1 vdd)" $name $level $low]
             }
         }
+        set period [format "period %d (clock rise at %.3f ns, input %+.3f mV)" \
+            $index [expr {$rise * 1e9}] [expr {$input * 1e3}]]
         if {[llength $misses] > 0} {
             incr wrong
-            lappend reasons [format "period %d (clock rise at %.3f ns, input %+.3f mV): %s" \
-                $index [expr {$rise * 1e9}] [expr {$input * 1e3}] [join $misses ", "]]
+            lappend reasons "$period: [join $misses {, }]"
+        }
+
+        # outputs at the first rising ready
+        set ready_time [rising $times $rdy $half $rise $fall]
+        if {$ready_time eq ""} {
+            lappend ready_reasons [format "%s: rdy does not rise through %.3f V (vdd / 2) before the clock falls" \
+                $period $half]
+        } else {
+            foreach name [list [lindex $highs 0] [lindex $lows 0]] {
+                set fraction [expr {[value_at $times [set $name] $ready_time] / $vdd}]
+                if {$name in $lows} {
+                    set fraction [expr {1.0 - $fraction}]
+                }
+                if {$lowest eq "" || $fraction < $lowest} {
+                    set lowest $fraction
+                    set lowest_where [list $index $name]
+                }
+            }
         }
         if {abs($input) <= $small_input} {
-            set ready_time [rising $times $rdy $half $rise $fall]
             if {$ready_time eq ""} {
                 set delay [expr {$fall - $rise}]
             } else {
@@ -251,6 +276,12 @@ proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
     if {$slowest eq ""} {
         error "no period with an input within [format %g $small_input] V"
     }
+    if {[llength $ready_reasons] > 0} {
+        set lowest ""
+        set lowest_where {}
+    }
     return [dict create periods $periods wrong_decisions $wrong reasons $reasons \
-        decision_ns [expr {$slowest * 1e9}]]
+        decision_ns [expr {$slowest * 1e9}] \
+        outputs_at_ready_vdd $lowest outputs_at_ready_where $lowest_where \
+        ready_reasons $ready_reasons]
 }

@@ -20,9 +20,10 @@ proc points {list} {
     return $text
 }
 
-# outputs switch 0.1 ns before ready and hold through the reset phase, ready falls
-# 0.2 ns after the clock; every edge takes 50 ps
-proc deck {periods stop singlescale} {
+# The outputs start to switch lag ns after ready starts to rise, take ramp ns and hold
+# through the reset phase. Ready rises in 50 ps and falls 0.2 ns after the clock, also in
+# 50 ps. A ready delay of "" leaves ready low for the whole period.
+proc deck {periods stop singlescale {lag -0.1} {ramp 0.05}} {
     global vdd vcm
     set inputs {}
     set outp [list 0 0]
@@ -39,7 +40,11 @@ proc deck {periods stop singlescale} {
             lappend inputs 0 $input
         }
         lappend inputs [expr {$start + 40.0}] $input
-        set switch [expr {$clock + $delay - 0.1}]
+        if {$delay eq ""} {
+            set switch [expr {$clock + 0.6 + $lag}]
+        } else {
+            set switch [expr {$clock + $delay + $lag}]
+        }
         if {$input > 0} {
             set p $vdd
             set n 0
@@ -47,11 +52,13 @@ proc deck {periods stop singlescale} {
             set p 0
             set n $vdd
         }
-        lappend outp $switch [lindex $outp end] [expr {$switch + 0.05}] $p
-        lappend outn $switch [lindex $outn end] [expr {$switch + 0.05}] $n
-        set rise [expr {$clock + $delay}]
-        set fall [expr {$clock + 20.0 + 0.2}]
-        lappend ready $rise 0 [expr {$rise + 0.05}] $vdd $fall $vdd [expr {$fall + 0.05}] 0
+        lappend outp $switch [lindex $outp end] [expr {$switch + $ramp}] $p
+        lappend outn $switch [lindex $outn end] [expr {$switch + $ramp}] $n
+        if {$delay ne ""} {
+            set rise [expr {$clock + $delay}]
+            set fall [expr {$clock + 20.0 + 0.2}]
+            lappend ready $rise 0 [expr {$rise + 0.05}] $vdd $fall $vdd [expr {$fall + 0.05}] 0
+        }
         incr index
     }
     set count [llength $periods]
@@ -75,10 +82,10 @@ proc deck {periods stop singlescale} {
     return $text
 }
 
-proc run {name sequence stop singlescale} {
+proc run {name sequence stop singlescale args} {
     global work cases pdk_root
     set channel [open [file join $work $name.sp] w]
-    puts -nonewline $channel [deck $sequence $stop $singlescale]
+    puts -nonewline $channel [deck $sequence $stop $singlescale {*}$args]
     close $channel
     file delete -force [file join $work table.dat]
     exec env PDK_ROOT=$pdk_root PDK=ihp-sg13g2 ngspice -b $name.sp > [file join $work $name.log] 2>@1
@@ -91,6 +98,12 @@ cd $work
 run decision_ideal $periods 330 1
 run decision_no_singlescale $periods 330 0
 run decision_cut $periods 90 1
+
+# outputs that start with ready and take 0.3 ns, as the first drawing of the late comparator
+run decision_late_outputs $periods 330 1 0.0 0.3
+
+# ready stays low in period 6
+run decision_no_ready [lreplace $periods 5 5 {-1e-3 ""}] 330 1
 
 # the cut table with its rows written twice, so that time runs back
 set channel [open [file join $cases decision_cut.dat] r]

@@ -6,3 +6,5 @@ Each line names a generated file of this folder and the script that writes it. T
 - decision_no_singlescale.dat: decision_tables.tcl, the same run written without wr_singlescale
 - decision_cut.dat: decision_tables.tcl, the same run stopped at 90 ns
 - decision_appended.dat: decision_tables.tcl, the rows of decision_cut.dat written twice
+- decision_late_outputs.dat: decision_tables.tcl, the periods of decision_ideal.dat with outputs that start to switch with ready and take 0.3 ns
+- decision_no_ready.dat: decision_tables.tcl, the periods of decision_ideal.dat with ready low in period 6
