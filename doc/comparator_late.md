@@ -128,11 +128,11 @@ The decision bench runs on the resistive extraction (parasitics = "rc"). An earl
 
 ## Verification
 
-signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LVS with device sizes and extraction, and runs benches/comparator_decision.sp on the extracted netlist at tt, ss and ff with the input common mode at 0.48 V and 0.72 V. The bench clocks the comparator at 25 MHz for the number of periods that its `.param periods` states (six), with +10 mV, -1 mV, +1 mV, -10 mV, +1 mV and -1 mV. Its post script (benches/comparator_decision.tcl) reads that count from the deck as run, judges exactly that many complete periods, and prints the number of wrong decisions, a line for each wrong decision that names the period, its input and the output that missed its level, and the slowest time to rdy at 1 mV. A waveform with another number of periods, time that does not increase, a repeated column or columns of unequal length fails the run.
+signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LVS with device sizes and extraction, and runs benches/comparator_decision.sp on the extracted netlist at tt, ss and ff with the input common mode at 0.48 V and 0.72 V. The bench clocks the comparator at 25 MHz for the number of periods that its `.param periods` states (eight), with +10 mV, -1 mV, +1 mV, +1 mV, -10 mV, -1 mV, -1 mV and +1 mV. Each sign is repeated once at 1 mV, because the NOR latch holds the last decision and a ready that looked only at the outputs would see nothing change. Its post script (benches/comparator_decision.tcl) reads that count from the deck as run, judges exactly that many complete periods, and prints the number of wrong decisions, a line for each wrong decision that names the period, its input and the output that missed its level, the slowest time to rdy at 1 mV, and the level of the outputs at the rising rdy. A waveform with another number of periods, time that does not increase, a repeated column or columns of unequal length fails the run.
 
-A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The rows late_decisions and late_decision_time are the project's own.
+A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The level at ready (outputs_at_ready_vdd) is taken where rdy first rises through vdd / 2 in each period. It is the part of the swing that each output has made towards the level that the input's sign gives it (v / vdd for the output that ends high, 1 - v / vdd for the one that ends low), and the figure is the smallest over both outputs and every period. A period in which rdy does not rise leaves the figure out and fails the run. The rows late_decisions, late_decision_time and late_outputs_at_ready are the project's own. The first drawing, whose rdy was the OR of sp and sn, gave -0.13 at ss and 0.72 V, with the rising output still below vss when rdy rose.
 
-<!-- results signoff late_decisions late_decision_time -->
+<!-- results signoff late_decisions late_decision_time late_outputs_at_ready -->
 Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
 
 | corner | vcm | late_decisions | late_decision_time |
