@@ -19,9 +19,9 @@ proc layout::micron {text} {
         error "cannot read the size $text"
     }
     if {$suffix eq ""} {
-        return [expr {$number * 1e6}]
+        return [expr {double($number) * 1e6}]
     }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    return [expr {double($number) * [dict get $scales [string tolower $suffix]]}]
 }
 
 proc layout::read_devices {path} {

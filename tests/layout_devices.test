@@ -25,6 +25,11 @@ test devices-one-finger {the finger of a single-finger device is its whole width
     set result
 } -result {1 1.500 1.500 0.130 1 3.000 3.000 0.130}
 
+test devices-odd-fingers {a width that the fingers do not divide evenly gives fractional fingers} -body {
+    set devices [layout::read_devices [file join $cases devices_odd_fingers.spice]]
+    lmap name {xm1 xm2} {format %.3f [dict get $devices $name finger]}
+} -result {1.500 1.000}
+
 test devices-milli {the m suffix is milli, in either case} -body {
     set result {}
     foreach size {0.002m 0.002M 1.3e-4m} {
