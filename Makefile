@@ -32,7 +32,7 @@ layout: $$(GDS)
 
 # Magic exits 0 when its script stops on an error. The generator prints the
 # marker just before it quits, and only that line shows that it ran to the end.
-build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl
+build/gds/%.gds: layout/%.tcl cells/%.spice layout/common.tcl layout/strongarm.tcl
 	mkdir -p build/gds build/mag/$*
 	rm -f $@
 	@echo "magic layout/$*.tcl"

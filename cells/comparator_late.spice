@@ -15,6 +15,9 @@ xm2c xp inn tail vss sg13_lv_nmos w=4u l=0.26u ng=2
 xm2d xp inn tail vss sg13_lv_nmos w=4u l=0.26u ng=2
 xm2e xp inn tail vss sg13_lv_nmos w=4u l=0.26u ng=2
 xm2f xp inn tail vss sg13_lv_nmos w=4u l=0.26u ng=2
+* dummies at both ends of the pair's diffusion, held off, outer side on vss
+xmd1 tail vss vss vss sg13_lv_nmos w=2u l=0.26u ng=1
+xmd2 tail vss vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xm0 tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cross-coupled latch

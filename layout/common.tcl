@@ -1,13 +1,55 @@
 namespace eval layout {
-    variable contact 0.16
-    variable diffusion_over_contact 0.07
-    variable gate_to_contact 0.11
-    variable poly_endcap 0.18
-    variable stripe 0.21
-    variable pad_half_width 0.145
-    variable pad_half_height 0.16
-    variable via_reach 0.145
-    variable track_width 0.2
+    variable rules {}
+
+    # values the kit's rule set does not give, in um
+    variable own_rules {
+        stripe 0.21
+        pad_width 0.29
+        pad_height 0.32
+        via_reach 0.145
+        track_width 0.2
+        landing_long 0.5
+        landing_short 0.3
+        tap_inset 0.1
+    }
+}
+
+# rule values: the kit's rule set, read in a Magic session started with the kit's magicrc
+
+proc layout::load_rules {} {
+    variable rules
+    variable own_rules
+    if {![info exists ::sg13g2::ruleset]} {
+        error "the kit's rule set sg13g2::ruleset is missing: start Magic with the kit's magicrc"
+    }
+    set kit $::sg13g2::ruleset
+    foreach key {contact_size diff_surround gate_to_diffcont gate_extension poly_surround
+            metal_surround metal_spacing diff_spacing sub_surround via_size} {
+        if {![dict exists $kit $key]} {
+            error "the kit's rule set has no $key"
+        }
+        if {![string is double -strict [dict get $kit $key]] || [dict get $kit $key] <= 0} {
+            error "the kit's rule $key is not a size: [dict get $kit $key]"
+        }
+    }
+    set rules [dict merge $kit $own_rules]
+    return $rules
+}
+
+proc layout::rule {name} {
+    variable rules
+    if {[dict size $rules] == 0} {
+        error "the rule values are not loaded: call layout::load_rules first"
+    }
+    if {![dict exists $rules $name]} {
+        error "no rule $name"
+    }
+    return [dict get $rules $name]
+}
+
+# a size rounded up to the 10 nm grid of the cell's pitches
+proc layout::grid_up {value} {
+    return [expr {ceil(round($value * 1e5) / 1e3) / 100.0}]
 }
 
 # sizes from the schematic
@@ -57,7 +99,7 @@ proc layout::read_devices {path} {
     return $devices
 }
 
-# drawing
+# drawing, on the kit's 5 nm grid
 
 proc layout::coordinate {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
@@ -69,6 +111,10 @@ proc layout::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc layout::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc layout::vertical {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
@@ -78,22 +124,28 @@ proc layout::horizontal {layer y x1 x2 width} {
 }
 
 proc layout::via {level x y} {
-    rect [expr {$level == 1 ? "via1" : "via2"}] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    square [expr {$level == 1 ? "via1" : "via2"}] $x $y [expr {[rule via_size] / 2.0}]
 }
 
-proc layout::stack {x y} {
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+# metal1 to metal3, with a metal2 landing of the minimum area; direction is the long side
+proc layout::stack {x y {direction vertical}} {
+    set long [expr {[rule landing_long] / 2.0}]
+    set short [expr {[rule landing_short] / 2.0}]
+    if {$direction eq "vertical"} {
+        rect m2 [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    } else {
+        rect m2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    }
     via 1 $x $y
     via 2 $x $y
 }
 
 proc layout::poly_contact {x y} {
-    variable pad_half_width
-    variable pad_half_height
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - $pad_half_width}] [expr {$y - $pad_half_height}] \
-        [expr {$x + $pad_half_width}] [expr {$y + $pad_half_height}]
+    set half [expr {[rule contact_size] / 2.0}]
+    square poly $x $y [expr {$half + [rule poly_surround]}]
+    square pc $x $y $half
+    rect m1 [expr {$x - [rule pad_width] / 2.0}] [expr {$y - [rule pad_height] / 2.0}] \
+        [expr {$x + [rule pad_width] / 2.0}] [expr {$y + [rule pad_height] / 2.0}]
 }
 
 proc layout::pin {name layer x1 y1 x2 y2} {
@@ -107,28 +159,41 @@ proc layout::pin {name layer x1 y1 x2 y2} {
 proc layout::tie_strip {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
     set cut [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set inset [rule tap_inset]
+    set half [expr {[rule contact_size] / 2.0}]
     rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
         set middle [expr {($y1 + $y2) / 2.0}]
-        rect $cut [expr {$x1 + 0.1}] [expr {$middle - 0.08}] [expr {$x2 - 0.1}] [expr {$middle + 0.08}]
+        rect $cut [expr {min($x1, $x2) + $inset}] [expr {$middle - $half}] \
+            [expr {max($x1, $x2) - $inset}] [expr {$middle + $half}]
     } else {
         set middle [expr {($x1 + $x2) / 2.0}]
-        rect $cut [expr {$middle - 0.08}] [expr {$y1 + 0.1}] [expr {$middle + 0.08}] [expr {$y2 - 0.1}]
+        rect $cut [expr {$middle - $half}] [expr {min($y1, $y2) + $inset}] \
+            [expr {$middle + $half}] [expr {max($y1, $y2) - $inset}]
     }
+}
+
+# half width of a contacted diffusion strip
+proc layout::strip_half {} {
+    return [expr {[rule contact_size] / 2.0 + [rule diff_surround]}]
+}
+
+# metal1 stripes end this far inside their diffusion strip
+proc layout::stripe_inset {} {
+    return [expr {[rule diff_surround] - [rule metal_surround]}]
 }
 
 # diffusion island: sides (1 contacted, 0 not) between gates {width length}, aligned at reference
 
 proc layout::island {kind align reference start pitch items} {
-    variable contact
-    variable diffusion_over_contact
-    variable poly_endcap
-    variable stripe
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set cut [expr {$kind eq "n" ? "ndc" : "pdc"}]
     set channel [expr {$kind eq "n" ? "nfet" : "pfet"}]
-    set half [expr {$contact / 2.0}]
-    set edge [expr {$half + $diffusion_over_contact}]
+    set half [expr {[rule contact_size] / 2.0}]
+    set edge [strip_half]
+    set surround [rule diff_surround]
+    set inset [stripe_inset]
+    set endcap [rule gate_extension]
     set gates {}
     set sides {}
     set index 0
@@ -171,9 +236,9 @@ proc layout::island {kind align reference start pitch items} {
                     rect $diffusion [expr {$x + $edge}] $bottom [expr {$centre - $length / 2.0}] $top
                 }
             }
-            rect $cut [expr {$x - $half}] [expr {$low + $diffusion_over_contact}] \
-                [expr {$x + $half}] [expr {$high - $diffusion_over_contact}]
-            vertical m1 $x [expr {$low + 0.02}] [expr {$high - 0.02}] $stripe
+            rect $cut [expr {$x - $half}] [expr {$low + $surround}] \
+                [expr {$x + $half}] [expr {$high - $surround}]
+            vertical m1 $x [expr {$low + $inset}] [expr {$high - $inset}] [rule stripe]
             lappend strips [list $x $low $high]
         } else {
             lassign [lindex $neighbours 0] left left_length span
@@ -189,8 +254,8 @@ proc layout::island {kind align reference start pitch items} {
         set left [expr {$centre - $length / 2.0}]
         set right [expr {$centre + $length / 2.0}]
         rect $channel $left $bottom $right $top
-        rect poly $left [expr {$bottom - $poly_endcap}] $right $bottom
-        rect poly $left $top $right [expr {$top + $poly_endcap}]
+        rect poly $left [expr {$bottom - $endcap}] $right $bottom
+        rect poly $left $top $right [expr {$top + $endcap}]
     }
     return $strips
 }

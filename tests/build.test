@@ -150,6 +150,66 @@ test build-layout {an unchanged copy builds every layout, and a second make find
     file delete -force $copy
 } -result {0 1 0 1}
 
+test build-layout-prerequisites {every generator file and the schematic put the GDS out of date} -setup {
+    set copy [copy_sources]
+} -body {
+    lassign [run make -C $copy layout] built
+    set cells [::coirra::config::cells [file join $copy signoff sar_adc.toml]]
+    set library {}
+    foreach path [lsort [glob -directory [file join $copy layout] *.tcl]] {
+        if {[file rootname [file tail $path]] ni $cells} {
+            lappend library [file tail $path]
+        }
+    }
+    set stale {}
+    foreach path [concat [lmap name $library {file join layout $name}] {layout/comparator_late.tcl cells/comparator_late.spice}] {
+        set full [file join $copy $path]
+        set before [file mtime $full]
+        file mtime $full [expr {[clock seconds] + 100}]
+        lassign [run make -C $copy -q layout] code
+        lappend stale $path $code
+        file mtime $full $before
+    }
+    lassign [run make -C $copy -q layout] fresh
+    list $built $library $stale $fresh
+} -cleanup {
+    file delete -force $copy
+} -result {0 {common.tcl strongarm.tcl} {layout/common.tcl 1 layout/strongarm.tcl 1 layout/comparator_late.tcl 1 cells/comparator_late.spice 1} 0}
+
+test build-layout-order-error {a pair order that does not match the schematic stops the generator before it writes the GDS} -setup {
+    set copy [copy_sources]
+} -body {
+    replace_in [file join $copy layout comparator_late.tcl] {{B A B A A A B B B A B A}} {{B A B A A A B B B B A}}
+    lassign [run make -C $copy layout] code output
+    list $code [string match "*the pair order has 5 devices on side A and the netlist 6 (gate on inp)*" $output] \
+        [string match "*layout/comparator_late.tcl did not run to its end (Magic exit 0)*" $output] \
+        [file exists [file join $copy build gds comparator_late.gds]]
+} -cleanup {
+    file delete -force $copy
+} -result {2 1 1 0}
+
+test build-layout-sizes {the drawing follows the schematic's sizes: a narrower, longer pair and a wider tail give another cell} -setup {
+    set copy [copy_sources]
+} -body {
+    lassign [run make -C $copy layout] first
+    set log [file join $copy build mag comparator_late magic.log]
+    set before [exec grep {^cell } $log]
+    set netlist [file join $copy cells comparator_late.spice]
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    regsub -all -line {^(xm[12][a-f] .*) w=4u l=0.26u} $text {\1 w=3u l=0.3u} text
+    regsub -all -line {^(xmd[12] .*) w=2u l=0.26u} $text {\1 w=1.5u l=0.3u} text
+    regsub -all -line {^(xm0 .*) w=4u l=0.13u} $text {\1 w=6u l=0.15u} text
+    set channel [open $netlist w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run make -C $copy layout] second
+    list $first $before $second [exec grep {^cell } $log] [expr {[file size [file join $copy build gds comparator_late.gds]] > 0}]
+} -cleanup {
+    file delete -force $copy
+} -result {0 {cell 18.68 x 20.60 um} 0 {cell 19.20 x 21.10 um} 1}
+
 test build-generator-error {an error after gds write fails make, names the generator and leaves no GDS} -setup {
     set copy [copy_sources]
 } -body {

@@ -54,16 +54,20 @@ test devices-bare-exponent {an exponent without digits fails} -body {
     layout::micron 2e
 } -returnCodes error -result {cannot read the size 2e}
 
-test devices-schematic {the late comparator has 39 devices and 12 pair devices of 2 um fingers} -body {
+test devices-schematic {the late comparator has 45 devices, 12 pair devices of 2 um fingers and 2 dummies of the pair's finger} -body {
     set devices [layout::read_devices [file join $root cells comparator_late.spice]]
     set pair 0
+    set dummies 0
     dict for {name sizes} $devices {
         if {[lindex [dict get $sizes nets] 1] in {inp inn} && [dict get $sizes finger] == 2.0} {
             incr pair
         }
+        if {[dict get $sizes nets] eq {tail vss vss vss} && [dict get $sizes finger] == 2.0} {
+            incr dummies
+        }
     }
-    list [dict size $devices] $pair
-} -result {39 12}
+    list [dict size $devices] $pair $dummies
+} -result {45 12 2}
 
 test devices-multiplied {m= is refused} -body {
     layout::read_devices [file join $cases devices_multiplied.spice]
