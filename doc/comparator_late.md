@@ -54,12 +54,12 @@ Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.
 
 | corner | vcm (V) | vdd (V) | temp (C) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) | latch common mode at the end (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.48 | 1.2 | 27 | 298 | 397.3 | 13.6 | 204 | 0.600 |
-| tt | 0.72 | 1.2 | 27 | 206 | 283.4 | 8.1 | 242 | 0.600 |
-| ss | 0.48 | 1.08 | 125 | 376 | 310.4 | 11.6 | 266 | 0.540 |
-| ss | 0.72 | 1.08 | 125 | 303 | 239.7 | 7.5 | 303 | 0.540 |
-| ff | 0.48 | 1.32 | -40 | 248 | 485.4 | 14.4 | 163 | 0.660 |
-| ff | 0.72 | 1.32 | -40 | 163 | 328.2 | 8.3 | 198 | 0.660 |
+| tt | 0.48 | 1.2 | 27 | 293 | 396.3 | 13.7 | 205 | 0.600 |
+| tt | 0.72 | 1.2 | 27 | 203 | 284.3 | 8.2 | 241 | 0.600 |
+| ss | 0.48 | 1.08 | 125 | 369 | 310.5 | 11.7 | 266 | 0.540 |
+| ss | 0.72 | 1.08 | 125 | 298 | 240.5 | 7.5 | 302 | 0.540 |
+| ff | 0.48 | 1.32 | -40 | 240 | 478.1 | 14.5 | 164 | 0.660 |
+| ff | 0.72 | 1.32 | -40 | 159 | 328.5 | 8.4 | 198 | 0.660 |
 
 <!-- end results -->
 
@@ -83,9 +83,25 @@ The 750 ns after sampling hold 11 comparisons, about 68 ns a step at the slow co
 
 ## Layout
 
-layout/comparator_late.tcl draws the cell in Magic from the sizes in cells/comparator_late.spice, so a change of size needs no change of the generator. `make` writes build/gds/comparator_late.gds. The cell is 19.44 um x 20.60 um (400 um2).
+layout/strongarm.tcl draws a StrongARM comparator in Magic from the sizes in its netlist. layout/comparator_late.tcl calls its procedure `strongarm::draw` with the inputs of the late comparator: the netlist cells/comparator_late.spice, the cell name, the pair order and the order of the latch row. A change of size therefore needs no change of the generator. Rule values come from the kit's rule set (`$sg13g2::ruleset`, read by layout/common.tcl once Magic has loaded the kit's magicrc), and the cell's own clearances are named once in the strongarm namespace. The lane pitch of the latch row (0.43 um), the step between its diffusion groups (0.51 um) and the finger pitches of the pair and the tail follow from those rules and from the gate lengths in the netlist. The generator stops before it draws anything on a pair order whose side counts differ from the netlist, on a side other than A and B, and on a latch row that names an unknown device, leaves a device out or places one between strips of other nets. `make` writes build/gds/comparator_late.gds. The cell is 18.68 um x 20.60 um (385 um2).
 
-The input pair is one row of the twelve two-finger devices in the order A B B A A B B A A B B A, with a dummy gate on its own diffusion at each end tied to vss. Every finger reaches the tail through the same vias, and the clocked tail device has its source in the middle and its drains at both ends for that reason. A ptap ring on vss surrounds the pair and the tail. The latch, reset, buffer and NOR-latch devices form one row mirrored about the ready gate in the middle, under one nwell with an ntap row beneath the vdd strap. The drain buses of xn and xp have equal length and lie between vss shields, and on and op lie between a vss and a vdd shield. inp and inn run on Metal2 across the whole width of the cell. Every port is labelled on drawn metal in the top cell.
+### Input pair
+
+The twelve two-finger devices share one diffusion in the order B A B A A A B B B A B A, where A is a device on inp (xm1a to xm1f) and B a device on inn (xm2a to xm2f). Side A stands at positions 2, 4, 5, 6, 10 and 12. Both sides have their centroid at the middle of the row and the same sum of squared distances from it (71.5 device pitches squared), and the two ends hold one device of each side (B on the left, A on the right). A linear gradient along the row, a quadratic one and any edge effect that is symmetric about the centre therefore cancel. The kit's PSP parameters for diffusion length and well proximity are zero, so no simulation would show the offset of an unbalanced edge.
+
+A dummy gate of the pair's finger and length (xmd1, xmd2) closes the diffusion at each end, so that the end devices see the same neighbouring gate as the inner ones. Its gate and its outer side are on vss and its inner side is the end source of the row on tail. The dummies are real devices in the extraction and are listed in the schematic for that reason. signoff's LVS drops only a device whose drain, gate and source are one net, and netgen with the kit's set-up keeps and counts a device whose drain and source are one net, so a dummy with both sides on tail would be matched as well. The outer side is tied to vss because it then meets the ptap ring directly and adds no junction to the tail. A schematic without the dummies fails LVS with 17 nmos devices in the layout against 16 in the schematic, parallel ones counted as one.
+
+Every finger reaches the tail through the same vias, and the clocked tail device has its source in the middle and its drains at both ends for that reason. A ptap ring on vss surrounds the pair and the tail.
+
+### Latch row
+
+The latch, reset, buffer, NOR-latch and ready devices form one row under one nwell, with an ntap row beneath the vdd rail. The row is mirrored about the gate of the ready inverter (xm31, xm32) in the middle. The AOI22 is split into its two halves on either side of the inverter (xm23, xm24, xm27 and xm28 on the sp side, xm25, xm26, xm29 and xm30 on the sn side). The latch and reset devices of each side follow, and the buffers and the NOR latch stand at the ends. Only the pmos of the AOI22 cannot be mirrored, because xm27 and xm28 lie at vdd and xm29 and xm30 at rdyb. The n5 strips at the ends of both halves are joined on Metal2 across the AOI22, which passes over the sp and the sn gate alike.
+
+The tracks between the nmos and the pmos are, from the bottom, sp and sn (one track, split in the middle), outp, outn, vss, on, op, vdd, rdyb and clk. The drain buses of xn and xp have equal length and lie between vss shields, and on and op lie between a vss and a vdd shield. rdyb has the top track, so that the strip of xm29 and xm30 meets it without running through the channel beside the sn gate. With rdyb on the bottom track, that strip gave sn 0.12 fF more coupling to rdyb than sp, and the wiring of sp and sn differed by 2.3 %.
+
+### Clock and inputs
+
+inp and inn run on Metal2 across the whole width of the cell, between two tail tracks. The clock enters at the top edge on Metal3 (port clk) in the middle of the cell, meets the track of the reset gates and runs straight down to the tail gate. It crosses inp and inn once each, over the middle source of the pair, with a device of each side on either hand, and no clock track runs beside the input tracks. The previous drawing, with the clock on Metal2 beside the tail track and a Metal3 riser past the pair, gave 0.160 fF from clk to inp against 0.064 fF to inn. Every port is labelled on drawn metal in the top cell.
 
 The resistive extraction of the last sign-off run gives equal wiring on the matched nets.
 
@@ -94,26 +110,30 @@ Written by `tclsh tools/results.tcl` from the extracted netlist of the last `sig
 
 | nets | wiring capacitance (fF) |
 |---|---|
-| xn, xp | 10.09, 10.06 |
-| on, op | 4.95, 4.96 |
-| sp, sn | 4.14, 4.24 |
-| inp, inn | 10.68, 10.67 |
+| xn, xp | 10.05, 10.08 |
+| on, op | 6.00, 6.00 |
+| sp, sn | 3.45, 3.45 |
+| inp, inn | 10.51, 10.51 |
 
 <!-- end results -->
 
-The clock couples more to inp than to inn, which the layout does not match yet.
+The clock couples equally to inp and inn.
 
 <!-- results coupling comparator_late clk inp inn -->
 Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
 
 | from | to | coupling capacitance (fF) |
 |---|---|---|
-| clk | inp | 0.160 |
-| clk | inn | 0.064 |
+| clk | inp | 0.059 |
+| clk | inn | 0.058 |
 
 <!-- end results -->
 
 The decision bench runs on the resistive extraction (parasitics = "rc"). An earlier drawing, in which the middle source of the pair met the tail drain in Metal1, passed on the capacitive extraction but gave about 1.1 mV of offset and two wrong decisions at ff and 0.72 V on the resistive one.
+
+### Size
+
+The previous drawing was 19.44 um x 20.60 um. The latch row has grown from 36 lanes in six groups to 41 lanes in seven, because the AOI22 and the inverter take 13 lanes where the NOR gate and the inverter took 8, and it now sets the width of the cell (17.68 um of lanes and 0.5 um to each edge). The cell is still 0.76 um narrower, because the lane pitch and the group step follow the kit's rules (0.43 um and 0.51 um in place of 0.45 um and 0.6 um) and because the dummies moved onto the pair's diffusion, which shortens the pair row by 1.28 um. The height is unchanged, since the channel still holds nine tracks and the widest latch-row devices were 2 um before.
 
 ## Verification
 
@@ -127,12 +147,12 @@ Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.
 | corner | vcm | late_decisions | late_decision_time |
 |---|---|---|---|
 | limit |  | at most 0 decisions | at most 17 ns |
-| tt, 1.2 V, 27 C | 0.48 | 0 | 0.5275 |
-| tt, 1.2 V, 27 C | 0.72 | 0 | 0.4204 |
-| ss, 1.08 V, 125 C | 0.48 | 0 | 0.7765 |
-| ss, 1.08 V, 125 C | 0.72 | 0 | 0.6989 |
-| ff, 1.32 V, -40 C | 0.48 | 0 | 0.3732 |
-| ff, 1.32 V, -40 C | 0.72 | 0 | 0.2758 |
+| tt, 1.2 V, 27 C | 0.48 | 0 | 1.0034 |
+| tt, 1.2 V, 27 C | 0.72 | 0 | 0.8939 |
+| ss, 1.08 V, 125 C | 0.48 | 0 | 1.5574 |
+| ss, 1.08 V, 125 C | 0.72 | 0 | 1.4801 |
+| ff, 1.32 V, -40 C | 0.48 | 0 | 0.6802 |
+| ff, 1.32 V, -40 C | 0.72 | 0 | 0.5798 |
 
 <!-- end results -->
 
