@@ -26,6 +26,7 @@ rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rd
 | xm1a to xm1f | nmos | 6 x 4 | 0.26 | 6 x 2 | input on inp, drain xn |
 | xm2a to xm2f | nmos | 6 x 4 | 0.26 | 6 x 2 | input on inn, drain xp |
 | xm0 | nmos | 4 | 0.13 | 2 | clocked tail |
+| xmd1, xmd2 | nmos | 2 | 0.26 | 1 | dummies at the ends of the pair's diffusion, gate and outer side on vss |
 | xm3, xm4 | nmos | 2 | 0.13 | 1 | cross-coupled latch |
 | xm5, xm6 | pmos | 2 | 0.13 | 1 | cross-coupled latch |
 | xm7 to xm10 | pmos | 1 | 0.13 | 1 | reset of on, op, xn, xp |
@@ -90,7 +91,7 @@ or 12 mV at 3 sigma at the worst common mode. A 40-seed Monte Carlo of the revie
 
 ### Decision time
 
-The 750 ns after sampling hold 11 comparisons, about 68 ns a step at the slow corner. A step holds the decision, the sequencer's register and steering decode, and the settling of the steered weight to well under an LSB. A quarter of the step, 17 ns, is given to the comparator, which is the limit of the project's row late_decision_time (time from the rising clock to rdy at 1 mV input). The extracted cell needs under 1 ns at every corner (Verification below), so the row is not what sizes the comparator.
+The 750 ns after sampling hold 11 comparisons, about 68 ns a step at the slow corner. A step holds the decision, the sequencer's register and steering decode, and the settling of the steered weight to well under an LSB. A quarter of the step, 17 ns, is given to the comparator, which is the limit of the project's row late_decision_time (time from the rising clock to rdy at 1 mV input). The extracted cell needs under 2 ns at every corner (Verification below), so the row is not what sizes the comparator.
 
 ## Layout
 
