@@ -1,0 +1,420 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require coirra::slow
+
+set cases [file join $root tests cases]
+set stand_in [file join $cases slow_ngspice.tcl]
+source [file join $cases slow_tables.tcl]
+
+proc measure {args} {
+    set vdd [expr {[dict exists $args vdd] ? [dict get $args vdd] : 1.2}]
+    ::coirra::slow::measure [::slow_tables::run {*}$args] $vdd
+}
+
+proc levels {result} {
+    format "%.4f %.4f %.4f" [dict get $result outp_level] [dict get $result outn_level] [dict get $result level]
+}
+
+# outp ends high
+test outp-high-edge {outp at 0.899 and 0.901 vdd at ready gives those levels} -body {
+    list [levels [measure outp_ready 0.899]] [levels [measure outp_ready 0.901]]
+} -result {{0.8990 0.9800 0.8990} {0.9010 0.9800 0.9010}}
+
+test outn-low-edge {outn at 0.101 and 0.099 vdd at ready gives 0.899 and 0.901} -body {
+    list [levels [measure outp_ready 1.0 outn_ready 0.101]] [levels [measure outp_ready 1.0 outn_ready 0.099]]
+} -result {{1.0000 0.8990 0.8990} {1.0000 0.9010 0.9010}}
+
+# outn ends high
+test outn-high-edge {outn at 0.899 and 0.901 vdd at ready gives those levels} -body {
+    set at [measure outp_ready 0.0 outn_ready 0.899 outp_end 0.0 outn_end 1.0]
+    set past [measure outp_ready 0.0 outn_ready 0.901 outp_end 0.0 outn_end 1.0]
+    list [dict get $at decision] [levels $at] [levels $past]
+} -result {-1 {1.0000 0.8990 0.8990} {1.0000 0.9010 0.9010}}
+
+test outp-low-edge {outp at 0.101 and 0.099 vdd at ready gives 0.899 and 0.901} -body {
+    set at [measure outp_ready 0.101 outn_ready 1.0 outp_end 0.0 outn_end 1.0]
+    set past [measure outp_ready 0.099 outn_ready 1.0 outp_end 0.0 outn_end 1.0]
+    list [levels $at] [levels $past]
+} -result {{0.8990 1.0000 0.8990} {0.9010 1.0000 0.9010}}
+
+test high-worse {the high output lower than the low one is higher gives the high output's level} -body {
+    levels [measure outp_ready 0.93 outn_ready 0.05]
+} -result {0.9300 0.9500 0.9300}
+
+test low-worse {the low output further from its end gives the low output's level} -body {
+    levels [measure outp_ready 0.97 outn_ready 0.08]
+} -result {0.9700 0.9200 0.9200}
+
+test decision-time {ready at vdd / 2 0.8 ns after the clock at vdd / 2} -body {
+    set result [measure ready 0.8]
+    format "%.4f %.4f %.4f" [dict get $result decision_ns] [dict get $result rise_ns] [dict get $result ready_ns]
+} -result {0.8000 50.0500 50.8500}
+
+test low-supply {at 1.08 V the levels are fractions of 1.08 V} -body {
+    list [levels [measure vdd 1.08 outp_ready 0.899 outn_ready 0.099]] \
+        [levels [measure vdd 1.08 outp_ready 0.0 outn_ready 0.901 outp_end 0.0 outn_end 1.0]]
+} -result {{0.8990 0.9010 0.8990} {1.0000 0.9010 0.9010}}
+
+test high-supply {at 1.32 V the levels are fractions of 1.32 V} -body {
+    list [levels [measure vdd 1.32 outp_ready 0.901 outn_ready 0.101]] \
+        [levels [measure vdd 1.32 outp_ready 0.099 outn_ready 0.899 outp_end 0.0 outn_end 1.0]]
+} -result {{0.9010 0.8990 0.8990} {0.9010 0.8990 0.8990}}
+
+test no-ready {a run whose ready does not rise in the second evaluation fails} -body {
+    measure ready ""
+} -returnCodes error -result {rdy does not rise through 0.600 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.000 V}
+
+test ready-half-edge {ready rising to 0.51 vdd is timed and to 0.49 vdd is not} -body {
+    set at [measure ready 0.8 top 0.51]
+    list [format %.4f [dict get $at decision_ns]] [catch {measure ready 0.8 top 0.49} message] $message
+} -result {0.8480 1 {rdy does not rise through 0.600 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.588 V}}
+
+# Ready ramps from 0 to 0.612 V over 0.1 ns from 50.8 ns, so it crosses 0.6 V at 50.898 ns.
+
+test ready-high-supply {at 1.32 V ready must pass 0.66 V} -body {
+    measure vdd 1.32 ready 0.8 top 0.49
+} -returnCodes error -result {rdy does not rise through 0.660 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.647 V}
+
+test between-levels {outputs that end at 0.6 V fail} -body {
+    measure outp_end 0.5 outn_end 0.5
+} -returnCodes error -result {outputs end between levels: outp 0.600 V and outn 0.600 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}
+
+test end-high-edge {a high output ending at 0.901 vdd is full and at 0.899 vdd is not} -body {
+    set at [measure outp_end 0.901]
+    list [dict get $at decision] [catch {measure outp_end 0.899} message] $message
+} -result {1 1 {outputs end between levels: outp 1.079 V and outn 0.000 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}}
+
+test end-low-edge {a low output ending at 0.099 vdd is full and at 0.101 vdd is not} -body {
+    set at [measure outp_ready 0.0 outn_ready 1.0 outp_end 0.099 outn_end 1.0]
+    list [dict get $at decision] \
+        [catch {measure outp_ready 0.0 outn_ready 1.0 outp_end 0.101 outn_end 1.0} message] $message
+} -result {-1 1 {outputs end between levels: outp 0.121 V and outn 1.200 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}}
+
+test end-exact {outputs ending exactly at 0.9 vdd or 0.1 vdd are not at full level} -body {
+    set messages {}
+    foreach levels {{outp_end 0.9} {outn_end 0.1}} {
+        catch {::coirra::slow::measure [::slow_tables::run vdd 1.32 {*}$levels] 1.32} message
+        lappend messages [string range $message 0 25]
+    }
+    set messages
+} -result {{outputs end between levels} {outputs end between levels}}
+
+test end-levels-supply {at 1.08 V an output ending at 0.97 V is full and at 0.96 V is not} -body {
+    set at [measure vdd 1.08 outp_end [expr {0.973 / 1.08}]]
+    list [dict get $at decision] [catch {measure vdd 1.08 outp_end [expr {0.96 / 1.08}]} message] $message
+} -result {1 1 {outputs end between levels: outp 0.960 V and outn 0.000 V at 69.650 ns, just before the clock falls (full levels are over 0.972 V and under 0.108 V)}}
+
+test one-period {a table with one clock period fails} -body {
+    set columns [::slow_tables::run]
+    set keep {}
+    foreach time [dict get $columns time] {
+        lappend keep [expr {$time < 45e-9}]
+    }
+    foreach name [dict keys $columns] {
+        set values {}
+        foreach value [dict get $columns $name] flag $keep {
+            if {$flag} {
+                lappend values $value
+            }
+        }
+        dict set columns $name $values
+    }
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -result {waveform has 1 rising clock edges, the run drives 2}
+
+test no-second-fall {a table cut before the second clock fall fails} -body {
+    set columns [::slow_tables::run]
+    set count 0
+    foreach time [dict get $columns time] {
+        if {$time < 69e-9} {
+            incr count
+        }
+    }
+    foreach name [dict keys $columns] {
+        dict set columns $name [lrange [dict get $columns $name] 0 [expr {$count - 1}]]
+    }
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -result {the clock does not fall after its second rise at 50.050 ns}
+
+test missing-column {a table without ready fails} -body {
+    set columns [::slow_tables::run]
+    dict unset columns v(rdy)
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -result {waveform has no column rdy}
+
+test short-column {a column shorter than time fails} -body {
+    set columns [::slow_tables::run]
+    dict set columns v(outn) [lrange [dict get $columns v(outn)] 0 end-1]
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -match glob -result {column outn has * values against * times}
+
+test time-back {time that runs back fails} -body {
+    set columns [::slow_tables::run]
+    dict set columns time [lreplace [dict get $columns time] 10 10 0.0]
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -result {time does not increase at sample 11 (0 s after 9e-10 s)}
+
+test bad-supply {a supply that is zero, negative or not a number fails} -body {
+    set columns [::slow_tables::run]
+    set messages {}
+    foreach vdd {0 -1.2 abc ""} {
+        catch {::coirra::slow::measure $columns $vdd} message
+        lappend messages $message
+    }
+    set messages
+} -result {{supply '0' is not a positive number} {supply '-1.2' is not a positive number} {supply 'abc' is not a positive number} {supply '' is not a positive number}}
+
+test table-file {the committed table of a run is read and measured} -body {
+    set result [::coirra::slow::measure [::coirra::decision::read_table [file join $cases slow_run.dat]] 1.2]
+    list [dict get $result decision] [levels $result] [format %.4f [dict get $result decision_ns]]
+} -result {1 {0.9700 0.9800 0.9700} 0.8000}
+
+test garbled-file {a table with a garbled value fails} -body {
+    ::coirra::decision::read_table [file join $cases slow_garbled.dat]
+} -returnCodes error -match glob -result {*slow_garbled.dat, line 5: '3.00000000e-1O' is not a number}
+
+test missing-file {a missing table fails} -body {
+    ::coirra::decision::read_table [file join $cases slow_none.dat]
+} -returnCodes error -result "no waveform file [file join $cases slow_none.dat]"
+
+# worst of several runs
+proc runs {pairs} {
+    set runs {}
+    set index 0
+    foreach {level time} $pairs {
+        incr index
+        lappend runs [dict create index $index prior 0.01 input 0.0 level $level decision_ns $time \
+            outp_level $level outn_level 1.0]
+    }
+    return $runs
+}
+
+test worst-first {the lowest level and the slowest time are found in the first run} -body {
+    set summary [::coirra::slow::summary [runs {0.91 1.9 0.97 0.6 0.99 0.7}]]
+    list [dict get $summary outputs_at_ready] [dict get $summary decision_ns] \
+        [dict get $summary lowest index] [dict get $summary slowest index]
+} -result {0.91 1.9 1 1}
+
+test worst-last {the lowest level and the slowest time are found in the last run} -body {
+    set summary [::coirra::slow::summary [runs {0.99 0.7 0.97 0.6 0.91 1.9}]]
+    list [dict get $summary outputs_at_ready] [dict get $summary decision_ns] \
+        [dict get $summary lowest index] [dict get $summary slowest index]
+} -result {0.91 1.9 3 3}
+
+test worst-apart {the lowest level and the slowest time may come from different runs} -body {
+    set summary [::coirra::slow::summary [runs {0.95 1.2 0.89 0.6 0.97 1.4}]]
+    list [dict get $summary outputs_at_ready] [dict get $summary decision_ns] \
+        [dict get $summary lowest index] [dict get $summary slowest index]
+} -result {0.89 1.4 2 3}
+
+test no-runs {a summary of no runs fails} -body {
+    ::coirra::slow::summary {}
+} -returnCodes error -result {no runs to judge}
+
+# A comparator with a known balance point; its decision time grows by 50 ps for every
+# halving of the distance from it.
+proc balanced {balance prior input index} {
+    lappend ::calls $index $input
+    set distance [expr {max(abs($input - $balance), 1e-18)}]
+    dict create decision [expr {$input > $balance ? 1 : -1}] level 0.97 \
+        decision_ns [expr {0.5 + 0.05 * log(1e-3 / $distance) / log(2.0)}]
+}
+
+test bisect-bracket {24 steps narrow the bracket to 2 mV / 2^24 around the balance point} -body {
+    set ::calls {}
+    set result [::coirra::slow::bisect {balanced 0.123456e-3} 10e-3 -1e-3 1e-3 24]
+    set low [dict get $result low]
+    set high [dict get $result high]
+    list [expr {$low < 0.123456e-3 && 0.123456e-3 <= $high}] \
+        [format %.6e [expr {$high - $low}]] [format %.6e [expr {2e-3 / 2**24}]] \
+        [llength [dict get $result runs]] [lrange $::calls 0 5] [expr {[llength $::calls] / 2}]
+} -result {1 1.192093e-10 1.192093e-10 26 {1 -1e-3 2 1e-3 3 0.0} 26}
+
+test bisect-bracket-negative {the bracket narrows to a balance point below zero after a negative prior} -body {
+    set result [::coirra::slow::bisect {balanced -0.7e-3} -10e-3 -1e-3 1e-3 10]
+    set low [dict get $result low]
+    set high [dict get $result high]
+    set prior [lsort -unique [lmap run [dict get $result runs] {dict get $run prior}]]
+    list [expr {$low < -0.7e-3 && -0.7e-3 <= $high}] [format %.6e [expr {$high - $low}]] \
+        [llength [dict get $result runs]] $prior
+} -result {1 1.953125e-06 12 -10e-3}
+
+test bisect-slowest {the run nearest the balance point is the slowest} -body {
+    set runs [dict get [::coirra::slow::bisect {balanced 0.3e-3} 10e-3 -1e-3 1e-3 16] runs]
+    set nearest ""
+    foreach run $runs {
+        set distance [expr {abs([dict get $run input] - 0.3e-3)}]
+        if {$nearest eq "" || $distance < $closest} {
+            set nearest [dict get $run index]
+            set closest $distance
+        }
+    }
+    set summary [::coirra::slow::summary $runs]
+    list [expr {[dict get $summary slowest index] == $nearest}] [expr {[dict get $summary decision_ns] > 1.2}]
+} -result {1 1}
+
+test balance-over {a balance point over the bracket fails after the first two runs} -body {
+    set ::calls {}
+    list [catch {::coirra::slow::bisect {balanced 1.5e-3} 10e-3 -1e-3 1e-3 24} message] $message \
+        [expr {[llength $::calls] / 2}]
+} -result {1 {balance point is not within -1 mV to +1 mV after +10 mV: +1 mV decides outn high} 2}
+
+test balance-under {a balance point under the bracket fails after the first run} -body {
+    set ::calls {}
+    list [catch {::coirra::slow::bisect {balanced -1.5e-3} -10e-3 -1e-3 1e-3 24} message] $message \
+        [expr {[llength $::calls] / 2}]
+} -result {1 {balance point is not within -1 mV to +1 mV after -10 mV: -1 mV decides outp high} 1}
+
+proc failing {at prior input index} {
+    if {$index == $at} {
+        error "rdy does not rise"
+    }
+    balanced 0.0 $prior $input $index
+}
+
+test failing-run {a run that fails stops the bisection and is named with its input} -body {
+    ::coirra::slow::bisect {failing 4} -10e-3 -1e-3 1e-3 24
+} -returnCodes error -result {run 4 after -10 mV (input +5.0000000000e-04 V): rdy does not rise}
+
+proc undecided {prior input index} {
+    dict create level 0.97
+}
+
+test no-decision {a run result without a decision fails} -body {
+    ::coirra::slow::bisect undecided 10e-3 -1e-3 1e-3 4
+} -returnCodes error -result {run 1 after +10 mV (input -1.0000000000e-03 V): no decision in the run's result 'level 0.97'}
+
+test bad-steps {a step count that is not a positive whole number fails} -body {
+    set messages {}
+    foreach steps {0 -3 2.5 many ""} {
+        catch {::coirra::slow::bisect {balanced 0.0} 10e-3 -1e-3 1e-3 $steps} message
+        lappend messages $message
+    }
+    set messages
+} -result {{step count '0' is not a positive whole number} {step count '-3' is not a positive whole number} {step count '2.5' is not a positive whole number} {step count 'many' is not a positive whole number} {step count '' is not a positive whole number}}
+
+test bad-bracket {an empty bracket or an input that is not a number fails} -body {
+    list [catch {::coirra::slow::bisect {balanced 0.0} 10e-3 1e-3 -1e-3 4} empty] $empty \
+        [catch {::coirra::slow::bisect {balanced 0.0} 10e-3 -1m 1e-3 4} garbled] $garbled
+} -result {1 {bracket from +1 mV to -1 mV is empty} 1 {low input '-1m' is not a number}}
+
+# options of the simulation header
+test options-present {a header with reltol=1e-4 and num_threads=1 needs no options} -body {
+    ::coirra::slow::missing_options "* tt\n.option seed=1 reltol=1e-4 num_threads=1\n.temp 27\n"
+} -result {}
+
+test options-forms {options in capitals, as .options, in another notation or on a continuation line are found} -body {
+    list [::coirra::slow::missing_options ".OPTIONS RELTOL=0.0001 NUM_THREADS=1"] \
+        [::coirra::slow::missing_options ".options reltol = 1e-4\n+ num_threads=1"]
+} -result {{} {}}
+
+test options-missing {a header without options gets both} -body {
+    ::coirra::slow::missing_options "* tt\n.temp 27\n.param vdd=1.2\n"
+} -result {reltol=1e-4 num_threads=1}
+
+test options-other {other values and garbled values are replaced} -body {
+    list [::coirra::slow::missing_options ".option reltol=1e-3 num_threads=1"] \
+        [::coirra::slow::missing_options ".option reltol=1e-4 num_threads=4"] \
+        [::coirra::slow::missing_options ".option reltol=1e-4x num_threads="]
+} -result {reltol=1e-4 num_threads=1 {reltol=1e-4 num_threads=1}}
+
+test deck-options {the deck states the missing options after both includes} -body {
+    set text [::coirra::slow::deck /h/header.spice /h/cells.spice {reltol=1e-4 num_threads=1} 0.01 1.25e-7 /h/run.dat]
+    lrange [split $text \n] 0 3
+} -result {{comparator slow decision run} {.include /h/header.spice} {.include /h/cells.spice} {.options reltol=1e-4 num_threads=1}}
+
+test deck-inputs {the deck carries both inputs exactly and no options line when none is missing} -body {
+    set input [expr {-1e-3 + 2e-3 / 3.0}]
+    set text [::coirra::slow::deck /h/header.spice /h/cells.spice {} -0.01 $input /h/run.dat]
+    regexp {pwl\(0 (\S+) 40n (\S+) 40.1n (\S+)\)} $text -> first again second
+    list [regexp {\.options} $text] $first $again [expr {$second == $input}] \
+        [regexp -line {^wrdata /h/run.dat v\(clk\) v\(outp\) v\(outn\) v\(rdy\)$} $text] \
+        [regexp -line {^tran 20p 70.2n$} $text]
+} -result {0 -0.01 -0.01 1 1 1}
+
+test deck-space {a path with white space fails} -body {
+    ::coirra::slow::deck {/h/a b/header.spice} /h/cells.spice {} 0.01 0.0 /h/run.dat
+} -returnCodes error -result {path '/h/a b/header.spice' holds white space, which a deck line cannot carry}
+
+# simulation through a stand-in for ngspice
+proc scratch {} {
+    set directory [exec mktemp -d]
+    set channel [open [file join $directory header.spice] w]
+    puts $channel "* stand-in header\n.option seed=1 reltol=1e-4 num_threads=1\n.param vdd=1.2\n.param vcm=0.6"
+    close $channel
+    set channel [open [file join $directory cells.spice] w]
+    puts $channel ".subckt comparator_late clk inp inn outp outn rdy vdd vss\n.ends"
+    close $channel
+    return $directory
+}
+
+proc simulate {mode directory input} {
+    ::coirra::slow::simulate [list [info nameofexecutable] $::stand_in $mode 0.0] $directory \
+        [file join $directory header.spice] [file join $directory cells.spice] {} 1.2 10e-3 $input 3
+}
+
+test simulate-run {a run writes its deck, runs the stand-in and measures its table} -setup {
+    set directory [scratch]
+} -body {
+    set result [simulate good $directory -0.25e-3]
+    list [dict get $result decision] [levels $result] [format %.4f [dict get $result decision_ns]] \
+        [lsort [lmap path [glob -directory $directory run_*] {file tail $path}]]
+} -cleanup {
+    file delete -force $directory
+} -result {-1 {0.9600 0.9700 0.9600} 0.6000 {run_pos_03.dat run_pos_03.log run_pos_03.sp}}
+
+# 0.25 mV from the balance point is two halvings under 1 mV: 0.5 + 2 x 0.05 ns.
+
+test simulate-no-table {a run that writes no table fails} -setup {
+    set directory [scratch]
+} -body {
+    simulate none $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {ngspice wrote no waveform file */run_pos_03.dat (see */run_pos_03.log)}
+
+test simulate-garbled {a run that writes a garbled table fails} -setup {
+    set directory [scratch]
+} -body {
+    simulate garbled $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {waveform file */run_pos_03.dat, line *: '1.2x' is not a number}
+
+test simulate-error {an ngspice that exits with an error fails with its message} -setup {
+    set directory [scratch]
+} -body {
+    simulate error $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {ngspice failed on */run_pos_03.sp: Error: unknown subckt: *}
+
+test simulate-error-line {an error line fails a run that exits 0} -setup {
+    set directory [scratch]
+} -body {
+    simulate warning $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {ngspice reported an error on */run_pos_03.sp: Error: no such vector v(rdy)}
+
+test simulate-between {a run whose outputs end between levels fails} -setup {
+    set directory [scratch]
+} -body {
+    simulate between $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -result {outputs end between levels: outp 0.600 V and outn 0.600 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}
+
+test simulate-stale-table {a table left by an earlier run is not read} -setup {
+    set directory [scratch]
+    file copy [file join $cases slow_run.dat] [file join $directory run_pos_03.dat]
+} -body {
+    simulate none $directory 0.5e-3
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {ngspice wrote no waveform file *}
+
+cleanupTests

@@ -6,3 +6,5 @@ Each line names a generated file of this folder and the script that writes it. T
 - decision_no_singlescale.dat: decision_tables.tcl, the same run written without wr_singlescale
 - decision_cut.dat: decision_tables.tcl, the same run stopped at 90 ns
 - decision_appended.dat: decision_tables.tcl, the rows of decision_cut.dat written twice
+- slow_run.dat: slow_tables.tcl, a two-period run of the slow-decision bench at 1.2 V, outp high at 0.97 vdd and outn at 0.02 vdd at ready 0.8 ns after the clock
+- slow_garbled.dat: slow_tables.tcl, the same run with a value on line 5 that is not a number
