@@ -6,6 +6,7 @@ lappend auto_path [file join $root lib]
 package require coirra::slow
 
 set cases [file join $root tests cases]
+set bench [file join $root benches comparator_slow.tcl]
 set stand_in [file join $cases slow_ngspice.tcl]
 source [file join $cases slow_tables.tcl]
 
@@ -416,5 +417,71 @@ test simulate-stale-table {a table left by an earlier run is not read} -setup {
 } -cleanup {
     file delete -force $directory
 } -returnCodes error -match glob -result {ngspice wrote no waveform file *}
+
+# the bench, with the stand-in as ngspice on the path, or none for an empty mode
+proc bench {mode directory {netlist cells.spice}} {
+    set bin [file join $directory bin]
+    file mkdir $bin
+    if {$mode ne ""} {
+        set channel [open [file join $bin ngspice] w]
+        puts $channel "#!/bin/sh\nexec [info nameofexecutable] $::stand_in $mode 0.2e-3 \"\$@\""
+        close $channel
+        file attributes [file join $bin ngspice] -permissions 0755
+        set path $bin:$::env(PATH)
+    } else {
+        set path $bin
+    }
+    set work [file join $directory work]
+    file mkdir $work
+    set channel [open |[list env SIGNOFF_DIR=$work SIGNOFF_VDD=1.2 \
+        SIGNOFF_HEADER=[file join $directory header.spice] \
+        SIGNOFF_NETLIST=[file join $directory $netlist] PATH=$path \
+        [info nameofexecutable] $::bench 2>@1] r]
+    set output [read $channel]
+    set code [catch {close $channel}]
+    return [list $code $output]
+}
+
+test bench-figures {the bench prints both figures from two bisections of 26 runs} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench good $directory] code output
+    set figures [regexp -all -inline -line {^\S+ = \S+$} $output]
+    list $code $figures [llength [glob -directory [file join $directory work] run_pos_*.sp]] \
+        [llength [glob -directory [file join $directory work] run_neg_*.sp]] \
+        [regexp {after \+10 mV the balance point lies from \+0.19999\d* mV to \+0.20000\d* mV} $output]
+} -cleanup {
+    file delete -force $directory
+} -result {0 {{slow_outputs_at_ready_vdd = 0.9600} {slow_decision_ns = 1.7161}} 26 26 1}
+
+# The nearest run lies 4.77e-11 V from the balance point, 24.32 halvings under 1 mV:
+# 0.5 + 24.32 x 0.05 ns.
+
+test bench-no-ready {a run without ready fails the bench with a line naming it} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench no_ready $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): rdy does not rise through 0.600 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.000 V}}
+
+test bench-no-ngspice {the bench fails when ngspice cannot be started} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench "" $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): ngspice failed on */run_pos_01.sp: couldn't execute "ngspice": no such file or directory}}
+
+test bench-no-netlist {the bench fails without its netlist} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench good $directory missing.spice] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: cannot read */missing.spice}}
 
 cleanupTests
