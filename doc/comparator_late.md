@@ -49,7 +49,7 @@ The window ends when the latch nodes have fallen to vdd / 2, after which the cro
 
     G = (gm / Id) x Q,   Q = Cx x vdd + Con x vdd / 2
 
-where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 5.50e-21 J) and gamma = 1, G must be at least 4 kT / vn^2 = 2.20e-20 / 9e-8 = 244 fF (S s). At the worst common mode of 0.72 V the pair is in moderate inversion with gm/Id of about 7.5, so Q must be about 33 fC. With the 11 fF of the latch node charged to vdd / 2, each drain needs about 25 fF at 1.08 V (30 fF would be needed only if the latch node took no charge). Twelve 2 um fingers of the input pair give about 20 fF of drain junction and overlap capacitance, and the latch and reset devices add the rest. Halving the pair would halve both gm and the drain capacitance and raise the noise by about the square root of two (from the hand figure, to about 0.43 mV).
+where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 5.50e-21 J) and gamma = 1, G must be at least 4 kT / vn^2 = 2.20e-20 / 9e-8 = 244 fF (S s). At the worst common mode of 0.72 V the pair is in moderate inversion with gm/Id of about 7.5, so Q must be about 33 fC. With the 11.5 fF of the latch node charged to vdd / 2, each drain needs about 24 fF at 1.08 V (30 fF would be needed only if the latch node took no charge). Twelve 2 um fingers of the input pair give about 16 fF of drain junction and overlap capacitance, and the latch and reset devices bring Cx to about 19 fF, so the study below finds G slightly under the target at this corner. Halving the pair would halve both gm and the drain capacitance and raise the noise by about the square root of two (from the hand figure, to about 0.43 mV).
 
 The integral is measured on the schematic by `tclsh tools/integration.tcl` (0.5 mV input, each corner of the specification at both common modes). Each of its decks runs on its own and is kept under build/integration.
 
@@ -69,7 +69,7 @@ Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.
 
 The window of the study ends on the common mode of on and op, which the last column shows at vdd / 2 for every row. The noise bench of the comparator release ends it on a fixed differential split of the latch nodes instead, which every decision reaches.
 
-The unit test of the study (`tclsh tests/integration.test`) holds G at ss, 0.72 V to a hand estimate made from operating points alone. One input device with the clock high and its drain held at 0.81 V gives gm/Id = 8.76. The device capacitances at the reset operating point give Cx = 18.6 fF and Con = 11.3 fF, so Q = 26.2 fC and G = 230 fF, against 240 fF from the transient. The test fails when the ratio leaves 0.7 to 1.4, so a factor of two either way is caught. It also checks the corner name, supply and temperature that ngspice reports for every row against the corners of signoff/sar_adc.limits.toml, and the model section that each deck loads.
+The unit test of the study (`tclsh tests/integration.test`) holds G at ss, 0.72 V to a hand estimate made from operating points alone. One input device with the clock high and its drain held at 0.81 V gives gm/Id = 8.76. The device capacitances at the reset operating point give Cx = 18.6 fF and Con = 11.5 fF, so Q = 26.4 fC and G = 231 fF, against 241 fF from the transient. The test fails when the ratio leaves 0.7 to 1.4, so a factor of two either way is caught. It also checks the corner name, supply and temperature that ngspice reports for every row against the corners of signoff/sar_adc.limits.toml, and the model section that each deck loads.
 
 The worst figure, 0.30 mV at ss and 0.72 V, leaves 0.1 mV under the late noise row for the latch devices and for a noise factor above one.
 
@@ -83,7 +83,7 @@ The comparator nodes start at vdd - 0.6 V and move towards vref / 2, so the inpu
 
 The kit's mismatch model gives each instance a threshold sigma of 3.9 mV um / sqrt(W L) for lv nmos and 2.2 mV um / sqrt(W L) for lv pmos. The six instances of one side, 6.24 um2 in all, give 1.56 mV, so the pair alone has a sigma of 2.2 mV.
 
-The latch devices add their own offset, divided by the gain of the integration before they act. The cross-coupled nmos xm3 and xm4 (0.26 um2, 7.6 mV each) start to conduct when xn and xp have fallen by about a threshold, about 0.4 V, and by then the pair has amplified the input by about (gm/Id) x 0.4 V. With gm/Id from the integration study (8.2 at tt and 0.72 V, 13.6 at 0.48 V), their 10.8 mV of differential threshold refers to 3.3 mV and 2.0 mV at the input. The cross-coupled pmos act later, behind a further gain, and the reset devices are off during evaluation, so both are left out. The estimate of the offset sigma is
+The latch devices add their own offset, divided by the gain of the integration before they act. The cross-coupled nmos xm3 and xm4 (0.26 um2, 7.6 mV each) start to conduct when xn and xp have fallen by about a threshold, about 0.4 V, and by then the pair has amplified the input by about (gm/Id) x 0.4 V. With gm/Id from the integration study (8.2 at tt and 0.72 V, 13.7 at 0.48 V), their 10.8 mV of differential threshold refers to 3.3 mV and 2.0 mV at the input. The cross-coupled pmos act later, behind a further gain, and the reset devices are off during evaluation, so both are left out. The estimate of the offset sigma is
 
     sqrt(2.2^2 + 3.3^2) = 4.0 mV at 0.72 V,   sqrt(2.2^2 + 2.0^2) = 3.0 mV at 0.48 V
 
@@ -151,20 +151,37 @@ The previous drawing was 19.44 um x 20.60 um. The latch row has grown from 36 la
 
 signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LVS with device sizes and extraction, and runs benches/comparator_decision.sp on the extracted netlist at tt, ss and ff with the input common mode at 0.48 V and 0.72 V. The bench clocks the comparator at 25 MHz for the number of periods that its `.param periods` states (eight), with +10 mV, -1 mV, +1 mV, +1 mV, -10 mV, -1 mV, -1 mV and +1 mV. Each sign is repeated once at 1 mV, because the NOR latch holds the last decision and a ready that looked only at the outputs would see nothing change. Its post script (benches/comparator_decision.tcl) reads that count from the deck as run, judges exactly that many complete periods, and prints the number of wrong decisions, a line for each wrong decision that names the period, its input and the output that missed its level, the slowest time to rdy at 1 mV, and the level of the outputs at the rising rdy. A waveform with another number of periods, time that does not increase, a repeated column or columns of unequal length fails the run.
 
-A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The level at ready (outputs_at_ready_vdd) is taken where rdy first rises through vdd / 2 in each period. It is the part of the swing that each output has made towards the level that the input's sign gives it (v / vdd for the output that ends high, 1 - v / vdd for the one that ends low), and the figure is the smallest over both outputs and every period. A period in which rdy does not rise leaves the figure out and fails the run. The rows late_decisions, late_decision_time and late_outputs_at_ready are the project's own. The first drawing, whose rdy was the OR of sp and sn, gave -0.13 at ss and 0.72 V, with the rising output still below vss when rdy rose.
+A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The level at ready (outputs_at_ready_vdd) is taken where rdy first rises through vdd / 2 in each period. It is the part of the swing that each output has made towards the level that the input's sign gives it (v / vdd for the output that ends high, 1 - v / vdd for the one that ends low), and the figure is the smallest over both outputs and every period. A period in which rdy does not rise leaves the figure out and fails the run. The rows late_decisions, late_decision_time and late_outputs_at_ready are the project's own. With the ready of the first drawing (the OR of sp and sn), `signoff run signoff/sar_adc.toml` gave -0.1315 at ss and 0.72 V on the extracted cell, because the rising output was still below vss when rdy rose.
 
 <!-- results signoff late_decisions late_decision_time late_outputs_at_ready -->
 Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
 
-| corner | vcm | late_decisions | late_decision_time |
+| corner | vcm | late_decisions | late_decision_time | late_outputs_at_ready |
+|---|---|---|---|---|
+| limit |  | at most 0 decisions | at most 17 ns | at least 0.9 vdd |
+| tt, 1.2 V, 27 C | 0.48 | 0 | 1.0034 | 0.9776 |
+| tt, 1.2 V, 27 C | 0.72 | 0 | 0.8939 | 0.9778 |
+| ss, 1.08 V, 125 C | 0.48 | 0 | 1.5574 | 0.9841 |
+| ss, 1.08 V, 125 C | 0.72 | 0 | 1.4801 | 0.9841 |
+| ff, 1.32 V, -40 C | 0.48 | 0 | 0.6802 | 0.9748 |
+| ff, 1.32 V, -40 C | 0.72 | 0 | 0.5798 | 0.9748 |
+
+<!-- end results -->
+
+The slow-decision bench (benches/comparator_slow.tcl, a command bench on the same extracted netlist, corners and common modes) holds the same level at ready for decisions near the balance point. After a first period at +10 mV, and again after -10 mV, it bisects the input of the second period from -1 mV to +1 mV in 24 runs, to a bracket of 1.2e-10 V around the balance point, where the decision takes about twice as long as at 1 mV. Over all 52 runs it prints the smallest level at ready (slow_outputs_at_ready_vdd, taken towards the levels the outputs hold just before clk falls) and the slowest time to rdy (slow_decision_ns). A run in which rdy does not rise, or whose outputs do not end at full levels, fails the bench. The rows late_slow_outputs_at_ready and late_slow_decision_time are the project's own. On the schematic with the first drawing's ready, `signoff sim signoff/sar_adc.toml comparator_slow --schematic` gave -0.077 to -0.068 of vdd at every corner.
+
+<!-- results signoff late_slow_outputs_at_ready late_slow_decision_time -->
+Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
+
+| corner | vcm | late_slow_outputs_at_ready | late_slow_decision_time |
 |---|---|---|---|
-| limit |  | at most 0 decisions | at most 17 ns |
-| tt, 1.2 V, 27 C | 0.48 | 0 | 1.0034 |
-| tt, 1.2 V, 27 C | 0.72 | 0 | 0.8939 |
-| ss, 1.08 V, 125 C | 0.48 | 0 | 1.5574 |
-| ss, 1.08 V, 125 C | 0.72 | 0 | 1.4801 |
-| ff, 1.32 V, -40 C | 0.48 | 0 | 0.6802 |
-| ff, 1.32 V, -40 C | 0.72 | 0 | 0.5798 |
+| limit |  | at least 0.9 vdd | at most 17 ns |
+| tt, 1.2 V, 27 C | 0.48 | 0.9776 | 1.7091 |
+| tt, 1.2 V, 27 C | 0.72 | 0.9776 | 1.5244 |
+| ss, 1.08 V, 125 C | 0.48 | 0.9841 | 2.8781 |
+| ss, 1.08 V, 125 C | 0.72 | 0.9841 | 2.6339 |
+| ff, 1.32 V, -40 C | 0.48 | 0.9747 | 1.0375 |
+| ff, 1.32 V, -40 C | 0.72 | 0.9747 | 0.9442 |
 
 <!-- end results -->
 
