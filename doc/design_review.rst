@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review, each case of the second review that held for the plan, and each finding of the review of the release 2 plan has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
+Each finding of the plan's design review, each case of the second review that held for the plan, each finding of the review of the release 2 plan and each case of the repairs of the signed-off late comparator has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
 
 First review
 ------------
@@ -168,3 +168,55 @@ These cases were worked on the schematic and the extraction of the late comparat
      - high
      - The fault is aimed at the integration gain G through a characterisation goal that holds G within 10 % of the datasheet value. Halving the pair drops G to 0.51 to 0.59 of its value at every corner.
      - Not built yet. The [[fault]] entry of the noise issue (pending fault:late_pair_halved).
+
+Repairs of the signed-off late comparator
+-----------------------------------------
+
+These cases were found on the extracted netlist and the drawing of the signed-off late comparator. Each was repaired in the cell, its layout generator, its benches or its document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 8 22 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rdy rises before the decision reaches the outputs
+     - On the decision bench's own waveforms the rising output crossed vdd / 2 143 to 154 ps after rdy at tt and 231 to 252 ps after at ss, and reached 0.9 vdd up to 430 ps after.
+     - high
+     - rdy is sp.outp + sn.outn (an AOI22 and an inverter), so it follows the rising output and still rises on a repeated decision. The buffers have a strong nmos and a weak pmos, so their threshold lies below the latch's metastable level and both stay low until the latch resolves. The NOR latch pull-ups are 2 um.
+     - Rows late_slow_outputs_at_ready and late_slow_decision_time (benches/comparator_slow.tcl, bisection to within 1.2e-10 V of the balance point after +10 mV and after -10 mV, every corner and common mode on the extracted cell) and tests/slow.test. On the schematic, the first drawing's ready gave -0.077 to -0.068 of vdd on that bench.
+   * - L2
+     - The decision bench judges the outputs only just before clk falls
+     - rdy rising with the outputs between levels passes late_decisions, and a sequence that alternates the sign every period never shows two equal decisions in a row.
+     - high
+     - The figure outputs_at_ready_vdd (the smallest part of the swing either output has made at the rising rdy) and the row late_outputs_at_ready (at least 0.9). Eight periods with +1 mV and -1 mV each repeated once.
+     - Row late_outputs_at_ready on the extracted cell at every corner and common mode, and the ready tests of tests/decision.test. The first drawing gave -0.1315 of vdd at ss and 0.72 V.
+   * - L3
+     - Only side A of the pair has devices at a diffusion edge
+     - The row A B B A A B B A A B B A put side A at both ends, with the dummies on their own diffusion. The kit's PSP has no stress parameters, so no simulation shows the offset this gives.
+     - medium
+     - The order B A B A A A B B B A B A, with one device of each side at the ends and equal centroid and second moment for both sides. The dummies xmd1 and xmd2 stand on the pair's diffusion and are listed in the schematic.
+     - LVS of signoff run, which counts the dummies (45 devices), and the pair-order tests of tests/layout_plan.test. No simulation shows the stress offset itself, because the kit's PSP parameters for it are zero.
+   * - L4
+     - The clock couples unequally to inp and inn
+     - The clock riser on Metal3 and the clock's Metal2 track beside the input tracks gave 0.160 fF clk to inp against 0.064 fF clk to inn. The document's reason for it was wrong.
+     - medium
+     - The clock enters at the top edge on Metal3 in the middle of the cell and runs straight down to the tail gate, crossing inp and inn once each over the middle source of the pair. No clock track runs beside the input tracks.
+     - Row late_clock_coupling_match (at most 0.01 fF, benches/comparator_matching.tcl on the extracted netlist) and tests/matching.test. The drawing gives 0.059 fF to inp and 0.058 fF to inn.
+   * - L5
+     - About 80 unnamed dimensions in the layout generator
+     - Rule values were written as numbers in layout/common.tcl and layout/comparator_late.tcl, and the procedures were global, so the early comparator could not be drawn by the same generator.
+     - medium
+     - Rule values come from $sg13g2::ruleset or are named once in the namespace strongarm of layout/strongarm.tcl, whose procedure strongarm::draw takes the netlist, the cell name, the pair order and the latch-row order. layout/comparator_late.tcl gives the late comparator's inputs.
+     - tests/layout_plan.test (orders with a wrong count, an unknown side or device) and tests/build.test (prerequisites of the GDS rule, a wrong order, other sizes). The early comparator is drawn by the same procedure in release 2 (pending cell:comparator_early).
+   * - L6
+     - Document figures
+     - The offset estimate counted the input pair only (3 sigma about 7 mV), while a 40-seed Monte Carlo on the extracted cell gave a sigma near 3 mV. The 30 fF needed at each drain held only with the latch node ignored. The noise hand figure at tt was 10 to 25 % below a probit fit of the same input-pair noise.
+     - low
+     - The offset estimate adds the cross-coupled nmos divided by the gain of the integration (4.0 mV sigma at 0.72 V and 3.0 mV at 0.48 V, tt). The drain capacitance needed is about 24 fF with the latch node counted. The document states the limits of the hand figure.
+     - doc/comparator_late.md, Sizing. The offset and noise rows are built by the offset and noise issues of release 2 (pending sar_adc:spec:late_offset, sar_adc:spec:late_noise).

@@ -37,7 +37,7 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 | cell | schematic | layout | benches | document | state |
 |---|---|---|---|---|---|
-| comparator_late | cells/comparator_late.spice | layout/comparator_late.tcl | benches/comparator_decision.sp | doc/comparator_late.md | drc, lvs and pex pass; decision rows met at every corner; noise and offset rows on signoff/pending |
+| comparator_late | cells/comparator_late.spice | layout/comparator_late.tcl, drawn by layout/strongarm.tcl | benches/comparator_decision.sp, benches/comparator_slow.tcl, benches/comparator_matching.tcl | doc/comparator_late.md | drc, lvs and pex pass; decision, ready, slow-decision and matching rows met at every corner; noise and offset rows on signoff/pending |
 | comparator_early | | | | | not drawn yet (signoff/pending) |
 | cdac | | | | | not drawn yet (signoff/pending) |
 | sar_logic | | | | | not drawn yet (signoff/pending) |

@@ -115,7 +115,7 @@ The tracks between the nmos and the pmos are, from the bottom, sp and sn (one tr
 
 inp and inn run on Metal2 across the whole width of the cell, between two tail tracks. The clock enters at the top edge on Metal3 (port clk) in the middle of the cell, meets the track of the reset gates and runs straight down to the tail gate. It crosses inp and inn once each, over the middle source of the pair, with a device of each side on either hand, and no clock track runs beside the input tracks. The previous drawing, with the clock on Metal2 beside the tail track and a Metal3 riser past the pair, gave 0.160 fF from clk to inp against 0.064 fF to inn. Every port is labelled on drawn metal in the top cell.
 
-The resistive extraction of the last sign-off run gives equal wiring on the matched nets.
+The resistive extraction of the last sign-off run gives equal wiring on the matched nets. The matching bench (benches/comparator_matching.tcl) reads the same extracted netlist, and the rows late_wiring_match (at most 1 % between the nets of each pair below) and late_clock_coupling_match (at most 0.01 fF between clk to inp and clk to inn) hold the drawing to it.
 
 <!-- results wiring comparator_late xn,xp on,op sp,sn inp,inn -->
 Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
@@ -182,6 +182,20 @@ Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.
 | ss, 1.08 V, 125 C | 0.72 | 0.9841 | 2.6339 |
 | ff, 1.32 V, -40 C | 0.48 | 0.9747 | 1.0375 |
 | ff, 1.32 V, -40 C | 0.72 | 0.9747 | 0.9442 |
+
+<!-- end results -->
+
+The matching rows come from the capacitors of the extracted netlist, which are the same at every corner.
+
+<!-- results signoff late_wiring_match late_clock_coupling_match -->
+Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
+
+| corner | late_wiring_match | late_clock_coupling_match |
+|---|---|---|
+| limit | at most 1 % | at most 0.01 fF |
+| tt, 1.2 V, 27 C | 0.285 | 0.0001 |
+| ss, 1.08 V, 125 C | 0.285 | 0.0001 |
+| ff, 1.32 V, -40 C | 0.285 | 0.0001 |
 
 <!-- end results -->
 
