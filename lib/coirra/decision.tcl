@@ -130,6 +130,52 @@ proc ::coirra::decision::column {columns name} {
     error "waveform has no column $name"
 }
 
+# The columns time and names of a waveform, as a dict of lists of equal length,
+# with time strictly increasing.
+proc ::coirra::decision::signals {columns names} {
+    set times [column $columns time]
+    set result [dict create times $times]
+    foreach name $names {
+        set values [column $columns $name]
+        if {[llength $values] != [llength $times]} {
+            error "column $name has [llength $values] values against [llength $times] times"
+        }
+        dict set result $name $values
+    }
+    set sample 0
+    set previous ""
+    foreach time $times {
+        incr sample
+        if {$previous ne "" && $time <= $previous} {
+            error "time does not increase at sample $sample ([format %.6g $time] s after [format %.6g $previous] s)"
+        }
+        set previous $time
+    }
+    return $result
+}
+
+# Rising and falling crossings of level by a clock, as {rises falls}.
+proc ::coirra::decision::clock_edges {times clock level} {
+    set rises {}
+    set falls {}
+    set previous_time ""
+    set previous ""
+    foreach time $times value $clock {
+        if {$previous ne "" && ($previous < $level) != ($value < $level)} {
+            set fraction [expr {($level - $previous) / ($value - $previous)}]
+            set crossing [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            if {$value >= $level} {
+                lappend rises $crossing
+            } else {
+                lappend falls $crossing
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [list $rises $falls]
+}
+
 # Judges exactly the given number of clock periods of a comparator run.
 # A decision is right when the latched outputs are at full level with the sign of
 # inp - inn at the rising clock edge, and ready is high, just before the clock falls.
@@ -146,45 +192,13 @@ proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
     if {![string is entier -strict $periods] || $periods <= 0} {
         error "period count '$periods' is not a positive whole number"
     }
-    set names {clk inp inn outp outn rdy}
-    set times [column $columns time]
-    foreach name $names {
-        set $name [column $columns $name]
-        if {[llength [set $name]] != [llength $times]} {
-            error "column $name has [llength [set $name]] values against [llength $times] times"
-        }
-    }
-    set sample 0
-    set previous ""
-    foreach time $times {
-        incr sample
-        if {$previous ne "" && $time <= $previous} {
-            error "time does not increase at sample $sample ([format %.6g $time] s after [format %.6g $previous] s)"
-        }
-        set previous $time
-    }
+    set waveform [signals $columns {clk inp inn outp outn rdy}]
+    dict with waveform {}
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
 
-    # clock edges
-    set rises {}
-    set falls {}
-    set previous_time ""
-    set previous ""
-    foreach time $times value $clk {
-        if {$previous ne "" && ($previous < $half) != ($value < $half)} {
-            set fraction [expr {($half - $previous) / ($value - $previous)}]
-            set crossing [expr {$previous_time + $fraction * ($time - $previous_time)}]
-            if {$value >= $half} {
-                lappend rises $crossing
-            } else {
-                lappend falls $crossing
-            }
-        }
-        set previous_time $time
-        set previous $value
-    }
+    lassign [clock_edges $times $clk $half] rises falls
 
     # complete periods, a rise with its fall
     set edges {}

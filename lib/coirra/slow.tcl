@@ -6,15 +6,6 @@ namespace eval ::coirra::slow {
     namespace export measure bisect summary missing_options deck simulate run_name
 }
 
-proc ::coirra::slow::column {columns name} {
-    foreach key [list $name "v($name)"] {
-        if {[dict exists $columns $key]} {
-            return [dict get $columns $key]
-        }
-    }
-    error "waveform has no column $name"
-}
-
 proc ::coirra::slow::millivolts {value} {
     format "%+g mV" [expr {$value * 1e3}]
 }
@@ -33,44 +24,13 @@ proc ::coirra::slow::measure {columns vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
     }
-    set times [column $columns time]
-    foreach name {clk outp outn rdy} {
-        set $name [column $columns $name]
-        if {[llength [set $name]] != [llength $times]} {
-            error "column $name has [llength [set $name]] values against [llength $times] times"
-        }
-    }
-    set sample 0
-    set previous ""
-    foreach time $times {
-        incr sample
-        if {$previous ne "" && $time <= $previous} {
-            error "time does not increase at sample $sample ([format %.6g $time] s after [format %.6g $previous] s)"
-        }
-        set previous $time
-    }
+    set waveform [::coirra::decision::signals $columns {clk outp outn rdy}]
+    dict with waveform {}
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
 
-    # clock edges
-    set rises {}
-    set falls {}
-    set previous_time ""
-    set previous ""
-    foreach time $times value $clk {
-        if {$previous ne "" && ($previous < $half) != ($value < $half)} {
-            set fraction [expr {($half - $previous) / ($value - $previous)}]
-            set crossing [expr {$previous_time + $fraction * ($time - $previous_time)}]
-            if {$value >= $half} {
-                lappend rises $crossing
-            } else {
-                lappend falls $crossing
-            }
-        }
-        set previous_time $time
-        set previous $value
-    }
+    lassign [::coirra::decision::clock_edges $times $clk $half] rises falls
     if {[llength $rises] != 2} {
         error "waveform has [llength $rises] rising clock edges, the run drives 2"
     }
