@@ -68,9 +68,9 @@ signoff: layout
 integration:
 	tclsh tools/integration.tcl
 
-# tables of the documents, from the last signoff run and the integration study
+# tables of the documents, from the last signoff run, the integration study, the weight engine and the reference tables
 results:
-	tclsh tools/results.tcl doc/comparator_late.md
+	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md
 
 clean:
 	rm -rf build

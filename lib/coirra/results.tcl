@@ -301,6 +301,72 @@ proc ::coirra::results::coupling_table {netlist source nets} {
     return [concat $lines [markdown {from to {coupling capacitance (fF)}} $rows]]
 }
 
+# Every printed er and tolerance of Tables 3 to 6 against the weight engine.
+proc ::coirra::results::reference_table {fixture} {
+    package require coirra::paper
+    set rows {}
+    foreach value [::coirra::paper::compare [::coirra::reference::read $fixture]] {
+        dict with value {}
+        if {$column eq "er"} {
+            set shown [format %.4f $value]
+        } else {
+            set shown [::coirra::budget::figure $value]
+        }
+        lappend rows [list $table $k $column $printed $shown [expr {$match ? "yes" : "no"}]]
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from [file tail $fixture] and the weight engine (table mode)." ""]
+    return [concat $lines [markdown {table k column printed recomputed match} $rows]]
+}
+
+# Weight sets that give every printed er and tolerance of a one-comparator table.
+proc ::coirra::results::implied_table {fixture table} {
+    package require coirra::paper
+    set tables [::coirra::reference::read $fixture]
+    if {![dict exists $tables $table]} {
+        error "table $table is missing from $fixture"
+    }
+    set rows [dict get $tables $table rows]
+    set printed [lmap row $rows {dict get $row weight}]
+    set sets [::coirra::paper::implied $table $rows]
+    if {[llength $sets] == 0} {
+        error "no integer weight set gives every printed value of table $table"
+    }
+    set lines {}
+    foreach weights $sets {
+        lappend lines [list printed {*}$printed [tcl::mathop::+ {*}$printed]] \
+            [list implied {*}$weights [tcl::mathop::+ {*}$weights]]
+    }
+    set header [concat weights [lmap row $rows {format "Cu([dict get $row k])"}] total]
+    set text [list "Written by `tclsh tools/results.tcl` from [file tail $fixture]: every integer weight set that gives the printed er and tolerance of table $table ([llength $sets] found)." ""]
+    return [concat $text [markdown $header $lines]]
+}
+
+# The rows and figures of `coirra budget` with the given options.
+proc ::coirra::results::budget_table {arguments} {
+    package require coirra::budget
+    lassign [::coirra::budget::options $arguments] conditions weights
+    set result [::coirra::budget::evaluate $conditions $weights]
+    set rows {}
+    foreach row [dict get $result rows] {
+        dict with row {}
+        lappend rows [list $k $cu [::coirra::budget::figure $csum] [format %.4f $qos] [format %.4f $er] \
+            [::coirra::budget::figure $tolerance] [format %.4f $excess]]
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget [join $arguments]`." ""]
+    set lines [concat $lines [markdown {k Cu(k) {Csum(k)} {Qos(k) (LSB)} {er(k) (LSB)} {q(k) (LSB)} {er - q (LSB)}} $rows]]
+    set figures {}
+    foreach {name label} {dos {Dos (LSB)} levels {levels provided} levels_needed {levels needed}
+        transition_noise {transition noise (LSB rms)} margin {margin (LSB)}} {
+        set value [dict get $result $name]
+        if {$name eq "levels"} {
+            lappend figures [list $label [::coirra::budget::figure $value]]
+        } else {
+            lappend figures [list $label [format %.4f $value]]
+        }
+    }
+    return [concat $lines [markdown {figure value} $figures]]
+}
+
 # Replaces every block between a line `<!-- results KIND ARGUMENTS -->` and the
 # next `<!-- end results -->` by the table that KIND makes from the root's build folder.
 proc ::coirra::results::render {document root} {
@@ -337,6 +403,15 @@ proc ::coirra::results::render {document root} {
                 coupling {
                     set table [coupling_table [file join $build netlists [lindex $arguments 0].spice] \
                         [lindex $arguments 1] [lrange $arguments 2 end]]
+                }
+                reference {
+                    set table [reference_table [file join $root $arguments]]
+                }
+                implied {
+                    set table [implied_table [file join $root [lindex $arguments 0]] [lindex $arguments 1]]
+                }
+                budget {
+                    set table [budget_table $arguments]
                 }
                 default {
                     error "$document:$number: unknown kind of results '$kind'"

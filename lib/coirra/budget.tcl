@@ -1,0 +1,262 @@
+package require Tcl 8.6
+package provide coirra::budget 0.1
+
+namespace eval ::coirra::budget {
+    namespace export number options evaluate report defaults accepted magnitude
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# A number as SPICE writes it: 55m, 0.4e-3, 333.3u. No unit letters may follow.
+proc ::coirra::budget::number {text {name value}} {
+    variable suffixes
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$}
+    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
+        error "$name '$text' is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+proc ::coirra::budget::integer {text name} {
+    if {![regexp {^[+-]?[0-9]+$} $text]} {
+        error "$name '$text' is not an integer"
+    }
+    scan $text %d value
+    return $value
+}
+
+# An offset range: a value V stands for -|V| to +|V|, LO:HI for that range.
+proc ::coirra::budget::range {text name} {
+    set parts [split $text :]
+    if {[llength $parts] == 1} {
+        set value [expr {abs([number $text $name])}]
+        return [list [expr {-$value}] $value]
+    }
+    if {[llength $parts] != 2} {
+        error "$name '$text' is neither a value nor a range LO:HI"
+    }
+    lassign $parts low high
+    set low [number $low $name]
+    set high [number $high $name]
+    if {$low > $high} {
+        error "$name '$text' has its low end above its high end"
+    }
+    return [list $low $high]
+}
+
+proc ::coirra::budget::defaults {} {
+    dict create bits 10 steps 11 cs 512.0 fs 2.0 vref 1.0 cp 0.0 switch 1 \
+        vos_early {0.0 0.0} vos_late {0.0 0.0} noise_early 0.0 noise_late 0.0 mode design
+}
+
+# Reads command-line options into conditions and weights. allowed lists the
+# options a command takes; weights is "" where --weights is not allowed.
+proc ::coirra::budget::options {arguments {allowed {}}} {
+    set known {--bits --steps --cs --fs --vref --cp --weights --switch --vos-early --vos-late
+        --noise-early --noise-late --mode}
+    if {[llength $allowed] == 0} {
+        set allowed $known
+    }
+    set conditions [defaults]
+    set given {}
+    set weights ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option ni $allowed} {
+            error "unknown option '$option'"
+        }
+        if {$option in $given} {
+            error "option $option is given twice"
+        }
+        lappend given $option
+        if {[llength $arguments] == 0} {
+            error "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        switch -- $option {
+            --bits { dict set conditions bits [integer $value $option] }
+            --steps { dict set conditions steps [integer $value $option] }
+            --switch { dict set conditions switch [integer $value $option] }
+            --cs { dict set conditions cs [number $value $option] }
+            --fs { dict set conditions fs [number $value $option] }
+            --vref { dict set conditions vref [number $value $option] }
+            --cp { dict set conditions cp [number $value $option] }
+            --vos-early { dict set conditions vos_early [range $value $option] }
+            --vos-late { dict set conditions vos_late [range $value $option] }
+            --noise-early { dict set conditions noise_early [number $value $option] }
+            --noise-late { dict set conditions noise_late [number $value $option] }
+            --mode { dict set conditions mode $value }
+            --weights { set weights [weight_list $value] }
+        }
+    }
+    if {"--weights" in $allowed && "--weights" ni $given} {
+        error "option --weights is missing"
+    }
+    check $conditions $weights [expr {"--weights" in $allowed}]
+    return [list $conditions $weights]
+}
+
+proc ::coirra::budget::weight_list {text} {
+    set weights {}
+    foreach field [split $text ,] {
+        set field [string trim $field]
+        if {![regexp {^[0-9]+$} $field] || [scan $field %d] <= 0} {
+            error "weight '$field' is not a positive integer"
+        }
+        lappend weights [scan $field %d]
+    }
+    return $weights
+}
+
+proc ::coirra::budget::check {conditions weights {with_weights 1}} {
+    dict with conditions {}
+    if {$bits < 1} {
+        error "--bits $bits is not a positive number of bits"
+    }
+    if {$steps < 2} {
+        error "--steps $steps leaves no weight, at least 2 comparisons are needed"
+    }
+    if {$steps < $bits} {
+        error "--steps $steps is below --bits $bits, M must be at least N"
+    }
+    foreach {name value} [list --cs $cs --fs $fs --vref $vref] {
+        if {$value <= 0} {
+            error "$name $value is not positive"
+        }
+    }
+    if {$cp < 0} {
+        error "--cp $cp is negative"
+    }
+    if {$switch < 1 || $switch > $steps} {
+        error "--switch $switch is outside 1 to $steps, the first late comparison"
+    }
+    foreach {name value} [list --noise-early $noise_early --noise-late $noise_late] {
+        if {$value < 0} {
+            error "$name $value is negative, noise is an rms voltage"
+        }
+    }
+    if {$mode ni {design table}} {
+        error "--mode '$mode' is neither design nor table"
+    }
+    if {$with_weights && [llength $weights] != $steps - 1} {
+        error "[llength $weights] weights given, [expr {$steps - 1}] needed for $steps comparisons"
+    }
+    foreach weight $weights {
+        if {![string is entier -strict $weight] || $weight <= 0} {
+            error "weight '$weight' is not a positive integer"
+        }
+    }
+}
+
+# The worst magnitude of a*x + b*y over the corners of x in xs and y in ys.
+proc ::coirra::budget::corners {a xs b ys} {
+    set worst 0.0
+    foreach x $xs {
+        foreach y $ys {
+            set value [expr {abs($a * $x + $b * $y)}]
+            if {$value > $worst} {
+                set worst $value
+            }
+        }
+    }
+    return $worst
+}
+
+proc ::coirra::budget::magnitude {range} {
+    lassign $range low high
+    expr {max(abs($low), abs($high))}
+}
+
+# The error budget of one weight set. Charges are counted in units x volts and
+# turned into LSB by 2^N / (Cs x VinFS), so that with Cs = 512 units, a 2 V
+# full scale and a 1 V reference one unit carries one LSB.
+proc ::coirra::budget::evaluate {conditions weights} {
+    check $conditions $weights
+    dict with conditions {}
+    set lsb [expr {2.0 ** $bits / ($cs * $fs)}]
+    set unit [expr {$vref * $lsb}]
+
+    # node capacitance before each comparison
+    set csums [list [expr {$cs + $cp}]]
+    foreach weight $weights {
+        lappend csums [expr {[lindex $csums end] + $weight}]
+    }
+    set last [lindex $csums end]
+    set total [tcl::mathop::+ {*}$weights]
+
+    # remaining weight after each comparison
+    set remaining 0
+    set after {}
+    for {set index [llength $weights]} {$index > 0} {incr index -1} {
+        set after [linsert $after 0 $remaining]
+        incr remaining [lindex $weights $index-1]
+    }
+
+    set early_noise [expr {$mode eq "design" ? 3.0 * $noise_early : 0.0}]
+    set early_offsets {}
+    foreach offset $vos_early {
+        lappend early_offsets [expr {$offset - $early_noise}] [expr {$offset + $early_noise}]
+    }
+
+    set rows {}
+    set worst ""
+    for {set k 1} {$k < $steps} {incr k} {
+        set csum [lindex $csums $k-1]
+        set weight [lindex $weights $k-1]
+        if {$k < $switch} {
+            set qos [expr {$csum * [magnitude $vos_early] * $lsb}]
+            set er [expr {[corners $csum $early_offsets [expr {-$last}] $vos_late] * $lsb}]
+        } else {
+            set qos [expr {$csum * [magnitude $vos_late] * $lsb}]
+            set er [expr {[corners [expr {$csum - $last}] $vos_late 0.0 {0.0}] * $lsb}]
+            if {$mode eq "table"} {
+                set er [expr {$er + 3.0 * $noise_late * $csum * $lsb}]
+            }
+        }
+        set tolerance [expr {$unit * ([lindex $after $k-1] - $weight + 1)}]
+        set excess [expr {$er - $tolerance}]
+        lappend rows [dict create k $k cu $weight csum $csum qos $qos er $er \
+            tolerance $tolerance excess $excess]
+        if {$worst eq "" || $excess > [dict get $worst excess]} {
+            set worst [dict create k $k excess $excess]
+        }
+    }
+
+    set dos [expr {$last * [magnitude $vos_late] * $lsb}]
+    dict create rows $rows dos $dos \
+        levels [expr {$unit * (2 * $total + 2)}] \
+        levels_needed [expr {2.0 ** $bits + 2.0 * $dos + 2.0}] \
+        transition_noise [expr {$last * $noise_late * $lsb}] \
+        margin [expr {0.5 - [dict get $worst excess]}] \
+        worst_k [dict get $worst k]
+}
+
+proc ::coirra::budget::figure {value} {
+    if {abs($value - round($value)) < 1e-9} {
+        return [format %.0f $value]
+    }
+    format %.4f $value
+}
+
+proc ::coirra::budget::report {result} {
+    set lines [list [join {k cu csum qos er tolerance excess} \t]]
+    foreach row [dict get $result rows] {
+        dict with row {}
+        lappend lines [join [list $k $cu [figure $csum] [format %.4f $qos] [format %.4f $er] \
+            [figure $tolerance] [format %.4f $excess]] \t]
+    }
+    lappend lines "dos\t[format %.4f [dict get $result dos]]"
+    lappend lines "levels\t[figure [dict get $result levels]]"
+    lappend lines "levels_needed\t[format %.4f [dict get $result levels_needed]]"
+    lappend lines "transition_noise\t[format %.4f [dict get $result transition_noise]]"
+    lappend lines "margin\t[format %.4f [dict get $result margin]]"
+    join $lines \n
+}
+
+# A set is accepted when no excess passes 0.5 LSB and the output has the levels needed.
+proc ::coirra::budget::accepted {result} {
+    expr {[dict get $result margin] >= 0 && [dict get $result levels] >= [dict get $result levels_needed]}
+}

@@ -13,7 +13,11 @@ On a fresh machine, from the repository's root:
 
 Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, patch, rsync) and checks the tools that are not Debian packages. `make test` runs signoff run whatever the unit tests gave, prints the exit code and time of each step, and exits non-zero if either failed. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure. A skipped test counts as failed. A test that is known to fail is listed in tests/misses (its name, two or more spaces, the reason), printed by name and not counted, and a listed test that passes must be removed from the list.
 
-Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), and `make results` writes the tables of the documents.
+The weight engine computes the error budget of a weight set (doc/weight_engine.md), for example the weights of Table 4 of the reference paper at 55 mV:
+
+    tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m
+
+Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), and `make results` writes the tables of the documents. doc/reference_tables.md compares the engine with the tables of the reference paper.
 
 ## Tools
 
@@ -45,12 +49,13 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 ## Results in the documents
 
-Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc and from the integration-gain study in build/integration (tclsh tools/integration.tcl). Each table names the run that made it.
+Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc, the integration-gain study in build/integration (tclsh tools/integration.tcl), the weight engine and the reference tables in tests/fixtures. Each table names the run that made it.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
+| bin/ | the coirra command |
 | lib/coirra/ | Tcl packages |
 | cells/ | SPICE schematics of every cell |
 | layout/ | Magic Tcl generators |
@@ -60,4 +65,4 @@ Tables of figures in doc/ are written between the lines `<!-- results ... -->` a
 | tests/ | tcltest files, tests/cases (written here), tests/fixtures (taken from elsewhere), tests/faults (patches) |
 | tools/ | set-up and design scripts |
 
-The coirra command (bin/), the Verilog-A model (models/) and the committed LEF views (lef/) are added with the parts that need them.
+The Verilog-A model (models/) and the committed LEF views (lef/) are added with the parts that need them.

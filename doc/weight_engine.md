@@ -1,0 +1,142 @@
+# Weight engine
+
+The weight engine (package coirra::budget, command `tclsh bin/coirra budget`) computes the error budget of one weight set of a charge-sharing SAR converter with a redundant search. It follows section 4.2 of "Non-binary SAR ADC with Digital Compensation for Comparator Offset Effects" for one comparator and section 5 for two, with the late comparator's noise taken out of er(k) and the node parasitic Cp taken into every Csum(k).
+
+## Error budget
+
+Each side of the converter samples the input on Cs. After comparison k the weight Cu(k) is connected to both nodes, so the capacitance of a node before comparison k is
+
+    Csum(1) = Cs + Cp
+    Csum(k) = Cs + Cp + Cu(1) + ... + Cu(k-1)
+
+Charges are counted in units x volts and converted into LSB by 2^N / (Cs x VinFS). With Cs = 512 units, VinFS = 2 V and vref = 1 V, one unit at the reference carries one LSB.
+
+Comparisons 1 to s-1 are made by the early comparator (offset Vos1 in its range, noise sigma1), comparisons s to M by the late one (Vos2, sigma2). The error of comparison k is taken against the last comparison:
+
+| comparison | Qer(k) in design mode | Qer(k) in table mode |
+|---|---|---|
+| early (k < s) | Csum(k) x (Vos1 +- 3 sigma1) - Csum(M) x Vos2 | Csum(k) x Vos1 - Csum(M) x Vos2 |
+| late (k >= s) | (Csum(k) - Csum(M)) x Vos2 | (Csum(k) - Csum(M)) x Vos2, plus 3 sigma2 x Csum(k) |
+
+er(k) is the largest magnitude of Qer(k) in LSB over the corners of the offset box, each comparator's offset anywhere in its own range. In design mode the late comparator's noise is not part of er(k). A late decision can flip only when the residue lies inside that noise, so it appears once, as the transition noise Csum(M) x sigma2 in LSB rms, which the noise and SNDR rows of the specification hold. Table mode follows the convention of the reference paper's Tables 5 and 6 and serves only to recompute them (doc/reference_tables.md).
+
+The tolerance of comparison k is
+
+    q(k) = (Cu(k+1) + ... + Cu(M-1) - Cu(k) + 1) x vref x 2^N / (Cs x VinFS)
+
+and a weight set is accepted when er(k) - q(k) is at most 0.5 LSB at every k and the output provides the levels needed:
+
+| figure | definition |
+|---|---|
+| qos | Qos(k) = Csum(k) x the larger end of the offset range of the comparator that makes comparison k, in LSB |
+| dos | Dos = Csum(M) x the larger end of the late offset range, in LSB |
+| levels | (2 (Cu(1) + ... + Cu(M-1)) + 2) x vref x 2^N / (Cs x VinFS) |
+| levels_needed | 2^N + 2 Dos + 2 (two spare levels keep the end codes after integer offset subtraction) |
+| transition_noise | Csum(M) x sigma2, in LSB rms |
+| margin | 0.5 - max(er(k) - q(k)), the share of the 0.5 LSB left to capacitor mismatch, plate parasitics and noise |
+
+## Command
+
+    tclsh bin/coirra budget --weights W1,W2,... [options]
+
+| option | meaning | default |
+|---|---|---|
+| --bits | resolution N | 10 |
+| --steps | comparisons M, at least N | 11 |
+| --cs | sampling capacitance of one side, in units | 512 |
+| --fs | full-scale differential input VinFS, in volts | 2 |
+| --vref | reference, in volts | 1 |
+| --cp | fixed capacitance of each comparator node, in units | 0 |
+| --weights | the M-1 weights Cu(1) to Cu(M-1), positive integers, comma-separated | none, required |
+| --switch | first comparison of the late comparator, 1 to M (1 means the late comparator throughout) | 1 |
+| --vos-early, --vos-late | offset range: a value V for -V to +V, or LO:HI | 0 |
+| --noise-early, --noise-late | rms input noise, in volts | 0 |
+| --mode | design or table | design |
+
+Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (55m, 333.3u). A unit after the suffix (55mV) is not accepted. The command prints one tab-separated row per comparison 1 to M-1 under the header `k cu csum qos er tolerance excess` (csum in units, the other columns in LSB), then the lines `dos`, `levels`, `levels_needed`, `transition_noise` and `margin`. Bad input (M below N, a weight count other than M-1, a weight that is not a positive integer, negative noise, a number that cannot be read, an unknown or repeated option, an option without its value) gives one line on stderr and exit 1, and no table. A weight set that fails the budget is not an error. Its margin is negative or its levels fall short of those needed.
+
+## Examples
+
+The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted (doc/reference_tables.md gives the weights behind the printed errors).
+
+<!-- results budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`.
+
+| k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | 237 | 512 | 28.1600 | 28.2150 | 40 | -11.7850 |
+| 2 | 127 | 749 | 41.1950 | 15.1800 | 23 | -7.8200 |
+| 3 | 69 | 876 | 48.1800 | 8.1950 | 12 | -3.8050 |
+| 4 | 37 | 945 | 51.9750 | 4.4000 | 7 | -2.6000 |
+| 5 | 20 | 982 | 54.0100 | 2.3650 | 4 | -1.6350 |
+| 6 | 11 | 1002 | 55.1100 | 1.2650 | 2 | -0.7350 |
+| 7 | 6 | 1013 | 55.7150 | 0.6600 | 1 | -0.3400 |
+| 8 | 3 | 1019 | 56.0450 | 0.3300 | 1 | -0.6700 |
+| 9 | 2 | 1022 | 56.2100 | 0.1650 | 0 | 0.1650 |
+| 10 | 1 | 1024 | 56.3200 | 0.0550 | 0 | 0.0550 |
+
+| figure | value |
+|---|---|
+| Dos (LSB) | 56.3750 |
+| levels provided | 1028 |
+| levels needed | 1138.7500 |
+| transition noise (LSB rms) | 0.0000 |
+| margin (LSB) | 0.3350 |
+
+<!-- end results -->
+
+The weights of Table 6 with both comparators independent in the ranges of section 5 (+-8 mV with 1 mV of 3 sigma noise early, +-7 mV late) and 0.4 mV of late noise. The late noise leaves every er(k) as it is and appears as transition noise.
+
+<!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`.
+
+| k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | 256 | 512 | 4.0960 | 11.8810 | 16 | -4.1190 |
+| 2 | 128 | 768 | 6.1440 | 14.1850 | 16 | -1.8150 |
+| 3 | 64 | 896 | 7.1680 | 15.3370 | 16 | -0.6630 |
+| 4 | 32 | 960 | 7.6800 | 15.9130 | 16 | -0.0870 |
+| 5 | 16 | 992 | 7.9360 | 16.2010 | 16 | 0.2010 |
+| 6 | 16 | 1008 | 7.0560 | 0.2170 | 0 | 0.2170 |
+| 7 | 8 | 1024 | 7.1680 | 0.1050 | 0 | 0.1050 |
+| 8 | 4 | 1032 | 7.2240 | 0.0490 | 0 | 0.0490 |
+| 9 | 2 | 1036 | 7.2520 | 0.0210 | 0 | 0.0210 |
+| 10 | 1 | 1038 | 7.2660 | 0.0070 | 0 | 0.0070 |
+
+| figure | value |
+|---|---|
+| Dos (LSB) | 7.2730 |
+| levels provided | 1056 |
+| levels needed | 1040.5460 |
+| transition noise (LSB rms) | 0.4156 |
+| margin (LSB) | 0.2830 |
+
+<!-- end results -->
+
+The same set in table mode puts 3 x 0.4 mV x Csum(k) into every late er(k), which fails at every late comparison. This is the case that keeps the late noise out of the design budget.
+
+<!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`.
+
+| k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | 256 | 512 | 4.0960 | 11.3690 | 16 | -4.6310 |
+| 2 | 128 | 768 | 6.1440 | 13.4170 | 16 | -2.5830 |
+| 3 | 64 | 896 | 7.1680 | 14.4410 | 16 | -1.5590 |
+| 4 | 32 | 960 | 7.6800 | 14.9530 | 16 | -1.0470 |
+| 5 | 16 | 992 | 7.9360 | 15.2090 | 16 | -0.7910 |
+| 6 | 16 | 1008 | 7.0560 | 1.4266 | 0 | 1.4266 |
+| 7 | 8 | 1024 | 7.1680 | 1.3338 | 0 | 1.3338 |
+| 8 | 4 | 1032 | 7.2240 | 1.2874 | 0 | 1.2874 |
+| 9 | 2 | 1036 | 7.2520 | 1.2642 | 0 | 1.2642 |
+| 10 | 1 | 1038 | 7.2660 | 1.2526 | 0 | 1.2526 |
+
+| figure | value |
+|---|---|
+| Dos (LSB) | 7.2730 |
+| levels provided | 1056 |
+| levels needed | 1040.5460 |
+| transition noise (LSB rms) | 0.4156 |
+| margin (LSB) | -0.9266 |
+
+<!-- end results -->
