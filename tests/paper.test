@@ -14,8 +14,8 @@ if {[catch {::coirra::paper::compare [::coirra::reference::read $fixture]} value
     } -result {}
     set values {}
 }
-foreach value $values {
-    dict with value {}
+foreach comparison $values {
+    dict with comparison {}
     test table$table-$column-k$k "Table $table, $column at k = $k, printed $printed" -body {
         if {[::coirra::paper::matches $printed $value]} {
             set printed

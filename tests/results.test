@@ -116,10 +116,10 @@ test results-render-nothing {a document without a block fails} -setup {
 # weight engine and reference tables
 test results-budget-table {a budget block gives the rows and the five figures of coirra budget} -body {
     set lines [::coirra::results::budget_table {--weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m}]
-    list [lindex $lines 0] [lindex $lines 4] [lrange $lines end-6 end-1]
+    list [lindex $lines 0] [lindex $lines 4] [lrange $lines end-7 end-1]
 } -result [list {Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`.} \
     {| 1 | 237 | 512 | 28.1600 | 28.2150 | 40 | -11.7850 |} \
-    {{| figure | value |} {|---|---|} {| Dos (LSB) | 56.3750 |} {| levels provided | 1028 |} {| levels needed | 1138.7500 |} {| transition noise (LSB rms) | 0.0000 |} {| margin (LSB) | 0.3350 |}}]
+    {{| figure | value |} |---|---| {| Dos (LSB) | 56.3750 |} {| levels provided | 1028 |} {| levels needed | 1138.7500 |} {| transition noise (LSB rms) | 0.0000 |} {| margin (LSB) | 0.3350 |}}]
 
 test results-budget-bad {a budget block with bad options fails} -body {
     ::coirra::results::budget_table {--weights 1,2 --vos-late 55m}
@@ -128,7 +128,7 @@ test results-budget-bad {a budget block with bad options fails} -body {
 test results-reference-table {the reference block has a line for each of the 69 printed values} -body {
     set lines [::coirra::results::reference_table [file join $root tests fixtures reference_tables.tsv]]
     list [llength $lines] [lindex $lines 4] [lindex $lines 13]
-} -result {73 {| 3 | 1 | er | 28.1 | 28.1050 | yes |} {| 4 | 1 | er | 31.4 | 28.2150 | no |}}
+} -result {74 {| 3 | 1 | er | 28.1 | 28.1050 | yes |} {| 4 | 1 | er | 31.4 | 28.2150 | no |}}
 
 test results-implied-table {the implied block names the printed and the implied weights} -body {
     lrange [::coirra::results::implied_table [file join $root tests fixtures reference_tables.tsv] 4] 4 5

@@ -305,8 +305,8 @@ proc ::coirra::results::coupling_table {netlist source nets} {
 proc ::coirra::results::reference_table {fixture} {
     package require coirra::paper
     set rows {}
-    foreach value [::coirra::paper::compare [::coirra::reference::read $fixture]] {
-        dict with value {}
+    foreach comparison [::coirra::paper::compare [::coirra::reference::read $fixture]] {
+        dict with comparison {}
         if {$column eq "er"} {
             set shown [format %.4f $value]
         } else {

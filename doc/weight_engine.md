@@ -18,7 +18,7 @@ Comparisons 1 to s-1 are made by the early comparator (offset Vos1 in its range,
 | early (k < s) | Csum(k) x (Vos1 +- 3 sigma1) - Csum(M) x Vos2 | Csum(k) x Vos1 - Csum(M) x Vos2 |
 | late (k >= s) | (Csum(k) - Csum(M)) x Vos2 | (Csum(k) - Csum(M)) x Vos2, plus 3 sigma2 x Csum(k) |
 
-er(k) is the largest magnitude of Qer(k) in LSB over the corners of the offset box, each comparator's offset anywhere in its own range. In design mode the late comparator's noise is not part of er(k). A late decision can flip only when the residue lies inside that noise, so it appears once, as the transition noise Csum(M) x sigma2 in LSB rms, which the noise and SNDR rows of the specification hold. Table mode follows the convention of the reference paper's Tables 5 and 6 and serves only to recompute them (doc/reference_tables.md).
+er(k) is the largest magnitude of Qer(k) in LSB over the corners of the offset box, each comparator's offset anywhere in its own range. In design mode the late comparator's noise is not part of er(k). A late decision can flip only when the residue lies inside that noise, so it appears once, as the transition noise Csum(M) x sigma2 in LSB rms, which the noise and SNDR rows of the specification hold. Table mode follows the convention of the reference paper's Tables 5 and 6 and serves only to recompute them (see the Reference tables document).
 
 The tolerance of comparison k is
 
@@ -57,7 +57,7 @@ Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (5
 
 ## Examples
 
-The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted (doc/reference_tables.md gives the weights behind the printed errors).
+The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted. The Reference tables document gives the weights behind the printed errors.
 
 <!-- results budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m -->
 Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`.
