@@ -204,6 +204,8 @@ test build-layout-sizes {the drawing follows the schematic's sizes: a narrower, 
     set channel [open $netlist w]
     puts -nonewline $channel $text
     close $channel
+    # the kernel's coarse clock can give both files the same time stamp
+    file mtime $netlist [expr {[file mtime [file join $copy build gds comparator_late.gds]] + 2}]
     lassign [run make -C $copy layout] second
     list $first $before $second [exec grep {^cell } $log] [expr {[file size [file join $copy build gds comparator_late.gds]] > 0}]
 } -cleanup {
