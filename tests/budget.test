@@ -118,6 +118,12 @@ test parasitic-levels {571 units of weight give 1144 levels, short of 1145.13 ne
         [rounded [dict get $loaded levels_needed] 2] [rounded [dict get $loaded margin]]
 } -result {1144.0 1145.13 0 1147.11 0.3350}
 
+test review-r4-total {a total of 573 units provides the levels needed at Cp = 30 units and 55 mV} -body {
+    set result [evaluate {272 142 75 40 21 11 6 3 2 1} vos_late {-0.055 0.055} cp 30.0]
+    list [dict get $result levels] [rounded [dict get $result levels_needed] 2] \
+        [expr {[dict get $result levels] >= [dict get $result levels_needed]}]
+} -result {1148.0 1148.65 1}
+
 # late noise (R1)
 test late-noise-design {in design mode the late noise changes no error and shows as transition noise} -body {
     set quiet [evaluate $table6 switch 6 vos_early {-0.008 0.008} vos_late {-0.007 0.007}]
