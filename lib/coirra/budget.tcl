@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide coirra::budget 0.1
 
 namespace eval ::coirra::budget {
-    namespace export number options evaluate report defaults accepted magnitude
+    namespace export number options evaluate fields report defaults accepted magnitude lsb figure
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -170,13 +170,18 @@ proc ::coirra::budget::magnitude {range} {
     expr {max(abs($low), abs($high))}
 }
 
+# LSB per unit x volt, 2^N / (Cs x VinFS)
+proc ::coirra::budget::lsb {conditions} {
+    expr {2.0 ** [dict get $conditions bits] / ([dict get $conditions cs] * [dict get $conditions fs])}
+}
+
 # The error budget of one weight set. Charges are counted in units x volts and
 # turned into LSB by 2^N / (Cs x VinFS), so that with Cs = 512 units, a 2 V
 # full scale and a 1 V reference one unit carries one LSB.
 proc ::coirra::budget::evaluate {conditions weights} {
     check $conditions $weights
     dict with conditions {}
-    set lsb [expr {2.0 ** $bits / ($cs * $fs)}]
+    set lsb [lsb $conditions]
     set unit [expr {$vref * $lsb}]
 
     # node capacitance before each comparison
@@ -241,18 +246,36 @@ proc ::coirra::budget::figure {value} {
     format %.4f $value
 }
 
-proc ::coirra::budget::report {result} {
-    set lines [list [join {k cu csum qos er tolerance excess} \t]]
+# The rows and the summary of a result as printed: a list of row field lists
+# and a list of name, value pairs.
+proc ::coirra::budget::fields {result} {
+    set rows {}
     foreach row [dict get $result rows] {
         dict with row {}
-        lappend lines [join [list $k $cu [figure $csum] [format %.4f $qos] [format %.4f $er] \
-            [figure $tolerance] [format %.4f $excess]] \t]
+        lappend rows [list $k $cu [figure $csum] [format %.4f $qos] [format %.4f $er] \
+            [figure $tolerance] [format %.4f $excess]]
     }
-    lappend lines "dos\t[format %.4f [dict get $result dos]]"
-    lappend lines "levels\t[figure [dict get $result levels]]"
-    lappend lines "levels_needed\t[format %.4f [dict get $result levels_needed]]"
-    lappend lines "transition_noise\t[format %.4f [dict get $result transition_noise]]"
-    lappend lines "margin\t[format %.4f [dict get $result margin]]"
+    set summary {}
+    foreach name {dos levels levels_needed transition_noise margin} {
+        set value [dict get $result $name]
+        if {$name eq "levels"} {
+            lappend summary $name [figure $value]
+        } else {
+            lappend summary $name [format %.4f $value]
+        }
+    }
+    list $rows $summary
+}
+
+proc ::coirra::budget::report {result} {
+    lassign [fields $result] rows summary
+    set lines [list [join {k cu csum qos er tolerance excess} \t]]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    foreach {name value} $summary {
+        lappend lines "$name\t$value"
+    }
     join $lines \n
 }
 

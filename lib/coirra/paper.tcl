@@ -93,7 +93,7 @@ proc ::coirra::paper::implied {table rows} {
         error "table $table uses two comparators, weights are implied only for one"
     }
     set offset [::coirra::budget::magnitude [dict get $conditions vos_late]]
-    set lsb [expr {2.0 ** [dict get $conditions bits] / ([dict get $conditions cs] * [dict get $conditions fs])}]
+    set lsb [::coirra::budget::lsb $conditions]
 
     set candidates {}
     foreach row $rows {

@@ -345,24 +345,14 @@ proc ::coirra::results::implied_table {fixture table} {
 proc ::coirra::results::budget_table {arguments} {
     package require coirra::budget
     lassign [::coirra::budget::options $arguments] conditions weights
-    set result [::coirra::budget::evaluate $conditions $weights]
-    set rows {}
-    foreach row [dict get $result rows] {
-        dict with row {}
-        lappend rows [list $k $cu [::coirra::budget::figure $csum] [format %.4f $qos] [format %.4f $er] \
-            [::coirra::budget::figure $tolerance] [format %.4f $excess]]
-    }
+    lassign [::coirra::budget::fields [::coirra::budget::evaluate $conditions $weights]] rows summary
     set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget [join $arguments]`." ""]
     set lines [concat $lines [markdown {k Cu(k) {Csum(k)} {Qos(k) (LSB)} {er(k) (LSB)} {q(k) (LSB)} {er - q (LSB)}} $rows]]
+    set labels {dos {Dos (LSB)} levels {levels provided} levels_needed {levels needed}
+        transition_noise {transition noise (LSB rms)} margin {margin (LSB)}}
     set figures {}
-    foreach {name label} {dos {Dos (LSB)} levels {levels provided} levels_needed {levels needed}
-        transition_noise {transition noise (LSB rms)} margin {margin (LSB)}} {
-        set value [dict get $result $name]
-        if {$name eq "levels"} {
-            lappend figures [list $label [::coirra::budget::figure $value]]
-        } else {
-            lappend figures [list $label [format %.4f $value]]
-        }
+    foreach {name value} $summary {
+        lappend figures [list [dict get $labels $name] $value]
     }
     return [concat $lines [markdown {figure value} $figures]]
 }
