@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review, each case of the second review that held for the plan, each finding of the review of the release 2 plan and each case of the repairs of the signed-off late comparator has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
+Each finding of the plan's design review, each case of the second review that held for the plan, each finding of the review of the release 2 plan, each case of the repairs of the signed-off late comparator and each finding of the review of the release 3 plan has a row below. The last column names the test or run that covers it, or the part that is not built yet and the pending row that holds it open.
 
 First review
 ------------
@@ -220,3 +220,55 @@ These cases were found on the extracted netlist and the drawing of the signed-of
      - low
      - The offset estimate adds the cross-coupled nmos divided by the gain of the integration (4.0 mV sigma at 0.72 V and 3.0 mV at 0.48 V, tt). The drain capacitance needed is about 24 fF with the latch node counted. The document states the limits of the hand figure.
      - doc/comparator_late.md, Sizing. The offset and noise rows are built by the offset and noise issues of release 2 (pending sar_adc:spec:late_offset, sar_adc:spec:late_noise).
+
+Review of the release 3 plan
+----------------------------
+
+These cases were worked on the release 3 part of the plan with the kit's Liberty, extraction table and rules, and two of them (D5, D6) come from planning runs. None of the parts they concern is built yet. Each row names the part that will cover it and the pending row that holds it open, whose reason names the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 28 8 22 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A 20 ns standard-cell delay line breaks the energy and standby rows
+     - 20 ns at ff takes 81 cells of sg13g2_dlygate4sd3_1, 18 to 37 pJ a conversion against the 20 pJ row, 27 nA of leakage against the 50 nA row, and 648 more transistors in every transistor-level conversion.
+     - high
+     - A switch finger on every unit, so that a share settles in tens of picoseconds. The delay is sized from a settling run of the drawn cdac at ss and kept to about ten cells, with an analog delay cell biased only while en is high if more is needed. The sequencer's energy and leakage come from the Liberty.
+     - Not built yet. The settling run of the cdac (pending cell:cdac), the energy and standby budget of the sequencer (pending cell:sar_logic) and the conversion and standby benches (pending sar_adc:spec:energy, sar_adc:spec:standby).
+   * - D2
+     - Plate trunks to an edge switch bank cannot stay under 0.05 unit
+     - A weight at the centre of a 175 um array needs about 87 um of TopMetal1 to an edge switch bank, 7 to 18 fF (0.5 to 1.3 unit at 3 um). Weight 6 at +0.52 unit gave DNL -0.52 LSB in a behavioural run.
+     - high
+     - Every unit carries its own switch finger, so that no plate net leaves its unit cell. Only the comparator nodes, vref, vss and the gate lines cross the array.
+     - Not built yet. The plate-capacitance check of the cdac at 0.05 unit on the extracted netlist (pending cell:cdac) and the linearity rows (pending sar_adc:spec:dnl_max and the other linearity rows).
+   * - D3
+     - The plate-side switch junction makes the weights 19 % larger than Cs / 512
+     - A 0.3 um switch puts 2.7 fF of junction beside a 14 fF weight unit, precharged with it, while a Cs unit has none. +-1 V then spans about 860 codes, which the normalised DNL and INL do not show.
+     - medium
+     - The weight unit's plate is drawn smaller by its junction and stub, so that it delivers the same charge as a Cs unit within 1 % at tt. A project row holds the codes spanned by +-1 V to 1024 within 2 % at every corner.
+     - Not built yet. The gain row of the linearity bench (pending cell:cdac) and the behavioural test that weights 10 % larger than Cs / 512 span about 10 % fewer codes (pending convert:loop).
+   * - D4
+     - The array-area row needs a plate of at most 2.3 um
+     - 2,168 plates of 3 um take about 28,100 um2 at the MIM spacing pitch of 3.6 um, before dummies and switches, against the 20,000 um2 stretch row.
+     - medium
+     - The unit study compares plates of 2.0, 2.3 and 3.0 um and keeps the smallest for which no seed exceeds 0.45 LSB of DNL. If that plate cannot meet the area row, the row stays a printed stretch miss.
+     - Not built yet. The unit and switch-over study of the behavioural converter (pending convert:loop) and the area of the drawn cdac (pending stretch:array_area).
+   * - D5
+     - A switch finger on every unit makes a transistor-level conversion 4 to 8 minutes longer
+     - 2,000 static sg13_lv_nmos fingers beside the extracted late comparator took a 90 ns transient from 12.7 s to 184 s, so 2,300 to 4,600 fingers would add 4 to 8 minutes to every conversion against the plan's limit of 4 minutes.
+     - high
+     - The conversion benches simulate a netlist in which the identical parallel branches of each weight are merged by a committed script. It is compared with the whole netlist at one code at tt (equal codes, node voltages within 0.1 mV at every comparison), and the whole netlist is converted once outside CI.
+     - Not built yet. The conversion bench and its comparison of the merged and the whole netlist (pending sar_adc:spec:carry_codes), timed when it first runs.
+   * - D6
+     - A first sequencer uses 21.2 pJ, over the 20 pJ row
+     - +0.3 V at tt with the extracted late comparator, 2.8 um plates, 0.5 um switches per unit, 11 flip-flops clocked by every rdy and a five-cell delay line used 21.2 pJ (array 5.11, bottom plates 1.28, comparator 3.00, gate lines 3.96, sequencer 5.45, delay line 2.41).
+     - high
+     - An energy table with a lever for each part: the unit from the study, the switch width from the settling run, only the active stage of the sequencer clocked, fewer delay cells. Each part's issue measures its share at tt.
+     - Not built yet. The energy shares of the cdac and the sequencer (pending cell:cdac, cell:sar_logic) and the energy row of the conversion bench (pending sar_adc:spec:energy).
