@@ -13,10 +13,11 @@ proc case {name} {
 
 test config-forms {strings, numbers, booleans, arrays over lines and comments} -body {
     set document [::coirra::config::read_file [case config_forms.toml]]
-    list [dict get $document title] [dict get $document count] [dict get $document small] \
-        [dict get $document negative] [dict get $document flag] [dict get $document list] \
-        [dict get $document library cells]
-} -result {{a # inside a string} 1000 1e-4 -40 true {one two} {first second}}
+    set spec [lindex [dict get $document spec] 0]
+    set goal [lindex [dict get $document goal] 0]
+    list [dict get $document name] [dict get $goal max] [dict get $spec min] [dict get $goal min] \
+        [dict get $spec stretch] [dict get $document library cells]
+} -result {{a # inside a string} 1000 1e-4 -40 true {first second}}
 
 test config-inline-table {an inline table becomes a dict} -body {
     set spec [lindex [dict get [::coirra::config::read_file [case config_forms.toml]] spec] 0]
@@ -27,7 +28,7 @@ test config-include {corners and rows of an included file follow those of the fi
     set corners [::coirra::config::corners [case config_forms.toml] $root]
     set specs [::coirra::config::specs [case config_forms.toml] $root]
     list [lmap corner $corners {dict get $corner name}] [lmap spec $specs {dict get $spec name}]
-} -result {{hot cold} {own locked}}
+} -result {{typical hot cold} {own locked}}
 
 test config-cells {the cells of [library]} -body {
     ::coirra::config::cells [case config_forms.toml] $root
@@ -101,12 +102,105 @@ test config-quoted-supply {a supply written as a string fails} -body {
 
 test config-table-then-array {a table and an array of tables of one name fail} -body {
     ::coirra::config::read_file [case config_table_then_array.toml]
-} -returnCodes error -match glob -result {*config_table_then_array.toml:4: corner is already a table or a key, not an array of tables}
+} -returnCodes error -match glob -result {*config_table_then_array.toml:1: corner is an array of tables, written \[\[corner\]\]}
 
 test config-numbers-kept {a number keeps its text and a quoted number stays a string} -body {
     set typed [::coirra::config::read_typed [case config_quoted_supply.toml]]
     set corner [lindex [dict get $typed corner] 1 0]
     list [dict get $corner vdd] [dict get $corner temp]
 } -result {{string 1.2} {number 27}}
+
+# numbers as TOML 1.0 writes them
+test config-number-accepted {decimal, hexadecimal, octal and binary forms and the ends of each range} -body {
+    lmap text {0 -0 +1 1_000 1e2 1E+02 108e-02 1.5 -0.5 0x1b 0x1_B 0o17 0b101
+        9223372036854775807 -9223372036854775808 1.7976931348623157e308 5e-324 inf -inf +nan} {
+        lindex [::coirra::config::value $text] 1
+    }
+} -result {0 -0 1 1000 1e2 1E02 108e-02 1.5 -0.5 27 27 15 5 9223372036854775807 -9223372036854775808 1.7976931348623157e308 5e-324 inf -inf nan}
+
+test config-number-refused {numbers that TOML does not allow fail with the reason} -body {
+    lmap text {00 027 1_ 1__0 1._0 1e_2 1e2_ 1. 1.e2 1e 1e+ 0x 0x_1 0xG 0o8
+        9223372036854775808 -9223372036854775809 0x8000000000000000 1.8e308 -1e400 2e-324 +0x1 0X1} {
+        list [catch {::coirra::config::value $text} message] $message
+    }
+} -result {{1 {00 is not a TOML number, a decimal number has no leading zero}} {1 {027 is not a TOML number, a decimal number has no leading zero}} {1 {1_ is not a TOML number, an underscore must stand between two digits}} {1 {1__0 is not a TOML number, an underscore must stand between two digits}} {1 {1._0 is not a TOML number, an underscore must stand between two digits}} {1 {1e_2 is not a TOML number, an underscore must stand between two digits}} {1 {1e2_ is not a TOML number, an underscore must stand between two digits}} {1 {1. is not a TOML number, a decimal point needs a digit on each side}} {1 {1.e2 is not a TOML number, a decimal point needs a digit on each side}} {1 {1e is not a TOML number, an exponent needs digits}} {1 {1e+ is not a TOML number, an exponent needs digits}} {1 {0x is not a TOML number}} {1 {0x_1 is not a TOML number, an underscore must stand between two digits}} {1 {0xG is not a TOML number}} {1 {0o8 is not a TOML number}} {1 {9223372036854775808 is beyond the range of a 64-bit integer}} {1 {-9223372036854775809 is beyond the range of a 64-bit integer}} {1 {0x8000000000000000 is beyond the range of a 64-bit integer}} {1 {1.8e308 is beyond the range of a double}} {1 {-1e400 is beyond the range of a double}} {1 {2e-324 is too small for a double and would read as 0}} {1 {cannot read the value '+0x1'}} {1 {cannot read the value '0X1'}}}
+
+foreach {name file line message} {
+    underscore-point config_underscore_point.toml 13 {1_.08 is not a TOML number, an underscore must stand between two digits}
+    underscore-end config_underscore_end.toml 13 {1.08_ is not a TOML number, an underscore must stand between two digits}
+    underscore-double config_underscore_double.toml 13 {1.0__8 is not a TOML number, an underscore must stand between two digits}
+    underscore-exponent config_underscore_exponent.toml 14 {1_e2 is not a TOML number, an underscore must stand between two digits}
+    leading-zero config_leading_zero.toml 8 {027 is not a TOML number, a decimal number has no leading zero}
+    overflow config_overflow.toml 13 {1e400 is beyond the range of a double}
+} {
+    test config-$name "a corner value that TOML does not allow fails with its line: $name" -body {
+        ::coirra::config::corners [case $file] $root
+    } -returnCodes error -result "[case $file]:$line: $message"
+}
+
+test config-inf-supply {a supply of inf fails} -body {
+    ::coirra::config::corners [case config_inf_supply.toml] $root
+} -returnCodes error -result {corner ss has a vdd of inf, which is not a finite number}
+
+test config-nan-temperature {a temperature of nan fails} -body {
+    ::coirra::config::corners [case config_nan_temperature.toml] $root
+} -returnCodes error -result {corner ss has a temp of nan, which is not a finite number}
+
+# keys of an analog configuration
+test config-misplaced-key {keys of a corner written under [[spec]] fail with their line} -body {
+    ::coirra::config::corners [case config_misplaced_key.toml] $root
+} -returnCodes error -result "[case config_misplaced_key.toml]:18: vdd is not a key of \[\[spec\]\], which takes about, at, cell, corners, figure, max, min, name, out_of_reach, reason, samples, statistic, stretch and unit"
+
+test config-unknown-key {an unknown key of a corner fails with its line} -body {
+    ::coirra::config::corners [case config_unknown_key.toml] $root
+} -returnCodes error -result "[case config_unknown_key.toml]:13: voltage is not a key of \[\[corner\]\], which takes cap, hbt, lib, name, params, process, res, temp and vdd"
+
+test config-unknown-top-key {an unknown key before the first table fails with its line} -body {
+    ::coirra::config::read_file [case config_unknown_top_key.toml]
+} -returnCodes error -result "[case config_unknown_top_key.toml]:3: corner is not a key before the first table, where an analog configuration takes include, kind, kit, name and patience"
+
+test config-unknown-table {an unknown array of tables fails with its line} -body {
+    ::coirra::config::read_file [case config_unknown_table.toml]
+} -returnCodes error -result "[case config_unknown_table.toml]:10: corners is not a table of an analog configuration, which has bench, cell, corner, fault, goal, library, limits, rebuilt, spec, spice and vars"
+
+test config-library-array {[library] written as an array of tables fails} -body {
+    ::coirra::config::read_file [case config_library_array.toml]
+} -returnCodes error -result "[case config_library_array.toml]:4: library is a table, written \[library\]"
+
+test config-library-twice {[library] given twice fails} -body {
+    ::coirra::config::read_file [case config_library_twice.toml]
+} -returnCodes error -result "[case config_library_twice.toml]:7: \[library\] is defined twice"
+
+test config-other-kind {a configuration of another kind fails} -body {
+    ::coirra::config::read_file [case config_other_kind.toml]
+} -returnCodes error -result "[case config_other_kind.toml]:1: kind block is not analog, the only kind this reader knows"
+
+test config-free-tables {[vars] takes any key, [limits] and [spice] their own} -body {
+    set document [::coirra::config::read_file [case config_three_corners.toml]]
+    list [dict get $document vars] [dict get $document limits] [dict get $document spice]
+} -result {{variant base} {record_percent 1} {options reltol=1e-4}}
+
+# tt and two extremes
+test config-three-corners {corners of the processes tt, ss and ff are read} -body {
+    lmap corner [::coirra::config::corners [case config_three_corners.toml] $root] {
+        dict get $corner process
+    }
+} -result {tt ss ff}
+
+test config-no-ss {a specification without an ss corner fails with the rule} -body {
+    ::coirra::config::corners [case config_no_ss.toml] $root
+} -returnCodes error -result "[case config_no_ss.toml] has no corner of process ss, and an analog specification needs tt and two extremes, a corner each of the processes tt, ss and ff"
+
+test config-tt-only {a specification with a tt corner alone names both extremes} -body {
+    ::coirra::config::corners [case config_tt_only.toml] $root
+} -returnCodes error -result "[case config_tt_only.toml] has no corner of process ss or ff, and an analog specification needs tt and two extremes, a corner each of the processes tt, ss and ff"
+
+test config-no-tt {a specification without a tt corner fails, a skewed corner standing in for none} -body {
+    ::coirra::config::corners [case config_no_tt.toml] $root
+} -returnCodes error -result "[case config_no_tt.toml] has no corner of process tt, and an analog specification needs tt and two extremes, a corner each of the processes tt, ss and ff"
+
+test config-unknown-process {a process outside tt, ss, ff, sf and fs fails} -body {
+    ::coirra::config::corners [case config_unknown_process.toml] $root
+} -returnCodes error -result {corner ss has the process 'slow', which is not one of tt, ss, ff, sf and fs}
 
 cleanupTests

@@ -3,10 +3,33 @@ package provide coirra::config 0.1
 
 namespace eval ::coirra::config {
     namespace export read_file corners cells specs
+
+    # keys of an analog configuration, as 'signoff help settings' lists them
+    variable top {include kind kit name patience}
+    variable tables {
+        library {cells density extracted joined layout lef mag_path parasitics row schematic tap verilog}
+        spice {include init options osdi}
+        limits {reference_extracted_pct reference_plain_pct arc_error_pct arc_error_ps derate_percent
+            typical_view_derate_percent clock_slew_ps size_ratio random_cycles tap_distance_um
+            annotated_pins_pct ir_drop_pct lines_percent branches_percent toggles_percent
+            mutants_percent control_mutants_percent record_percent rebuilt_percent}
+        vars *
+    }
+    variable arrays {
+        bench {as_printed cell command deck may_fail minutes name no_corners post}
+        cell {density extracted joined layout lef name parasitics ports row schematic verilog}
+        corner {cap hbt lib name params process res temp vdd}
+        fault {build command fails name needs patch release says}
+        goal {figure max min value}
+        rebuilt {built committed}
+        spec {about at cell corners figure max min name out_of_reach reason samples statistic stretch unit}
+    }
+    variable processes {tt ss ff sf fs}
 }
 
 # Reads the part of TOML that the sign-off files use: tables, arrays of tables,
-# strings, numbers, booleans, arrays and inline tables. Anything else is an error.
+# strings, numbers, booleans, arrays and inline tables, under the keys of an analog
+# configuration. Anything else is an error.
 # Tables become dicts, arrays of tables lists of dicts, arrays Tcl lists.
 proc ::coirra::config::read_file {path} {
     return [plain [read_typed $path]]
@@ -46,12 +69,10 @@ proc ::coirra::config::read_typed {path} {
         }
 
         if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]$} $line -> name]} {
+            check_header $path $number $name tables
             set entries {}
             if {[dict exists $document $name]} {
-                lassign [dict get $document $name] kind entries
-                if {$kind ne "tables"} {
-                    error "$path:$number: $name is already a table or a key, not an array of tables"
-                }
+                set entries [lindex [dict get $document $name] 1]
             }
             lappend entries [dict create]
             dict set document $name [list tables $entries]
@@ -59,8 +80,9 @@ proc ::coirra::config::read_typed {path} {
             continue
         }
         if {[regexp {^\[\s*([A-Za-z0-9_-]+)\s*\]$} $line -> name]} {
+            check_header $path $number $name table
             if {[dict exists $document $name]} {
-                error "$path:$number: $name is defined twice"
+                error "$path:$number: \[$name\] is defined twice"
             }
             dict set document $name [list table [dict create]]
             set table $name
@@ -69,6 +91,7 @@ proc ::coirra::config::read_typed {path} {
         if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]} {
             error "$path:$number: cannot read '$line'"
         }
+        check_key $path $number $table $key
         if {![balanced $text]} {
             set pending $line
             continue
@@ -79,6 +102,9 @@ proc ::coirra::config::read_typed {path} {
         if {$table eq ""} {
             if {[dict exists $document $key]} {
                 error "$path:$start: key $key is given twice"
+            }
+            if {$key eq "kind" && $result ne {string analog}} {
+                error "$path:$start: kind [untag $result] is not analog, the only kind this reader knows"
             }
             dict set document $key $result
             continue
@@ -100,6 +126,54 @@ proc ::coirra::config::read_typed {path} {
         error "$path:$start: unclosed value"
     }
     return $document
+}
+
+# [name] or [[name]] of an analog configuration
+proc ::coirra::config::check_header {path number name form} {
+    variable tables
+    variable arrays
+    if {[dict exists $tables $name]} {
+        if {$form ne "table"} {
+            error "$path:$number: $name is a table, written \[$name\]"
+        }
+    } elseif {[dict exists $arrays $name]} {
+        if {$form ne "tables"} {
+            error "$path:$number: $name is an array of tables, written \[\[$name\]\]"
+        }
+    } else {
+        set names [lsort [concat [dict keys $tables] [dict keys $arrays]]]
+        error "$path:$number: $name is not a table of an analog configuration, which has [sentence $names]"
+    }
+}
+
+proc ::coirra::config::check_key {path number table key} {
+    variable top
+    variable tables
+    variable arrays
+    if {$table eq ""} {
+        if {$key ni $top} {
+            error "$path:$number: $key is not a key before the first table, where an analog configuration takes [sentence $top]"
+        }
+        return
+    }
+    if {[dict exists $tables $table]} {
+        set keys [dict get $tables $table]
+        set header "\[$table\]"
+    } else {
+        set keys [dict get $arrays $table]
+        set header "\[\[$table\]\]"
+    }
+    if {$keys ne "*" && $key ni $keys} {
+        error "$path:$number: $key is not a key of $header, which takes [sentence $keys]"
+    }
+}
+
+# one, two and three
+proc ::coirra::config::sentence {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 # a document or value without its tags
@@ -243,14 +317,67 @@ proc ::coirra::config::parse_value {text indexName} {
         incr index [string length $word]
         return [list boolean $word]
     }
-    if {[regexp -start $index {\A[-+]?[0-9][0-9_]*(\.[0-9_]+)?([eE][-+]?[0-9]+)?(?![A-Za-z0-9_.])} $text word]} {
+    if {[regexp -start $index {\A[-+]?(inf|nan)(?![A-Za-z0-9_.])} $text word]} {
         incr index [string length $word]
-        return [list number [string map {_ "" + ""} $word]]
+        return [list number [string map {+ "" -nan nan} $word]]
+    }
+    if {[regexp -start $index {\A[-+]?[0-9][0-9A-Za-z_.+-]*} $text word]
+            && [regexp {^([-+]?[0-9][0-9_.eE+-]*|0[xob].*)$} $word]} {
+        incr index [string length $word]
+        return [list number [number $word]]
     }
     if {$index >= [string length $text]} {
         error "missing value"
     }
     error "cannot read the value '[string range $text $index end]'"
+}
+
+# A TOML number as Tcl reads it: no underscores or plus sign, integers in decimal.
+proc ::coirra::config::number {word} {
+    set digits {[0-9](_?[0-9])*}
+    set integer "\[-+\]?(0|\[1-9\](_?\[0-9\])*)"
+    if {[regexp {^0([xob])(.*)$} $word -> base rest]} {
+        set class [dict get {x {[0-9A-Fa-f]} o {[0-7]} b {[01]}} $base]
+        if {![regexp "^$class\(_?$class\)*\$" $rest]} {
+            error "$word is not a TOML number[flaw $word]"
+        }
+        set value [expr "0$base[string map {_ {}} $rest]"]
+    } elseif {[regexp "^$integer\$" $word]} {
+        set value [string map {_ "" + ""} $word]
+    } elseif {[regexp "^$integer\(\\.$digits\)?\(\[eE\]\[-+\]?$digits\)?\$" $word]} {
+        set value [string map {_ "" + ""} $word]
+        set double [expr {double($value)}]
+        if {abs($double) > 1.7976931348623157e308} {
+            error "$word is beyond the range of a double"
+        }
+        if {$double == 0 && [regexp {^[^eE]*[1-9]} $word]} {
+            error "$word is too small for a double and would read as 0"
+        }
+        return $value
+    } else {
+        error "$word is not a TOML number[flaw $word]"
+    }
+    if {$value < -9223372036854775808 || $value > 9223372036854775807} {
+        error "$word is beyond the range of a 64-bit integer"
+    }
+    return $value
+}
+
+proc ::coirra::config::flaw {word} {
+    set digit [expr {[string match 0x* $word] ? "0-9A-Fa-f" : "0-9"}]
+    if {[regexp "(^|\[^$digit\])_|_(\$|\[^$digit\])" $word]} {
+        return ", an underscore must stand between two digits"
+    }
+    if {[regexp {^[-+]?0[0-9_]} $word]} {
+        return ", a decimal number has no leading zero"
+    }
+    if {[regexp {(^|[^0-9])\.|\.($|[^0-9])} $word]} {
+        return ", a decimal point needs a digit on each side"
+    }
+    if {[regexp {^[^xob]*[eE][-+]?($|[^0-9])} $word]} {
+        return ", an exponent needs digits"
+    }
+    return ""
 }
 
 proc ::coirra::config::parse_string {text indexName} {
@@ -314,6 +441,7 @@ proc ::coirra::config::collect {path name {root ""}} {
 
 # corners of a configuration: name, process, vdd, temp, and res and cap where given
 proc ::coirra::config::corners {path {root ""}} {
+    variable processes
     set corners [collect $path corner $root]
     if {[llength $corners] == 0} {
         error "$path defines no \[\[corner\]\]"
@@ -336,10 +464,29 @@ proc ::coirra::config::corners {path {root ""}} {
             error "corner $name is defined twice in $path"
         }
         lappend names $name
+        foreach key {vdd temp} {
+            if {[dict get $corner $key] in {inf -inf nan}} {
+                error "corner $name has a $key of [dict get $corner $key], which is not a finite number"
+            }
+        }
         if {[dict get $corner vdd] <= 0} {
             error "corner $name has a supply that is not positive"
         }
+        if {[dict get $corner process] ni $processes} {
+            error "corner $name has the process '[dict get $corner process]', which is not one of [sentence $processes]"
+        }
         lappend result $corner
+    }
+
+    # tt and two extremes
+    set missing {}
+    foreach process {tt ss ff} {
+        if {$process ni [lmap corner $result {dict get $corner process}]} {
+            lappend missing $process
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$path has no corner of process [join $missing { or }], and an analog specification needs tt and two extremes, a corner each of the processes tt, ss and ff"
     }
     return $result
 }

@@ -1,16 +1,17 @@
 include = "tests/cases/config_included.toml"
-title = "a # inside a string"   # a comment
-count = 1_000
-small = 1e-4
-negative = -40
-flag = true
-list = [
-    "one",
-    "two",  # a comment inside an array
-]
+name = "a # inside a string"   # a comment
 
 [library]
-cells = ["first", "second"]
+cells = [
+    "first",
+    "second",  # a comment inside an array
+]
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
 
 [[corner]]
 name = "hot"
@@ -21,5 +22,12 @@ temp = 125
 [[spec]]
 name = "own"
 figure = "bench.figure"
+min = 1e-4
 max = 2
+stretch = true
 at = {vcm = ["0.48", "0.72"], load = 5}
+
+[[goal]]
+figure = "bench.figure"
+min = -40
+max = 1_000

@@ -1,0 +1,5 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[library]]
+cells = ["one"]

@@ -1,0 +1,26 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+
+[[spec]]
+name = "late_decisions"
+figure = "comparator_decision.wrong_decisions"
+max = 0
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.32
+temp = -40
+

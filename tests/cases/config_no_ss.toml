@@ -1,0 +1,15 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.32
+temp = -40
+

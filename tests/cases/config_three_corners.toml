@@ -1,0 +1,29 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.32
+temp = -40
+
+[vars]
+variant = "base"
+
+[limits]
+record_percent = 1
+
+[spice]
+options = "reltol=1e-4"

@@ -1,0 +1,21 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corners]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.32
+temp = -40
+
