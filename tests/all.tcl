@@ -93,7 +93,7 @@ foreach file $files {
             lappend file_failures $started
             set started ""
         } elseif {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> total ok skip bad]} {
-            lappend totals [list $ok $skip $bad]
+            lappend totals [list $total $ok $skip $bad]
         }
         lappend shown $line
     }
@@ -115,7 +115,15 @@ foreach file $files {
         incr failed
         continue
     }
-    lassign [lindex $totals 0] ok skip bad
+    lassign [lindex $totals 0] total ok skip bad
+    if {$total == 0} {
+        puts "$file_name: no tests, counted as one failure"
+        if {$crashed} {
+            puts "$file_name: exited with an error: $message"
+        }
+        incr failed
+        continue
+    }
 
     foreach name $passed_names {
         if {[dict exists $misses $name]} {

@@ -104,6 +104,21 @@ test runner-names-over-totals {more named failures than the totals line gives is
     list $code $last [has_line $lines "sample.test: the totals line gives 0 failed against 1 named, counted as one failure"]
 } -result {1 {0 passed, 2 failed} 1}
 
+test runner-no-tests {a file that loads tcltest and defines no test is a failure} -body {
+    lassign [run_all no_tests] code last lines
+    list $code $last [has_line $lines "sample.test: no tests, counted as one failure"]
+} -result {1 {0 passed, 1 failed} 1}
+
+test runner-no-tests-beside {a file without tests fails beside a file whose tests pass} -body {
+    lassign [run_all no_tests_beside] code last lines
+    list $code $last [has_line $lines "sample.test: no tests, counted as one failure"]
+} -result {1 {2 passed, 1 failed} 1}
+
+test runner-filtered {a file whose tests are all filtered out is a failure} -body {
+    lassign [run_all filtered] code last lines
+    list $code $last [has_line $lines "sample.test: 2 skipped, counted as failed"]
+} -result {1 {0 passed, 2 failed} 1}
+
 test runner-empty {a folder without test files is a failure} -body {
     lassign [run_all empty] code last lines
     list $code $last [has_line $lines "no test files in *empty"]
