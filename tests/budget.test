@@ -229,6 +229,64 @@ test options-read {options give the conditions and the weights} -body {
         [format %g [dict get $conditions noise_late]] [dict get $conditions mode] [dict get $conditions cp]
 } -result {{237 127 69 37 20 11 6 3 2 1} {-0.008 0.008} {-0.007 -0.007} 6.6e-05 table 30.0}
 
+# ranges of the options
+proc refusal {args} {
+    if {[catch {::coirra::budget::options $args} message]} {
+        return $message
+    }
+    return ok
+}
+
+proc ones {count} {
+    join [lrepeat $count 1] ,
+}
+
+test options-range-ends {every range holds at its ends and fails just past them} -body {
+    set weights [list --weights [ones 10]]
+    list \
+        [refusal --bits 1 {*}$weights] [refusal --bits 0 {*}$weights] \
+        [refusal --bits 24 --steps 24 --weights [ones 23]] [refusal --bits 25 --steps 25 --weights [ones 24]] \
+        [refusal --bits 1 --steps 2 --weights 1] [refusal --bits 1 --steps 1 --weights 1] \
+        [refusal --steps 64 --weights [ones 63]] [refusal --steps 65 --weights [ones 64]] \
+        [refusal --cs 1m {*}$weights] [refusal --cs 0.999m {*}$weights] \
+        [refusal --cs 1g {*}$weights] [refusal --cs 1.000001g {*}$weights] \
+        [refusal --cp 0 {*}$weights] [refusal --cp -1f {*}$weights] \
+        [refusal --cp 1g {*}$weights] [refusal --cp 1.000001g {*}$weights] \
+        [refusal --fs 1m {*}$weights] [refusal --fs 0.999m {*}$weights] \
+        [refusal --fs 100 {*}$weights] [refusal --fs 100.001 {*}$weights] \
+        [refusal --vref 1m {*}$weights] [refusal --vref 0.999m {*}$weights] \
+        [refusal --vref 100 {*}$weights] [refusal --vref 100.001 {*}$weights] \
+        [refusal --vos-late -10:10 {*}$weights] [refusal --vos-late -10.001:0 {*}$weights] \
+        [refusal --vos-late 0:10.001 {*}$weights] \
+        [refusal --switch 6 --vos-early 10 {*}$weights] [refusal --switch 6 --vos-early 10.001 {*}$weights] \
+        [refusal --noise-early 0 {*}$weights] [refusal --noise-early -1f {*}$weights] \
+        [refusal --noise-late 10 {*}$weights] [refusal --noise-late 10.001 {*}$weights] \
+        [refusal --weights 1000000000,[ones 9]] [refusal --weights 1000000001,[ones 9]] \
+        [refusal --weights 0001,[ones 9]] [refusal --bits 010 --steps 011 {*}$weights]
+} -result {ok {--bits 0 is outside 1 to 24} ok {--bits 25 is outside 1 to 24} ok {--steps 1 is outside 2 to 64} ok {--steps 65 is outside 2 to 64} ok {--cs 0.999m is outside 0.001 to 1e9 units} ok {--cs 1.000001g is outside 0.001 to 1e9 units} ok {--cp -1f is outside 0 to 1e9 units} ok {--cp 1.000001g is outside 0 to 1e9 units} ok {--fs 0.999m is outside 0.001 to 100 V} ok {--fs 100.001 is outside 0.001 to 100 V} ok {--vref 0.999m is outside 0.001 to 100 V} ok {--vref 100.001 is outside 0.001 to 100 V} ok {--vos-late -10.001:0 is outside -10 to 10 V} {--vos-late 0:10.001 is outside -10 to 10 V} ok {--vos-early 10.001 is outside -10 to 10 V} ok {--noise-early -1f is outside 0 to 10 V} ok {--noise-late 10.001 is outside 0 to 10 V} ok {--weights 1000000001,1,1,1,1,1,1,1,1,1 has the weight 1000000001, outside 1 to 1e9 units} ok ok}
+
+test engine-range-finite {every figure stays finite at the ends of the ranges} -body {
+    set large [lrepeat 63 1000000000]
+    set bad {}
+    foreach {label conditions} {
+        small-scale {bits 24 steps 64 switch 32 cs 0.001 fs 0.001 vref 100.0 cp 1e9
+            vos_early {-10.0 10.0} vos_late {-10.0 10.0} noise_early 10.0 noise_late 10.0}
+        large-scale {bits 24 steps 64 switch 32 cs 1e9 fs 100.0 vref 0.001 cp 0.0
+            vos_early {-10.0 10.0} vos_late {-10.0 10.0} noise_early 10.0 noise_late 10.0}
+    } {
+        foreach mode {design table} {
+            set result [evaluate $large {*}$conditions mode $mode]
+            lassign [::coirra::budget::fields $result] rows summary
+            foreach value [concat {*}$rows $summary] {
+                if {[string is double -strict $value] && !(abs($value) < 1e300)} {
+                    lappend bad "$label $mode $value"
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
 # the command
 test command-table {coirra budget prints the header, ten rows and the five figures} -body {
     lassign [coirra budget --weights [join $table4 ,] --vos-late 55m] code output message
@@ -247,13 +305,13 @@ foreach {name arguments expected} {
     steps-below-bits {--steps 9 --weights 1,1,1,1,1,1,1,1} {--steps 9 is below --bits 10, M must be at least N}
     too-few-weights {--weights 256,128} {2 weights given, 10 needed for 11 comparisons}
     too-many-weights {--weights 1,1,1,1,1,1,1,1,1,1,1} {11 weights given, 10 needed for 11 comparisons}
-    zero-weight {--weights 256,128,64,32,16,8,4,2,1,0} {weight '0' is not a positive integer}
-    negative-weight {--weights 256,128,64,32,16,8,4,2,1,-1} {weight '-1' is not a positive integer}
-    fractional-weight {--weights 256,128,64,32,16,8,4,2,1.5,1} {weight '1.5' is not a positive integer}
-    empty-weight {--weights 256,,64,32,16,8,4,2,1,1} {weight '' is not a positive integer}
+    zero-weight {--weights 256,128,64,32,16,8,4,2,1,0} {--weights 256,128,64,32,16,8,4,2,1,0 has the weight 0, outside 1 to 1e9 units}
+    negative-weight {--weights 256,128,64,32,16,8,4,2,1,-1} {--weights 256,128,64,32,16,8,4,2,1,-1 has the weight '-1', which is not a positive integer}
+    fractional-weight {--weights 256,128,64,32,16,8,4,2,1.5,1} {--weights 256,128,64,32,16,8,4,2,1.5,1 has the weight '1.5', which is not a positive integer}
+    empty-weight {--weights 256,,64,32,16,8,4,2,1,1} {--weights 256,,64,32,16,8,4,2,1,1 has the weight '', which is not a positive integer}
     missing-weights {--vos-late 55m} {option --weights is missing}
-    negative-noise {--weights 256,128,64,32,16,8,4,2,1,1 --noise-late -1m} {--noise-late -0.001 is negative, noise is an rms voltage}
-    negative-early-noise {--weights 256,128,64,32,16,8,4,2,1,1 --noise-early -1u} {--noise-early -1e-6 is negative, noise is an rms voltage}
+    negative-noise {--weights 256,128,64,32,16,8,4,2,1,1 --noise-late -1m} {--noise-late -1m is outside 0 to 10 V}
+    negative-early-noise {--weights 256,128,64,32,16,8,4,2,1,1 --noise-early -1u} {--noise-early -1u is outside 0 to 10 V}
     garbled-number {--weights 256,128,64,32,16,8,4,2,1,1 --vos-late 55mx} {--vos-late '55mx' is not a number}
     garbled-range {--weights 256,128,64,32,16,8,4,2,1,1 --vos-late 1m:2m:3m} {--vos-late '1m:2m:3m' is neither a value nor a range LO:HI}
     reversed-range {--weights 256,128,64,32,16,8,4,2,1,1 --vos-late 5m:1m} {--vos-late '5m:1m' has its low end above its high end}
@@ -264,8 +322,21 @@ foreach {name arguments expected} {
     switch-past-end {--weights 256,128,64,32,16,8,4,2,1,1 --switch 12} {--switch 12 is outside 1 to 11, the first late comparison}
     switch-zero {--weights 256,128,64,32,16,8,4,2,1,1 --switch 0} {--switch 0 is outside 1 to 11, the first late comparison}
     unknown-mode {--weights 256,128,64,32,16,8,4,2,1,1 --mode paper} {--mode 'paper' is neither design nor table}
-    zero-sampling {--weights 256,128,64,32,16,8,4,2,1,1 --cs 0} {--cs 0.0 is not positive}
-    negative-parasitic {--weights 256,128,64,32,16,8,4,2,1,1 --cp -1} {--cp -1.0 is negative}
+    zero-sampling {--weights 256,128,64,32,16,8,4,2,1,1 --cs 0} {--cs 0 is outside 0.001 to 1e9 units}
+    negative-parasitic {--weights 256,128,64,32,16,8,4,2,1,1 --cp -1} {--cp -1 is outside 0 to 1e9 units}
+    huge-weight {--weights 99999999999999999999,128,64,32,16,8,4,2,1,1} {--weights 99999999999999999999,128,64,32,16,8,4,2,1,1 has the weight 99999999999999999999, outside 1 to 1e9 units}
+    huge-late-offset {--weights 256,128,64,32,16,8,4,2,1,1 --vos-late 1e308} {--vos-late 1e308 is outside -10 to 10 V}
+    huge-sampling-and-scale {--weights 256,128,64,32,16,8,4,2,1,1 --cs 1e308 --fs 1e308} {--cs 1e308 is outside 0.001 to 1e9 units}
+    huge-scale {--weights 256,128,64,32,16,8,4,2,1,1 --fs 1e308} {--fs 1e308 is outside 0.001 to 100 V}
+    huge-reference {--weights 256,128,64,32,16,8,4,2,1,1 --vref 1e308 --vos-late 1m} {--vref 1e308 is outside 0.001 to 100 V}
+    infinite-parasitic {--weights 256,128,64,32,16,8,4,2,1,1 --cp 1e309} {--cp 1e309 is outside 0 to 1e9 units}
+    infinite-by-suffix {--weights 256,128,64,32,16,8,4,2,1,1 --cs 1e306meg} {--cs 1e306meg is outside 0.001 to 1e9 units}
+    vanishing-sampling {--weights 256,128,64,32,16,8,4,2,1,1 --cs 1e-400} {--cs 1e-400 is outside 0.001 to 1e9 units}
+    huge-early-offset {--weights 256,128,64,32,16,8,4,2,1,1 --switch 6 --vos-early -1e309:1m} {--vos-early -1e309:1m is outside -10 to 10 V}
+    huge-noise {--weights 256,128,64,32,16,8,4,2,1,1 --noise-late 1e308} {--noise-late 1e308 is outside 0 to 10 V}
+    huge-bits {--weights 256,128,64,32,16,8,4,2,1,1 --bits 99999999999999999999} {--bits 99999999999999999999 is outside 1 to 24}
+    huge-steps {--weights 256,128,64,32,16,8,4,2,1,1 --steps 99999999999999999999} {--steps 99999999999999999999 is outside 2 to 64}
+    huge-switch {--weights 256,128,64,32,16,8,4,2,1,1 --switch 99999999999999999999} {--switch 99999999999999999999 is outside 1 to 11, the first late comparison}
 } {
     test command-$name "bad input fails with one line and no table: $name" -body {
         lassign [coirra budget {*}$arguments] code output message

@@ -4,6 +4,21 @@ package provide coirra::budget 0.1
 namespace eval ::coirra::budget {
     namespace export number options evaluate fields report defaults accepted magnitude lsb figure
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+
+    # option ranges, low high unit. Every figure stays below about 1e26 inside them.
+    variable ranges {
+        bits {1 24 ""}
+        steps {2 64 ""}
+        cs {0.001 1e9 units}
+        cp {0 1e9 units}
+        fs {0.001 100 V}
+        vref {0.001 100 V}
+        vos_early {-10 10 V}
+        vos_late {-10 10 V}
+        noise_early {0 10 V}
+        noise_late {0 10 V}
+        weight {1 1e9 units}
+    }
 }
 
 # A number as SPICE writes it: 55m, 0.4e-3, 333.3u. No unit letters may follow.
@@ -20,12 +35,12 @@ proc ::coirra::budget::number {text {name value}} {
     return $value
 }
 
+# decimal, of any length, so that a range check sees the value as typed
 proc ::coirra::budget::integer {text name} {
-    if {![regexp {^[+-]?[0-9]+$} $text]} {
+    if {![regexp {^([+-]?)0*([0-9]+)$} $text -> sign digits]} {
         error "$name '$text' is not an integer"
     }
-    scan $text %d value
-    return $value
+    return [expr {$sign eq "-" ? -$digits : $digits}]
 }
 
 # An offset range: a value V stands for -|V| to +|V|, LO:HI for that range.
@@ -62,6 +77,7 @@ proc ::coirra::budget::options {arguments {allowed {}}} {
     }
     set conditions [defaults]
     set given {}
+    set typed {}
     set weights ""
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
@@ -76,6 +92,7 @@ proc ::coirra::budget::options {arguments {allowed {}}} {
             error "option $option needs a value"
         }
         set arguments [lassign $arguments value]
+        dict set typed [string map {- _} [string range $option 2 end]] "$option $value"
         switch -- $option {
             --bits { dict set conditions bits [integer $value $option] }
             --steps { dict set conditions steps [integer $value $option] }
@@ -95,7 +112,7 @@ proc ::coirra::budget::options {arguments {allowed {}}} {
     if {"--weights" in $allowed && "--weights" ni $given} {
         error "option --weights is missing"
     }
-    check $conditions $weights [expr {"--weights" in $allowed}]
+    check $conditions $weights [expr {"--weights" in $allowed}] $typed
     return [list $conditions $weights]
 }
 
@@ -103,40 +120,51 @@ proc ::coirra::budget::weight_list {text} {
     set weights {}
     foreach field [split $text ,] {
         set field [string trim $field]
-        if {![regexp {^[0-9]+$} $field] || [scan $field %d] <= 0} {
-            error "weight '$field' is not a positive integer"
+        if {![regexp {^0*([0-9]+)$} $field -> digits]} {
+            error "--weights $text has the weight '$field', which is not a positive integer"
         }
-        lappend weights [scan $field %d]
+        lappend weights $digits
     }
     return $weights
 }
 
-proc ::coirra::budget::check {conditions weights {with_weights 1}} {
-    dict with conditions {}
-    if {$bits < 1} {
-        error "--bits $bits is not a positive number of bits"
+# an option and its value, as typed where typed holds it
+proc ::coirra::budget::shown {typed name value} {
+    if {[dict exists $typed $name]} {
+        return [dict get $typed $name]
     }
-    if {$steps < 2} {
-        error "--steps $steps leaves no weight, at least 2 comparisons are needed"
+    return "--[string map {_ -} $name] $value"
+}
+
+proc ::coirra::budget::outside {typed name value} {
+    variable ranges
+    lassign [dict get $ranges $name] low high unit
+    if {$value >= $low && $value <= $high} {
+        return
+    }
+    error [string trimright "[shown $typed $name $value] is outside $low to $high $unit"]
+}
+
+# typed holds the options as given, so that a message repeats them
+proc ::coirra::budget::check {conditions weights {with_weights 1} {typed {}}} {
+    variable ranges
+    dict with conditions {}
+    foreach name {bits steps} {
+        outside $typed $name [set $name]
     }
     if {$steps < $bits} {
-        error "--steps $steps is below --bits $bits, M must be at least N"
+        error "[shown $typed steps $steps] is below [shown $typed bits $bits], M must be at least N"
     }
-    foreach {name value} [list --cs $cs --fs $fs --vref $vref] {
-        if {$value <= 0} {
-            error "$name $value is not positive"
+    foreach name {cs cp fs vref noise_early noise_late} {
+        outside $typed $name [set $name]
+    }
+    foreach name {vos_early vos_late} {
+        foreach end [set $name] {
+            outside $typed $name $end
         }
-    }
-    if {$cp < 0} {
-        error "--cp $cp is negative"
     }
     if {$switch < 1 || $switch > $steps} {
-        error "--switch $switch is outside 1 to $steps, the first late comparison"
-    }
-    foreach {name value} [list --noise-early $noise_early --noise-late $noise_late] {
-        if {$value < 0} {
-            error "$name $value is negative, noise is an rms voltage"
-        }
+        error "[shown $typed switch $switch] is outside 1 to $steps, the first late comparison"
     }
     if {$mode ni {design table}} {
         error "--mode '$mode' is neither design nor table"
@@ -144,10 +172,18 @@ proc ::coirra::budget::check {conditions weights {with_weights 1}} {
     if {$with_weights && [llength $weights] != $steps - 1} {
         error "[llength $weights] weights given, [expr {$steps - 1}] needed for $steps comparisons"
     }
+    lassign [dict get $ranges weight] low high unit
     foreach weight $weights {
-        if {![string is entier -strict $weight] || $weight <= 0} {
+        if {![string is entier -strict $weight]} {
             error "weight '$weight' is not a positive integer"
         }
+        if {$weight >= $low && $weight <= $high} {
+            continue
+        }
+        if {[dict exists $typed weights]} {
+            error "[dict get $typed weights] has the weight $weight, outside $low to $high $unit"
+        }
+        error "weight $weight is outside $low to $high $unit"
     }
 }
 

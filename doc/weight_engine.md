@@ -39,21 +39,21 @@ and a weight set is accepted when er(k) - q(k) is at most 0.5 LSB at every k and
 
     tclsh bin/coirra budget --weights W1,W2,... [options]
 
-| option | meaning | default |
-|---|---|---|
-| --bits | resolution N | 10 |
-| --steps | comparisons M, at least N | 11 |
-| --cs | sampling capacitance of one side, in units | 512 |
-| --fs | full-scale differential input VinFS, in volts | 2 |
-| --vref | reference, in volts | 1 |
-| --cp | fixed capacitance of each comparator node, in units | 0 |
-| --weights | the M-1 weights Cu(1) to Cu(M-1), positive integers, comma-separated | none, required |
-| --switch | first comparison of the late comparator, 1 to M (1 means the late comparator throughout) | 1 |
-| --vos-early, --vos-late | offset range: a value V for -V to +V, or LO:HI | 0 |
-| --noise-early, --noise-late | rms input noise, in volts | 0 |
-| --mode | design or table | design |
+| option | meaning | range | default |
+|---|---|---|---|
+| --bits | resolution N | 1 to 24 | 10 |
+| --steps | comparisons M, at least N | 2 to 64 | 11 |
+| --cs | sampling capacitance of one side, in units | 0.001 to 1e9 | 512 |
+| --fs | full-scale differential input VinFS, in volts | 0.001 to 100 | 2 |
+| --vref | reference, in volts | 0.001 to 100 | 1 |
+| --cp | fixed capacitance of each comparator node, in units | 0 to 1e9 | 0 |
+| --weights | the M-1 weights Cu(1) to Cu(M-1), integers in units, comma-separated | 1 to 1e9 each | none, required |
+| --switch | first comparison of the late comparator (1 means the late comparator throughout) | 1 to M | 1 |
+| --vos-early, --vos-late | offset range: a value V for -V to +V, or LO:HI | -10 to 10 at each end | 0 |
+| --noise-early, --noise-late | rms input noise, in volts | 0 to 10 | 0 |
+| --mode | design or table | | design |
 
-Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (55m, 333.3u). A unit after the suffix (55mV) is not accepted. The command prints one tab-separated row per comparison 1 to M-1 under the header `k cu csum qos er tolerance excess` (csum in units, the other columns in LSB), then the lines `dos`, `levels`, `levels_needed`, `transition_noise` and `margin`. Bad input (M below N, a weight count other than M-1, a weight that is not a positive integer, negative noise, a number that cannot be read, an unknown or repeated option, an option without its value) gives one line on stderr and exit 1, and no table. A weight set that fails the budget is not an error. Its margin is negative or its levels fall short of those needed.
+Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (55m, 333.3u). A unit after the suffix (55mV) is not accepted. Integers are read in decimal, so 010 is 10. Inside the ranges every figure stays finite. The command prints one tab-separated row per comparison 1 to M-1 under the header `k cu csum qos er tolerance excess` (csum in units, the other columns in LSB), then the lines `dos`, `levels`, `levels_needed`, `transition_noise` and `margin`. Bad input (a value outside its range, M below N, a weight count other than M-1, a weight that is not an integer, a number that cannot be read, an unknown or repeated option, an option without its value) gives one line on stderr, exit 1 and no table. The line names the option and its value as typed (`coirra: --cp 1e309 is outside 0 to 1e9 units`). A weight set that fails the budget is not an error. Its margin is negative or its levels fall short of those needed.
 
 ## Examples
 
