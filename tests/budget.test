@@ -124,6 +124,28 @@ test review-r4-total {a total of 573 units provides the levels needed at Cp = 30
         [expr {[dict get $result levels] >= [dict get $result levels_needed]}]
 } -result {1148.0 1148.65 1}
 
+# engine bounds and figures that mutants changed
+test engine-zero-weight {the engine refuses a weight of 0 and takes a weight of 1} -body {
+    list [catch {evaluate {256 128 64 32 16 8 4 2 1 0}}] [catch {evaluate {256 128 64 32 16 8 4 2 1 1}}]
+} -result {1 0}
+
+test engine-one-bit {one bit and two comparisons give 4 levels against 4 needed, zero bits fail} -body {
+    set result [evaluate {1} bits 1 steps 2 cs 1.0]
+    list [dict get $result levels] [dict get $result levels_needed] [::coirra::budget::accepted $result] \
+        [catch {evaluate {1} bits 0 steps 2 cs 1.0}]
+} -result {4.0 4.0 1 1}
+
+test hand-early-qos {Table 6 weights: Qos(1) = 512 x 8 mV and Qos(5) = 992 x 8 mV from the early offset, Qos(6) = 1008 x 7 mV from the late one} -body {
+    set result [evaluate $table6 switch 6 vos_early {-0.008 0.008} vos_late {-0.007 0.007}]
+    list [rounded [row $result 1 qos]] [rounded [row $result 5 qos]] [rounded [row $result 6 qos]]
+} -result {4.0960 7.9360 7.0560}
+
+test early-noise-both-sides {design mode widens the early offset by 3 sigma on both sides: 512 x (8 + 1) mV + 1039 x 7 mV with either sign} -body {
+    set noise [expr {1e-3 / 3}]
+    list [rounded [row [evaluate $table6 switch 6 vos_early {-0.008 -0.008} vos_late {0.007 0.007} noise_early $noise] 1 er]] \
+        [rounded [row [evaluate $table6 switch 6 vos_early {0.008 0.008} vos_late {-0.007 -0.007} noise_early $noise] 1 er]]
+} -result {11.8810 11.8810}
+
 # late noise (R1)
 test late-noise-design {in design mode the late noise changes no error and shows as transition noise} -body {
     set quiet [evaluate $table6 switch 6 vos_early {-0.008 0.008} vos_late {-0.007 0.007}]
