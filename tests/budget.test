@@ -118,11 +118,24 @@ test parasitic-levels {571 units of weight give 1144 levels, short of 1145.13 ne
         [rounded [dict get $loaded levels_needed] 2] [rounded [dict get $loaded margin]]
 } -result {1144.0 1145.13 0 1147.11 0.3350}
 
-test review-r4-total {a total of 573 units provides the levels needed at Cp = 30 units and 55 mV} -body {
-    set result [evaluate {272 142 75 40 21 11 6 3 2 1} vos_late {-0.055 0.055} cp 30.0]
-    list [dict get $result levels] [rounded [dict get $result levels_needed] 2] \
-        [expr {[dict get $result levels] >= [dict get $result levels_needed]}]
-} -result {1148.0 1148.65 1}
+test review-r4-total {at Cp = 30 units and 55 mV, 574 units is the least total with the two spare levels, 573 units meet 2^N + 2 Dos without them} -body {
+    set least ""
+    set least_bare ""
+    for {set first 200} {$first <= 300} {incr first} {
+        set weights [list $first 142 75 40 21 11 6 3 2 1]
+        set result [evaluate $weights vos_late {-0.055 0.055} cp 30.0]
+        set total [tcl::mathop::+ {*}$weights]
+        set levels [dict get $result levels]
+        if {$least eq "" && $levels >= [dict get $result levels_needed]} {
+            set least $total
+        }
+        if {$least_bare eq "" && $levels >= 2.0 ** 10 + 2.0 * [dict get $result dos]} {
+            set least_bare $total
+        }
+        dict set figures $total [list $levels [rounded [dict get $result levels_needed] 2]]
+    }
+    list $least [dict get $figures 574] $least_bare [dict get $figures 573]
+} -result {574 {1150.0 1148.76} 573 {1148.0 1148.65}}
 
 # engine bounds and figures that mutants changed
 test engine-zero-weight {the engine refuses a weight of 0 and takes a weight of 1} -body {
