@@ -149,11 +149,11 @@ test config-nan-temperature {a temperature of nan fails} -body {
 # keys of an analog configuration
 test config-misplaced-key {keys of a corner written under [[spec]] fail with their line} -body {
     ::coirra::config::corners [case config_misplaced_key.toml] $root
-} -returnCodes error -result "[case config_misplaced_key.toml]:18: vdd is not a key of \[\[spec\]\], which takes about, at, cell, corners, figure, max, min, name, out_of_reach, reason, samples, statistic, stretch and unit"
+} -returnCodes error -result "[case config_misplaced_key.toml]:20: res is not a key of \[\[spec\]\], which takes about, at, cell, corners, figure, max, min, name, out_of_reach, reason, samples, statistic, stretch and unit"
 
 test config-unknown-key {an unknown key of a corner fails with its line} -body {
     ::coirra::config::corners [case config_unknown_key.toml] $root
-} -returnCodes error -result "[case config_unknown_key.toml]:13: voltage is not a key of \[\[corner\]\], which takes cap, hbt, lib, name, params, process, res, temp and vdd"
+} -returnCodes error -result "[case config_unknown_key.toml]:15: rc is not a key of \[\[corner\]\], which takes cap, hbt, lib, name, params, process, res, temp and vdd"
 
 test config-unknown-top-key {an unknown key before the first table fails with its line} -body {
     ::coirra::config::read_file [case config_unknown_top_key.toml]

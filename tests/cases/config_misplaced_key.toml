@@ -10,13 +10,15 @@ temp = 27
 [[corner]]
 name = "ss"
 process = "ss"
+vdd = 1.08
+temp = 125
 
 [[spec]]
 name = "late_decisions"
 figure = "comparator_decision.wrong_decisions"
 max = 0
-vdd = 1.08
-temp = 125
+res = "wcs"
+cap = "wcs"
 
 [[corner]]
 name = "ff"

@@ -10,8 +10,9 @@ temp = 27
 [[corner]]
 name = "ss"
 process = "ss"
-voltage = 1.08
+vdd = 1.08
 temp = 125
+rc = "wcs"
 
 [[corner]]
 name = "ff"
