@@ -332,7 +332,7 @@ proc ::coirra::config::parse_value {text indexName} {
     error "cannot read the value '[string range $text $index end]'"
 }
 
-# A TOML number as Tcl reads it: no underscores or plus sign, integers in decimal.
+# TOML number as Tcl reads it, integers in decimal
 proc ::coirra::config::number {word} {
     set digits {[0-9](_?[0-9])*}
     set integer "\[-+\]?(0|\[1-9\](_?\[0-9\])*)"
