@@ -39,7 +39,7 @@ First review
      - With Cp of 18 units and the late offset at +55 mV an end code is cut and DNL reaches 0.56 LSB.
      - high
      - Cp is an engine input inside every Csum(k) and Dos, with two spare levels. The linearity bench reports whether the end codes are reached.
-     - tests/budget.test, parasitic-late (Cp leaves the late er(k) and adds Cp x 55 mV to Dos), parasitic-early (Cp x (8 + 1 + 7) mV on an early er(k)) and parasitic-levels (571 units give 1144 levels against 1145.13 needed at 55 mV and 1147.11 with Cp = 18 units). review-r4-total is a listed miss, because the total of 573 units given with Cp = 30 units provides 1148 levels against 1148.65 needed with the two spare levels. The total the search needs with Cp comes with the search (pending weights:search), the end codes with the linearity bench. The late comparator's input capacitance, about 26 fF a side from its operating point, is an input to the first estimate.
+     - tests/budget.test, parasitic-late (Cp leaves the late er(k) and adds Cp x 55 mV to Dos), parasitic-early (Cp x (8 + 1 + 7) mV on an early er(k)) and parasitic-levels (571 units give 1144 levels against 1145.13 needed at 55 mV and 1147.11 with Cp = 18 units). review-r4-total (at Cp = 30 units and 55 mV, 574 units are the least total that provides the levels with the two spare levels, and 573 units meet 2^N + 2 Dos only without them). The total the search needs with Cp comes with the search (pending weights:search), the end codes with the linearity bench. The late comparator's input capacitance, about 26 fF a side from its operating point, is an input to the first estimate.
    * - R5
      - Weight-plate capacitance that does not scale with the weight
      - 1 fF on both plates of weight 8 gives DNL 0.555 LSB, and offset subtraction from the zero-input code adds a code.
