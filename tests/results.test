@@ -28,7 +28,7 @@ test results-coupling-unknown-net {a net that the netlist does not have fails} -
 
 test results-garbled-capacitor {a capacitance that is not a number fails} -body {
     ::coirra::results::net_capacitance [file join $cases results_garbled.spice]
-} -returnCodes error -result {cannot read the capacitance 1.5q}
+} -returnCodes error -match glob -result {*results_garbled.spice:2: capacitor Cw0: cannot read the capacitance 1.5q}
 
 test results-no-capacitor {a netlist without capacitors fails} -body {
     ::coirra::results::net_capacitance [file join $cases devices_good.spice]

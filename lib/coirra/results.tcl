@@ -63,24 +63,99 @@ proc ::coirra::results::read_tsv {path} {
     return [list $names $rows]
 }
 
-# Wiring capacitance of each net of an extracted netlist, in fF. Magic names the
-# pieces of a net NET__SUFFIX; a coupling capacitor counts on both of its nets.
-proc ::coirra::results::capacitors {path} {
+# statements of a SPICE file as {line text}, continuation lines joined
+proc ::coirra::results::statements {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no netlist $path"
+    }
     set channel [open $path r]
-    set text [string map {"\n+" " "} [read $channel]]
+    set text [read $channel]
     close $channel
-    set capacitors {}
+    set statements {}
+    set number 0
     foreach line [split $text \n] {
-        if {![regexp -nocase {^c} $line]} {
+        incr number
+        if {[string index $line 0] eq "+"} {
+            set previous [lindex $statements end 1]
+            if {[llength $statements] == 0 || [string index $previous 0] eq "*"} {
+                error "$path:$number: a continuation line without a statement before it"
+            }
+            lset statements end 1 "$previous [string range $line 1 end]"
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 4} {
-            error "cannot read the capacitor '$line'"
+        lappend statements [list $number $line]
+    }
+    return $statements
+}
+
+# Capacitors of the one subcircuit of an extracted netlist, as {net net fF}. Magic
+# names the pieces of a net NET__SUFFIX, and each piece counts as its net.
+proc ::coirra::results::capacitors {path} {
+    set subcircuit ""
+    set ended 0
+    set names [dict create]
+    set capacitors {}
+    foreach statement [statements $path] {
+        lassign $statement number line
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+            continue
         }
-        lassign $words name first second value
-        set farad [farad $value]
-        lappend capacitors [list [net $first] [net $second] [expr {$farad * 1e15}]]
+        set where "$path:$number"
+        if {[string is space [string index $line 0]]} {
+            error "$where: a line that starts with a blank ('[string trim $line]')"
+        }
+        if {$ended} {
+            error "$where: '$line' after the .ends of $subcircuit"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$subcircuit ne ""} {
+                error "$where: a second .subckt inside $subcircuit"
+            }
+            if {[llength $words] < 2} {
+                error "$where: a .subckt without a name"
+            }
+            set subcircuit [lindex $words 1]
+            continue
+        }
+        if {$subcircuit eq ""} {
+            error "$where: '$line' before the .subckt"
+        }
+        if {$first eq ".ends"} {
+            if {[llength $words] > 2 || ([llength $words] == 2 && [lindex $words 1] ne $subcircuit)} {
+                error "$where: '$line' does not close $subcircuit"
+            }
+            set ended 1
+            continue
+        }
+        if {![regexp {^[cxr]} $first]} {
+            error "$where: cannot read '$line'"
+        }
+        if {[dict exists $names $first]} {
+            error "$where: [lindex $words 0] is named a second time (first at line [dict get $names $first])"
+        }
+        dict set names $first $number
+        if {[string index $first 0] ne "c"} {
+            continue
+        }
+        lassign $words name positive negative value
+        if {[llength $words] < 4} {
+            error "$where: capacitor $name has not two nets and a value"
+        }
+        if {[llength $words] > 4} {
+            error "$where: capacitor $name has more than two nets and a value ('[join [lrange $words 4 end]]')"
+        }
+        if {[catch {farad $value} farad]} {
+            error "$where: capacitor $name: $farad"
+        }
+        lappend capacitors [list [net $positive] [net $negative] [expr {$farad * 1e15}]]
+    }
+    if {$subcircuit eq ""} {
+        error "no .subckt in $path"
+    }
+    if {!$ended} {
+        error "$path: subcircuit $subcircuit has no .ends, so the netlist may be cut short"
     }
     if {[llength $capacitors] == 0} {
         error "no capacitor in $path"
@@ -93,16 +168,28 @@ proc ::coirra::results::net {piece} {
     return $net
 }
 
+# A capacitance as Magic writes it, with an exponent or a unit letter. A bare
+# number would be read as farads, so it is refused.
 proc ::coirra::results::farad {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]
-            || ![string is double -strict $number]} {
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6}
+    if {[string index $text 0] eq "-"} {
+        error "capacitance $text is negative"
+    }
+    if {![regexp -nocase {^([0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:(e[-+]?[0-9]+)|([afpnu]))?$} $text -> mantissa exponent suffix]} {
         error "cannot read the capacitance $text"
     }
-    if {$suffix eq ""} {
-        return $number
+    if {$mantissa == 0} {
+        error "capacitance $text is zero"
     }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    if {$exponent eq "" && $suffix eq ""} {
+        error "capacitance $text has neither an exponent nor a unit letter"
+    }
+    if {$suffix eq ""} {
+        set value [expr {double("$mantissa$exponent")}]
+    } else {
+        set value [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
 }
 
 proc ::coirra::results::net_capacitance {path} {
