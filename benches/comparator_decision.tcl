@@ -10,7 +10,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
 }
 if {[catch {
     set periods [::coirra::decision::deck_periods [file join $::env(SIGNOFF_DIR) run.sp]]
-    set columns [::coirra::decision::read_table [file join $::env(SIGNOFF_DIR) decision.dat]]
+    set columns [::coirra::decision::read_table [file join $::env(SIGNOFF_DIR) decision.dat] \
+        $::coirra::decision::bench_signals]
     set result [::coirra::decision::analyse $columns $::env(SIGNOFF_VDD) $periods]
 } message]} {
     puts stderr "comparator_decision: $message"

@@ -531,6 +531,72 @@ test empty-table {a table with a header alone fails} -body {
     ::coirra::decision::read_table [file join $cases decision_header_only.dat]
 } -returnCodes error -match glob -result {*has no data}
 
+# the small table with one line replaced, counted from the header as line 1
+proc table_with {name number line} {
+    set channel [open [file join $::cases decision_two_periods.dat] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {$number ne ""} {
+        lset lines [expr {$number - 1}] $line
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+# the small table with a column added after the others
+proc table_plus {name heading value} {
+    set channel [open [file join $::cases decision_two_periods.dat] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set lines [lmap line $lines {
+        string cat [string trimright $line] "  " [expr {[string match *time* $line] ? $heading : $value}]
+    }]
+    return [makeFile [join $lines \n] $name]
+}
+
+test nan-value {nan, NaN, inf, -Inf and a hexadecimal value in a signal fail} -body {
+    lmap value {nan NaN inf -Inf 0x1} {
+        set path [table_with nan.dat 4 " 2.0e-09  1.2  0.6005  0.5995  0.0  0.0  $value"]
+        list [catch {::coirra::decision::read_table $path} message] [string range $message [string first line $message] end]
+    }
+} -result {{1 {line 4: 'nan' is not a number}} {1 {line 4: 'NaN' is not a number}} {1 {line 4: 'inf' is not a number}} {1 {line 4: '-Inf' is not a number}} {1 {line 4: '0x1' is not a number}}}
+
+test nan-time {nan in the time column fails} -body {
+    ::coirra::decision::read_table [table_with nan_time.dat 3 " nan  1.2  0.6005  0.5995  0.0  0.0  0.0"]
+} -returnCodes error -match glob -result {*line 3: 'nan' is not a number}
+
+test bench-columns {the bench's table read with the bench's signals} -body {
+    set columns [::coirra::decision::read_table [file join $cases decision_two_periods.dat] \
+        $::coirra::decision::bench_signals]
+    dict keys $columns
+} -result {time v(clk) v(inp) v(inn) v(outp) v(outn) v(rdy)}
+
+test missing-signal {a table without ready fails as it is read} -body {
+    set path [makeFile [join [list " time  v(clk)  v(inp)  v(inn)  v(outp)  v(outn)" \
+        " 0.0  0.0  0.6  0.6  0.0  0.0"] \n] no_ready.dat]
+    ::coirra::decision::read_table $path $::coirra::decision::bench_signals
+} -returnCodes error -match glob -result {waveform file *no_ready.dat has no column rdy}
+
+test extra-signal {a table with a column beyond the bench's signals fails} -body {
+    ::coirra::decision::read_table [table_plus extra.dat v(vdd) 1.2] $::coirra::decision::bench_signals
+} -returnCodes error -match glob -result {waveform file *extra.dat has more columns than time, clk, inp, inn, outp, outn, rdy: v(vdd)}
+
+test both-forms {a signal given both as rdy and as v(rdy) fails} -body {
+    ::coirra::decision::read_table [table_plus both.dat rdy 0.0] $::coirra::decision::bench_signals
+} -returnCodes error -match glob -result {waveform file *both.dat has both rdy and v(rdy)}
+
+test empty-column {a column named in the header without values fails} -body {
+    ::coirra::decision::read_table [table_plus empty.dat v(vdd) ""]
+} -returnCodes error -match glob -result {*line 2: 7 values for 8 columns}
+
+test time-first {a table whose first column is not time fails} -body {
+    ::coirra::decision::read_table [table_with no_time.dat 1 " v(clk)  time  v(inp)  v(inn)  v(outp)  v(outn)  v(rdy)"]
+} -returnCodes error -match glob -result {waveform file *no_time.dat starts with column v(clk), not time}
+
+test one-row {a table of one row is read} -body {
+    set path [makeFile [join [list " time  v(clk)" " 0.0  1.2"] \n] one_row.dat]
+    ::coirra::decision::read_table $path
+} -result {time 0.0 v(clk) 1.2}
+
 # the bench deck with its period count replaced
 proc deck_with {name statement} {
     set channel [open $::bench r]
@@ -766,6 +832,24 @@ test post-missing-data {the post script exits 1 when the bench wrote no table} -
 } -cleanup {
     removeDirectory post_empty
 } -match glob -result {1 {comparator_decision: no waveform file *decision.dat
+child process exited abnormally}}
+
+test post-extra-column {the post script fails a table with a column beyond the bench's signals} -setup {
+    set directory [run_folder post_extra [table_plus post_extra.dat v(vdd) 1.2]]
+} -body {
+    post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
+} -cleanup {
+    removeDirectory post_extra
+} -match glob -result {1 {comparator_decision: waveform file *decision.dat has more columns than time, clk, inp, inn, outp, outn, rdy: v(vdd)
+child process exited abnormally}}
+
+test post-nan {the post script fails a table with nan in a signal} -setup {
+    set directory [run_folder post_nan [table_with post_nan.dat 4 " 2.0e-09  1.2  0.6005  0.5995  nan  0.0  0.0"]]
+} -body {
+    post [list SIGNOFF_DIR=$directory SIGNOFF_VDD=1.2]
+} -cleanup {
+    removeDirectory post_nan
+} -match glob -result {1 {comparator_decision: waveform file *decision.dat, line 4: 'nan' is not a number
 child process exited abnormally}}
 
 test post-no-folder {the post script fails without SIGNOFF_DIR} -body {

@@ -67,6 +67,74 @@ test results-no-report {a run folder without its report fails} -body {
     ::coirra::results::signoff_table [file join $cases no_such_run] $config late_decisions
 } -returnCodes error -match glob -result {no report *}
 
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set scratch [exec mktemp -d]
+
+test results-values-one-row {a values file of exactly one data line is read} -body {
+    set path [file join $scratch one_row.csv]
+    write $path "row,where,value\nlate_decisions,tt vcm=0.48,0.0\n"
+    ::coirra::results::read_csv $path {row where value} {value}
+} -result {{row late_decisions where {tt vcm=0.48} value 0.0}}
+
+test results-values-header-only {a values file of its header alone fails} -body {
+    set path [file join $scratch header_only.csv]
+    write $path "row,where,value\n"
+    ::coirra::results::read_csv $path {row where value} {value}
+} -returnCodes error -match glob -result {values file *header_only.csv has no rows}
+
+test results-values-nan {nan, inf or an empty value in a column of numbers fails} -body {
+    lmap value {nan inf {}} {
+        set path [file join $scratch nan.csv]
+        write $path "row,where,value\nlate_decisions,tt vcm=0.48,$value\n"
+        catch {::coirra::results::read_csv $path {row where value} {value}} message
+        string range $message [string first line $message] end
+    }
+} -result {{line 2: value 'nan' is not a number} {line 2: value 'inf' is not a number} {line 2: column value is empty}}
+
+test results-values-columns {a values file with a column missing, added or named twice fails} -body {
+    lmap header {row,where row,where,value,sample row,where,where} {
+        set path [file join $scratch columns.csv]
+        write $path "$header\nlate_decisions,tt vcm=0.48,0.0\n"
+        catch {::coirra::results::read_csv $path {row where value} {value}} message
+        string range $message [string first columns.csv $message]+12 end
+    }
+} -result {{has no column value} {has a column 'sample' besides row, where, value} {names column 'where' twice}}
+
+# integration table
+set integration_columns {corner vcm_v vdd_v temp_c window_ps gm_integral_ff gm_over_id noise_uv end_common_v}
+
+proc integration_file {name lines} {
+    set path [file join $::scratch $name.tsv]
+    write $path "[join [lmap line $lines {join $line \t}] \n]\n"
+    return $path
+}
+
+test results-integration-one-row {a table of exactly one data line is read} -body {
+    lassign [::coirra::results::read_tsv [integration_file one [list {a b} {x 1}]] {a b} {b}] names rows
+    list $names $rows
+} -result {{a b} {{x 1}}}
+
+test results-integration-bad {nan, an empty field, a missing, an added or a repeated column fails} -body {
+    set good {ss 0.72 1.08 125 298 240.5 7.5 302 0.540}
+    set tables [list \
+        [list $integration_columns [lreplace $good 5 5 nan]] \
+        [list $integration_columns [lreplace $good 8 8 ""]] \
+        [list [lrange $integration_columns 0 end-1] [lrange $good 0 end-1]] \
+        [list [concat $integration_columns extra] [concat $good 1]] \
+        [list [lreplace $integration_columns end end noise_uv] $good]]
+    set index 0
+    lmap lines $tables {
+        catch {::coirra::results::integration_table [integration_file bad[incr index] $lines]} message
+        string range $message [string first .tsv $message]+4 end
+    }
+} -result {{, line 2: gm_integral_ff 'nan' is not a number} {, line 2: column end_common_v is empty} { has no column end_common_v} { has a column 'extra' besides corner, vcm_v, vdd_v, temp_c, window_ps, gm_integral_ff, gm_over_id, noise_uv, end_common_v} { names column 'noise_uv' twice}}
+
 proc project {name} {
     set directory [makeDirectory $name]
     file mkdir [file join $directory build signoff sar_adc netlists] [file join $directory signoff]
@@ -138,4 +206,5 @@ test results-implied-missing {an implied block for a table that is not in the fi
     ::coirra::results::implied_table [file join $root tests fixtures reference_tables.tsv] 7
 } -returnCodes error -match glob -result {table 7 is missing from *reference_tables.tsv}
 
+file delete -force $scratch
 cleanupTests

@@ -3,6 +3,7 @@ package provide coirra::decision 0.1
 
 namespace eval ::coirra::decision {
     namespace export read_table deck_periods analyse
+    variable bench_signals {clk inp inn outp outn rdy}
 }
 
 proc ::coirra::decision::text_of {path what} {
@@ -15,19 +16,27 @@ proc ::coirra::decision::text_of {path what} {
     return $text
 }
 
+# a finite number in decimal or exponent form, without nan, inf or hexadecimal
+proc ::coirra::decision::is_number {text} {
+    expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]
+        && [string is double -strict $text]}
+}
+
 # Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
 # Returns a dict of column name to list of values; every row must be complete.
-proc ::coirra::decision::read_table {path} {
+# When names are given, the columns must be time and exactly those signals, each
+# as NAME or v(NAME).
+proc ::coirra::decision::read_table {path {names {}}} {
     set text [text_of $path "waveform file"]
 
     set lines [split [string trim $text] \n]
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < 2} {
         error "waveform file $path has no data"
     }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set count [llength $names]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $header]
     set columns [dict create]
-    foreach name $names {
+    foreach name $header {
         if {[string is double -strict $name]} {
             error "waveform file $path has no line of column names"
         }
@@ -37,6 +46,31 @@ proc ::coirra::decision::read_table {path} {
         }
         dict set columns $name {}
     }
+    if {[lindex $header 0] ne "time"} {
+        error "waveform file $path starts with column [lindex $header 0], not time"
+    }
+    if {[llength $names] > 0} {
+        set found [lrange $header 1 end]
+        foreach name $names {
+            set matches {}
+            foreach key [list $name "v($name)"] {
+                if {$key in $found} {
+                    lappend matches $key
+                }
+            }
+            if {[llength $matches] == 0} {
+                error "waveform file $path has no column $name"
+            }
+            if {[llength $matches] > 1} {
+                error "waveform file $path has both $name and v($name)"
+            }
+            set found [lsearch -all -inline -exact -not $found [lindex $matches 0]]
+        }
+        if {[llength $found] > 0} {
+            error "waveform file $path has more columns than time, [join $names {, }]: [join $found {, }]"
+        }
+    }
+
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
@@ -44,8 +78,8 @@ proc ::coirra::decision::read_table {path} {
         if {[llength $values] != $count} {
             error "waveform file $path, line $row: [llength $values] values for $count columns"
         }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} {
+        foreach name $header value $values {
+            if {![is_number $value]} {
                 error "waveform file $path, line $row: '$value' is not a number"
             }
             dict lappend columns $name $value
@@ -186,13 +220,14 @@ proc ::coirra::decision::clock_edges {times clock level} {
 # must end high and 1 - v / vdd for the other. outputs_at_ready_vdd is the smallest of
 # these. It is empty when ready does not rise in a period, which ready_reasons then name.
 proc ::coirra::decision::analyse {columns vdd periods {small_input 1.5e-3}} {
+    variable bench_signals
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
     }
     if {![string is entier -strict $periods] || $periods <= 0} {
         error "period count '$periods' is not a positive whole number"
     }
-    set waveform [signals $columns {clk inp inn outp outn rdy}]
+    set waveform [signals $columns $bench_signals]
     dict with waveform {}
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]

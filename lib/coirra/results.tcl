@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require csv
 package require coirra::config
+package require coirra::decision
 package provide coirra::results 0.1
 
 namespace eval ::coirra::results {
@@ -8,11 +9,11 @@ namespace eval ::coirra::results {
 }
 
 proc ::coirra::results::read_lines {path what} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "no $what $path"
     }
     set channel [open $path r]
-    set text [string trim [read $channel]]
+    set text [string trim [read $channel] \n]
     close $channel
     set lines [split $text \n]
     if {[llength $lines] < 2} {
@@ -21,23 +22,49 @@ proc ::coirra::results::read_lines {path what} {
     return $lines
 }
 
-# rows of a CSV file with a header, as dicts; every row must have every column
-proc ::coirra::results::read_csv {path {required {}}} {
-    set lines [read_lines $path "values file"]
-    set names [::csv::split [lindex $lines 0]]
-    foreach name $required {
-        if {$name ni $names} {
-            error "values file $path has no column $name"
+# The header must name exactly the expected columns, in any order.
+proc ::coirra::results::check_header {what path names columns} {
+    foreach name $names {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            error "$what $path names column '$name' twice"
+        }
+        if {$name ni $columns} {
+            error "$what $path has a column '$name' besides [join $columns {, }]"
         }
     }
+    foreach name $columns {
+        if {$name ni $names} {
+            error "$what $path has no column $name"
+        }
+    }
+}
+
+# every field filled, and a finite number in each column of numbers
+proc ::coirra::results::check_fields {where names fields numbers} {
+    if {[llength $fields] != [llength $names]} {
+        error "$where: [llength $fields] fields for [llength $names] columns"
+    }
+    foreach name $names field $fields {
+        if {$field eq ""} {
+            error "$where: column $name is empty"
+        }
+        if {$name in $numbers && ![::coirra::decision::is_number $field]} {
+            error "$where: $name '$field' is not a number"
+        }
+    }
+}
+
+# rows of a CSV file with a header, as dicts
+proc ::coirra::results::read_csv {path columns {numbers {}}} {
+    set lines [read_lines $path "values file"]
+    set names [::csv::split [lindex $lines 0]]
+    check_header "values file" $path $names $columns
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [::csv::split $line]
-        if {[llength $fields] != [llength $names]} {
-            error "values file $path, line $number: [llength $fields] fields for [llength $names] columns"
-        }
+        check_fields "values file $path, line $number" $names $fields $numbers
         set row [dict create]
         foreach name $names field $fields {
             dict set row $name $field
@@ -47,17 +74,17 @@ proc ::coirra::results::read_csv {path {required {}}} {
     return $rows
 }
 
-proc ::coirra::results::read_tsv {path} {
+# the header and the rows of a tab-separated file, as {names rows}
+proc ::coirra::results::read_tsv {path columns {numbers {}}} {
     set lines [read_lines $path "table"]
     set names [split [lindex $lines 0] \t]
+    check_header "table" $path $names $columns
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line \t]
-        if {[llength $fields] != [llength $names]} {
-            error "table $path, line $number: [llength $fields] fields for [llength $names] columns"
-        }
+        check_fields "table $path, line $number" $names $fields $numbers
         lappend rows $fields
     }
     return [list $names $rows]
@@ -238,7 +265,7 @@ proc ::coirra::results::limit_text {spec} {
 }
 
 proc ::coirra::results::number_text {value} {
-    if {![string is double -strict $value]} {
+    if {![::coirra::decision::is_number $value]} {
         error "the figure '$value' is not a number"
     }
     if {$value == round($value) && abs($value) < 1e6} {
@@ -288,7 +315,7 @@ proc ::coirra::results::signoff_table {build config names} {
     set figures [dict create]
     set places {}
     set parameters {}
-    foreach row [read_csv $values {row where value unit netlist}] {
+    foreach row [read_csv $values {row where value unit netlist} {value}] {
         set name [dict get $row row]
         if {$name ni $names} {
             continue
@@ -348,15 +375,14 @@ proc ::coirra::results::signoff_table {build config names} {
 }
 
 proc ::coirra::results::integration_table {path} {
-    lassign [read_tsv $path] names rows
     set headings {
         corner corner vcm_v {vcm (V)} vdd_v {vdd (V)} temp_c {temp (C)} window_ps {window (ps)}
         gm_integral_ff {G (fF)} gm_over_id {gm/Id (1/V)} noise_uv {vn, gamma = 1 (uV rms)}
         end_common_v {latch common mode at the end (V)}
     }
-    set header [lmap name $names {
-        expr {[dict exists $headings $name] ? [dict get $headings $name] : $name}
-    }]
+    set columns [dict keys $headings]
+    lassign [read_tsv $path $columns [lrange $columns 1 end]] names rows
+    set header [lmap name $names {dict get $headings $name}]
     set lines [list "Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.tcl` (schematic netlist)." ""]
     return [concat $lines [markdown $header $rows]]
 }
