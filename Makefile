@@ -64,12 +64,29 @@ unit:
 signoff: layout
 	signoff run $(CONFIG)
 
-# sizing study of the late comparator on its schematic, decks and table in build/integration
-integration:
-	tclsh tools/integration.tcl
+# Sizing study of the late comparator on its schematic, decks and table in
+# build/integration. run.sha256 records its inputs and its table, and is written
+# last, so that the results script can tell a finished study from a changed one.
+INTEGRATION_INPUTS = cells/comparator_late.spice signoff/sar_adc.limits.toml \
+	tools/integration.tcl lib/coirra/integration.tcl lib/coirra/config.tcl
+INTEGRATION_RECORD = build/integration/run.sha256
 
-# tables of the documents, from the last signoff run, the integration study, the weight engine and the reference tables
-results:
+integration:
+	rm -f $(INTEGRATION_RECORD)
+	@$(MAKE) --no-print-directory $(INTEGRATION_RECORD)
+
+$(INTEGRATION_RECORD): $(INTEGRATION_INPUTS)
+	mkdir -p build/integration
+	rm -f $@ $@.part
+	sha256sum $(INTEGRATION_INPUTS) > $@.part
+	tclsh tools/integration.tcl
+	sha256sum build/integration/integration.tsv >> $@.part
+	mv $@.part $@
+
+# Tables of the documents, from the last signoff run, the integration study, the
+# weight engine and the reference tables. The study is run when its record is
+# missing or older than its inputs. The signoff run is never started from here.
+results: $(INTEGRATION_RECORD)
 	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md
 
 clean:

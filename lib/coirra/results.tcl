@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require csv
+package require json
 package require coirra::config
 package require coirra::decision
 package provide coirra::results 0.1
@@ -283,20 +284,288 @@ proc ::coirra::results::markdown {header rows} {
     return $lines
 }
 
-# One line for each corner and parameter set, one column for each row, the limits first.
-proc ::coirra::results::signoff_table {build config names} {
-    set report [file join $build report.json]
-    set values [file join $build spec values.csv]
-    if {![file readable $report]} {
-        error "no report $report"
-    }
-    set channel [open $report r]
-    set json [read $channel]
+# runs and their inputs
+
+proc ::coirra::results::text_of {path} {
+    set channel [open $path r]
+    set text [read $channel]
     close $channel
-    if {![regexp {"version":\s*"([^"]+)"} $json -> version]
-            || ![regexp {"verdict":\s*"([A-Z]+)"} $json -> verdict]} {
-        error "report $report has no version or verdict"
+    return $text
+}
+
+proc ::coirra::results::time_text {path} {
+    clock format [file mtime $path] -format "%Y-%m-%d %H:%M UTC" -gmt 1
+}
+
+proc ::coirra::results::sha256 {path} {
+    if {[catch {exec sha256sum -- $path 2>@1} output]} {
+        error "cannot hash $path: [lindex [split $output \n] 0]"
     }
+    return [lindex $output 0]
+}
+
+proc ::coirra::results::git {root args} {
+    exec git -C $root {*}$args 2>@1
+}
+
+# The name of a configuration, its own name or else that of its file.
+proc ::coirra::results::config_name {config} {
+    set document [::coirra::config::read_file $config]
+    if {![dict exists $document name]} {
+        return [file rootname [file tail $config]]
+    }
+    set name [dict get $document name]
+    if {[string first "\$" $name] >= 0} {
+        error "the name '$name' of $config depends on its variables"
+    }
+    return $name
+}
+
+# The report of a signoff run, held to the configuration. report.json carries no
+# date, so the run is dated by the time at which its report was written.
+proc ::coirra::results::report {build config} {
+    set path [file join $build report.json]
+    if {![file isfile $path]} {
+        error "no report $path, which `make signoff` writes"
+    }
+    if {[catch {::json::json2dict [text_of $path]} report] || [catch {dict size $report}]} {
+        error "report $path is not a JSON object"
+    }
+    foreach key {name version verdict inputs checks figures} {
+        if {![dict exists $report $key]} {
+            error "report $path has no $key"
+        }
+    }
+    set name [config_name $config]
+    if {[dict get $report name] ne $name} {
+        error "report $path is of configuration [dict get $report name], not $name"
+    }
+    set verdict [dict get $report verdict]
+    if {$verdict ni {PASS OPEN FAIL}} {
+        error "report $path has the verdict '$verdict', which a whole run never gives"
+    }
+    foreach key {inputs checks figures} {
+        if {[catch {dict size [dict get $report $key]} size] || $size == 0} {
+            error "report $path has no $key"
+        }
+    }
+    dict for {input hash} [dict get $report inputs] {
+        if {![regexp {^[0-9a-f]{64}$} $hash]} {
+            error "report $path gives its input $input the sha256 '$hash'"
+        }
+    }
+    if {[catch {dict get $report checks spec items} items] || [llength $items] == 0} {
+        error "report $path has no items of the check spec"
+    }
+    dict set report path $path
+    dict set report ended [time_text $path]
+    return $report
+}
+
+# The run as a phrase of a sentence: the command, when it ended, version and verdict.
+proc ::coirra::results::run_phrase {report config} {
+    format "the `signoff run signoff/%s` that ended %s (signoff %s, verdict %s)" [file tail $config] \
+        [dict get $report ended] [dict get $report version] [dict get $report verdict]
+}
+
+# The commit at which the given files and folders of root are as committed. Files
+# that git ignores are build products, which are returned apart to be named by hash.
+proc ::coirra::results::commit {root paths} {
+    if {[catch {git $root rev-parse --verify HEAD} head]} {
+        error "$root is not a git checkout with a commit, so no commit can be named"
+    }
+    set products {}
+    foreach path $paths {
+        if {[file pathtype $path] eq "absolute"} {
+            lappend products $path
+            continue
+        }
+        if {![file exists [file join $root $path]]} {
+            error "no $path in $root"
+        }
+        set file [file isfile [file join $root $path]]
+        if {$file && ![catch {git $root check-ignore -q -- $path}]} {
+            lappend products $path
+            continue
+        }
+        set status [git $root status --porcelain -- $path]
+        if {$status ne ""} {
+            error "$path is not as committed in [string range $head 0 11] ('[lindex [split $status \n] 0]'), so the table cannot name a commit"
+        }
+        if {$file && [catch {git $root cat-file -e HEAD:$path}]} {
+            error "$path is not committed, so the table cannot name a commit"
+        }
+    }
+    set date [git $root log -1 --date=short --format=%cd HEAD]
+    return [dict create commit [string range $head 0 11] date $date products $products]
+}
+
+proc ::coirra::results::and_list {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# The sentence that names the inputs of a signoff run. Every input must still be as
+# the run hashed it. Committed ones are named by their commit, the others by sha256.
+proc ::coirra::results::signoff_inputs {root build config} {
+    set report [report $build $config]
+    set inputs [dict get $report inputs]
+    dict for {path hash} $inputs {
+        set file [file join $root $path]
+        if {![file isfile $file]} {
+            error "input $path of the run in $build is missing"
+        }
+        set now [sha256 $file]
+        if {$now ne $hash} {
+            error "input $path has changed since the run in $build (sha256 [string range $hash 0 11] in its report, [string range $now 0 11] now)"
+        }
+    }
+    set found [commit $root [dict keys $inputs]]
+    set products [dict get $found products]
+    set committed [lmap path [dict keys $inputs] {expr {$path in $products ? [continue] : $path}}]
+    set parts {}
+    if {[llength $committed] > 0} {
+        lappend parts "[and_list $committed] as committed in [dict get $found commit]"
+    }
+    foreach path $products {
+        lappend parts "$path with sha256 [dict get $inputs $path]"
+    }
+    if {[llength $parts] > 1} {
+        return "Its inputs were [join [lrange $parts 0 end-1] {, }], and [lindex $parts end]."
+    }
+    return "Its inputs were [lindex $parts 0]."
+}
+
+# The sentence that names the run of `make integration`, from the sha256 of its
+# inputs and its table that the Makefile records in run.sha256.
+proc ::coirra::results::integration_run {root folder} {
+    set record [file join $folder run.sha256]
+    set table [file join $folder integration.tsv]
+    if {![file isfile $record]} {
+        error "no record $record, which `make integration` writes"
+    }
+    set hashes [dict create]
+    set number 0
+    foreach line [split [string trimright [text_of $record] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64}) [ *](\S+)$} $line -> hash path]} {
+            error "$record:$number: cannot read '$line'"
+        }
+        dict set hashes $path $hash
+    }
+    set written [string range [file normalize $table] [string length [file normalize $root]]+1 end]
+    if {![dict exists $hashes $written]} {
+        error "record $record has no sha256 of $written"
+    }
+    dict for {path hash} $hashes {
+        set file [file join $root $path]
+        if {![file isfile $file] || [sha256 $file] ne $hash} {
+            error "$path has changed since `make integration` wrote $record"
+        }
+    }
+    set found [commit $root [dict keys $hashes]]
+    set committed [lmap path [dict keys $hashes] {
+        expr {$path in [dict get $found products] ? [continue] : $path}
+    }]
+    if {[dict get $found products] ne [list $written]} {
+        error "record $record hashes build products other than $written"
+    }
+    return "The study ended [time_text $table], on [and_list $committed] as committed in [dict get $found commit]."
+}
+
+# The sentence that names the commit of the sources of a computed table.
+proc ::coirra::results::source_commit {root paths} {
+    set found [commit $root $paths]
+    if {[llength [dict get $found products]] > 0} {
+        error "[and_list [dict get $found products]] are not committed sources"
+    }
+    return "Its sources are those of commit [dict get $found commit] ([dict get $found date])."
+}
+
+# signoff tables
+
+# every place at which a row is measured, as {corner {parameter value ...}}: each
+# corner of the configuration or of the row's own list, times each combination of its at list
+proc ::coirra::results::places {spec corners} {
+    set defined [lmap corner $corners {dict get $corner name}]
+    set names $defined
+    if {[dict exists $spec corners]} {
+        set names {}
+        foreach name [dict get $spec corners] {
+            if {$name ni $defined} {
+                error "row [dict get $spec name] names corner $name, which is not defined"
+            }
+            lappend names $name
+        }
+    }
+    set combinations {{}}
+    if {[dict exists $spec at]} {
+        dict for {key values} [dict get $spec at] {
+            set next {}
+            foreach combination $combinations {
+                foreach value $values {
+                    lappend next [concat $combination [list $key $value]]
+                }
+            }
+            set combinations $next
+        }
+    }
+    set places {}
+    foreach name [lsort -command [list order $defined] $names] {
+        foreach combination $combinations {
+            lappend places [list $name $combination]
+        }
+    }
+    return $places
+}
+
+proc ::coirra::results::order {names first second} {
+    expr {[lsearch -exact $names $first] - [lsearch -exact $names $second]}
+}
+
+# a place as one word for comparison, numbers in one form
+proc ::coirra::results::place_key {place} {
+    lassign $place corner parameters
+    set words [list $corner]
+    foreach {key value} $parameters {
+        if {[::coirra::decision::is_number $value]} {
+            set value [format %.12g $value]
+        }
+        lappend words $key=$value
+    }
+    return [join [concat [lindex $words 0] [lsort [lrange $words 1 end]]]]
+}
+
+proc ::coirra::results::place_text {place} {
+    lassign $place corner parameters
+    set words [list $corner]
+    foreach {key value} $parameters {
+        lappend words $key=$value
+    }
+    return [join $words]
+}
+
+# The figure that signoff judges a row by: the largest for a lone max, the least for a lone min.
+proc ::coirra::results::worst {spec values} {
+    set numbers [lsort -real $values]
+    if {[dict exists $spec max] && ![dict exists $spec min]} {
+        return [lindex $numbers end]
+    }
+    if {[dict exists $spec min] && ![dict exists $spec max]} {
+        return [lindex $numbers 0]
+    }
+    return ""
+}
+
+# One line for each corner and parameter set, one column for each row, the limits first.
+# Every place that the configuration asks for must have its figure, and the report's
+# figure of each row must be the worst of them, so that both files are of one run.
+proc ::coirra::results::signoff_table {build config names} {
+    set report [report $build $config]
+    set path [dict get $report path]
+    set values [file join $build spec values.csv]
 
     set specs [dict create]
     foreach spec [::coirra::config::specs $config] {
@@ -306,73 +575,112 @@ proc ::coirra::results::signoff_table {build config names} {
     foreach corner [::coirra::config::corners $config] {
         dict set corners [dict get $corner name] $corner
     }
+    if {[llength $names] == 0} {
+        error "a signoff table names no row"
+    }
+    set expected {}
     foreach name $names {
         if {![dict exists $specs $name]} {
             error "no row $name in $config"
         }
+        set places [places [dict get $specs $name] [dict values $corners]]
+        set keys [lmap place $places {place_key $place}]
+        if {$expected eq ""} {
+            set expected $places
+            set expected_keys $keys
+            set first $name
+        } elseif {$keys ne $expected_keys} {
+            error "rows $first and $name are not measured at the same places, so they cannot share a table"
+        }
     }
-
-    set figures [dict create]
-    set places {}
     set parameters {}
-    foreach row [read_csv $values {row where value unit netlist} {value}] {
-        set name [dict get $row row]
-        if {$name ni $names} {
-            continue
-        }
-        set where [dict get $row where]
-        if {$where ni $places} {
-            lappend places $where
-        }
-        foreach word [lrange $where 1 end] {
-            if {![regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                error "cannot read the place '$where' in $values"
-            }
+    foreach place $expected {
+        foreach {key value} [lindex $place 1] {
             if {$key ni $parameters} {
                 lappend parameters $key
             }
         }
-        dict set figures $name $where [number_text [dict get $row value]]
-        dict set figures $name netlist [dict get $row netlist]
+    }
+
+    # figures by row and place
+    set figures [dict create]
+    set number 1
+    foreach row [read_csv $values {row where value unit netlist} {value}] {
+        incr number
+        set name [dict get $row row]
+        if {$name ni $names} {
+            continue
+        }
+        set words [split [dict get $row where] " "]
+        set given {}
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                error "values file $values, line $number: cannot read the place '[dict get $row where]'"
+            }
+            lappend given $key $value
+        }
+        set key [place_key [list [lindex $words 0] $given]]
+        if {$key ni $expected_keys} {
+            error "values file $values, line $number: row $name at [dict get $row where], a place that $config does not ask for"
+        }
+        if {[dict exists $figures $name $key]} {
+            error "values file $values, line $number: row $name at [dict get $row where] a second time"
+        }
+        if {[dict get $row netlist] ne "layout"} {
+            error "row $name was measured on the [dict get $row netlist] netlist, not the extracted one"
+        }
+        dict set figures $name $key [dict get $row value]
     }
     foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no figure of row $name in $values"
+        foreach place $expected key $expected_keys {
+            if {![dict exists $figures $name $key]} {
+                error "values file $values has no figure of row $name at [place_text $place]"
+            }
         }
-        if {[dict get $figures $name netlist] ne "layout"} {
-            error "row $name was measured on the [dict get $figures $name netlist] netlist, not the extracted one"
+    }
+
+    # the report of the same run
+    foreach name $names {
+        set spec [dict get $specs $name]
+        if {![dict exists $report figures spec.$name]} {
+            error "report $path has no figure spec.$name"
+        }
+        set judged [lmap item [dict get $report checks spec items] {
+            expr {[dict exists $item name] && [dict get $item name] eq $name ? $item : [continue]}
+        }]
+        if {[llength $judged] != 1 || ![dict exists [lindex $judged 0] status]} {
+            error "report $path does not judge row $name"
+        }
+        set figure [dict get $report figures spec.$name]
+        set measured [dict values [dict get $figures $name]]
+        set worst [worst $spec $measured]
+        if {![::coirra::decision::is_number $figure]
+                || ($worst eq "" && [lsearch -real $measured $figure] < 0)
+                || ($worst ne "" && $figure != $worst)} {
+            error "report $path gives row $name the figure $figure, which is not the worst of $values ([expr {$worst eq "" ? [join $measured {, }] : $worst}]), so the two are not of one run"
         }
     }
 
     set header [list corner {*}$parameters {*}$names]
     set rows [list [list limit {*}[lrepeat [llength $parameters] ""] \
         {*}[lmap name $names {limit_text [dict get $specs $name]}]]]
-    foreach where $places {
-        set corner_name [lindex $where 0]
-        if {![dict exists $corners $corner_name]} {
-            error "corner $corner_name of $values is not in $config"
-        }
+    foreach place $expected key $expected_keys {
+        lassign $place corner_name given
         set corner [dict get $corners $corner_name]
         set line [list "$corner_name, [dict get $corner vdd] V, [dict get $corner temp] C"]
-        set given [dict create]
-        foreach word [lrange $where 1 end] {
-            regexp {^([^=]+)=(.*)$} $word -> key value
-            dict set given $key $value
-        }
-        foreach key $parameters {
-            lappend line [expr {[dict exists $given $key] ? [dict get $given $key] : ""}]
+        foreach parameter $parameters {
+            lappend line [expr {[dict exists $given $parameter] ? [dict get $given $parameter] : ""}]
         }
         foreach name $names {
-            if {![dict exists $figures $name $where]} {
-                error "row $name has no figure at $where in $values"
-            }
-            lappend line [dict get $figures $name $where]
+            lappend line [number_text [dict get $figures $name $key]]
         }
         lappend rows $line
     }
-    set lines [list "Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff $version, extracted netlists, verdict $verdict)." ""]
+    set lines [list "Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in [run_phrase $report $config]." ""]
     return [concat $lines [markdown $header $rows]]
 }
+
+# other tables
 
 proc ::coirra::results::integration_table {path} {
     set headings {
@@ -383,34 +691,48 @@ proc ::coirra::results::integration_table {path} {
     set columns [dict keys $headings]
     lassign [read_tsv $path $columns [lrange $columns 1 end]] names rows
     set header [lmap name $names {dict get $headings $name}]
-    set lines [list "Written by `tclsh tools/results.tcl` from the table of `tclsh tools/integration.tcl` (schematic netlist)." ""]
+    set lines [list "Written by `tclsh tools/results.tcl` from the table of `make integration` (schematic netlist)." ""]
     return [concat $lines [markdown $header $rows]]
 }
 
-proc ::coirra::results::wiring_table {netlist groups} {
+# Wiring of each pair of nets and their difference in percent of the pair's mean.
+proc ::coirra::results::wiring_table {netlist pairs run} {
     set totals [net_capacitance $netlist]
     set rows {}
-    foreach group $groups {
-        set nets [split $group ,]
+    foreach pair $pairs {
+        set nets [split $pair ,]
+        if {[llength $nets] != 2} {
+            error "'$pair' is not a pair of nets"
+        }
         set figures {}
         foreach net $nets {
             if {![dict exists $totals $net]} {
                 error "net $net has no wiring capacitance in $netlist"
             }
-            lappend figures [format %.2f [dict get $totals $net]]
+            lappend figures [dict get $totals $net]
         }
-        lappend rows [list [join $nets ", "] [join $figures ", "]]
+        lassign $figures first second
+        set percent [expr {200.0 * abs($first - $second) / ($first + $second)}]
+        lappend rows [list [join $nets ", "] [format "%.3f, %.3f" $first $second] [format %.3f $percent]]
     }
-    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`." ""]
-    return [concat $lines [markdown {nets {wiring capacitance (fF)}} $rows]]
+    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of $run." ""]
+    return [concat $lines [markdown {nets {wiring capacitance (fF)} {difference (% of mean)}} $rows]]
 }
 
-proc ::coirra::results::coupling_table {netlist source nets} {
-    set rows {}
-    foreach net $nets {
-        lappend rows [list $source $net [format %.3f [coupling $netlist $source $net]]]
+# Coupling of one net to each of two others, and the difference of the two.
+proc ::coirra::results::coupling_table {netlist source nets run} {
+    if {[llength $nets] != 2} {
+        error "coupling is compared between two nets, not '$nets'"
     }
-    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`." ""]
+    set rows {}
+    set values {}
+    foreach net $nets {
+        set value [coupling $netlist $source $net]
+        lappend values $value
+        lappend rows [list $source $net [format %.5f $value]]
+    }
+    lappend rows [list $source difference [format %.5f [expr {abs([lindex $values 0] - [lindex $values 1])}]]]
+    set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of $run." ""]
     return [concat $lines [markdown {from to {coupling capacitance (fF)}} $rows]]
 }
 
@@ -477,7 +799,7 @@ proc ::coirra::results::render {document root} {
     set lines [split [read $channel] \n]
     close $channel
     set config [file join $root signoff sar_adc.toml]
-    set build [file join $root build signoff sar_adc]
+    set build [file join $root build signoff [config_name $config]]
     set output {}
     set inside 0
     set blocks 0
@@ -492,34 +814,44 @@ proc ::coirra::results::render {document root} {
             incr blocks
             lappend output $line
             set arguments [string trim $arguments]
+            set sources {lib/coirra bin/coirra tools/results.tcl}
             switch -- $kind {
                 signoff {
                     set table [signoff_table $build $config $arguments]
+                    set sentence [signoff_inputs $root $build $config]
                 }
                 integration {
-                    set table [integration_table [file join $root build integration integration.tsv]]
+                    set folder [file join $root build integration]
+                    set table [integration_table [file join $folder integration.tsv]]
+                    set sentence [integration_run $root $folder]
                 }
                 wiring {
                     set table [wiring_table [file join $build netlists [lindex $arguments 0].spice] \
-                        [lrange $arguments 1 end]]
+                        [lrange $arguments 1 end] [run_phrase [report $build $config] $config]]
+                    set sentence [signoff_inputs $root $build $config]
                 }
                 coupling {
                     set table [coupling_table [file join $build netlists [lindex $arguments 0].spice] \
-                        [lindex $arguments 1] [lrange $arguments 2 end]]
+                        [lindex $arguments 1] [lrange $arguments 2 end] [run_phrase [report $build $config] $config]]
+                    set sentence [signoff_inputs $root $build $config]
                 }
                 reference {
                     set table [reference_table [file join $root $arguments]]
+                    set sentence [source_commit $root [linsert $sources end $arguments]]
                 }
                 implied {
                     set table [implied_table [file join $root [lindex $arguments 0]] [lindex $arguments 1]]
+                    set sentence [source_commit $root [linsert $sources end [lindex $arguments 0]]]
                 }
                 budget {
                     set table [budget_table $arguments]
+                    set sentence [source_commit $root $sources]
                 }
                 default {
                     error "$document:$number: unknown kind of results '$kind'"
                 }
             }
+            lset table 0 "[lindex $table 0] $sentence"
             lappend output {*}$table
             continue
         }

@@ -2,7 +2,7 @@
 
 Text before.
 
-<!-- results coupling pair a b -->
+<!-- results coupling pair a b vss -->
 an old table
 <!-- end results -->
 

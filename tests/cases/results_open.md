@@ -1,2 +1,2 @@
-<!-- results coupling pair a b -->
+<!-- results coupling pair a b vss -->
 an old table
