@@ -115,7 +115,7 @@ The tracks between the nmos and the pmos are, from the bottom, sp and sn (one tr
 
 inp and inn run on Metal2 across the whole width of the cell, between two tail tracks. The clock enters at the top edge on Metal3 (port clk) in the middle of the cell, meets the track of the reset gates and runs straight down to the tail gate. It crosses inp and inn once each, over the middle source of the pair, with a device of each side on either hand, and no clock track runs beside the input tracks. The previous drawing, with the clock on Metal2 beside the tail track and a Metal3 riser past the pair, gave 0.160 fF from clk to inp against 0.064 fF to inn. Every port is labelled on drawn metal in the top cell.
 
-The resistive extraction of the last sign-off run gives equal wiring on the matched nets. The matching bench (benches/comparator_matching.tcl) reads the same extracted netlist, and the rows late_wiring_match (at most 1 % between the nets of each pair below) and late_clock_coupling_match (at most 0.01 fF between clk to inp and clk to inn) hold the drawing to it.
+The tables below give the wiring capacitance of the matched nets and the coupling of the clock to the inputs in the resistive extraction of the sign-off run that each names. The nets of a pair are close but not equal. The difference of each pair, in percent of its mean, is the figure that the row late_wiring_match holds to at most 1 %. The matching bench (benches/comparator_matching.tcl) reads the same extracted netlist and prints the largest of these differences.
 
 <!-- results wiring comparator_late xn,xp on,op sp,sn inp,inn -->
 Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
@@ -129,7 +129,7 @@ Written by `tclsh tools/results.tcl` from the extracted netlist of the last `sig
 
 <!-- end results -->
 
-The clock couples equally to inp and inn.
+The clock crosses inp and inn once each, so both couplings are small and close. Their difference, in the last line, is the figure that the row late_clock_coupling_match holds to at most 0.01 fF.
 
 <!-- results coupling comparator_late clk inp inn -->
 Written by `tclsh tools/results.tcl` from the extracted netlist of the last `signoff run signoff/sar_adc.toml`.
