@@ -331,7 +331,8 @@ proc project {name} {
         lappend record "[sha256 [file join $directory $path]]  $path"
     }
     write [file join $study run.sha256] "[join $record \n]\n"
-    file mtime [file join $study integration.tsv] 1798050660
+    file mtime [file join $study run.sha256] 1798050660
+    file mtime [file join $study integration.tsv] 1798050000
     return $directory
 }
 
@@ -395,7 +396,7 @@ test results-not-checkout {a project that is not a git checkout names no commit}
     inputs $directory
 } -returnCodes error -match glob -result {* is not a git checkout with a commit, so no commit can be named}
 
-test results-integration-run {the study is named by the date of its table and the commit of its inputs} -body {
+test results-integration-run {the study is named by the date of its record and the commit of its inputs} -body {
     set directory [project study]
     expr {[::coirra::results::integration_run $directory [file join $directory build integration]] eq
         "The study ended 2026-12-23 18:31 UTC, on cells/comparator_late.spice and signoff/sar_adc.toml as committed in [head $directory]."}

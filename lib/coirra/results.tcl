@@ -439,7 +439,8 @@ proc ::coirra::results::signoff_inputs {root build config} {
 }
 
 # The sentence that names the run of `make integration`, from the sha256 of its
-# inputs and its table that the Makefile records in run.sha256.
+# inputs and its table that the Makefile records in run.sha256. The unit tests of
+# the study write the table too, so the study is dated by its record.
 proc ::coirra::results::integration_run {root folder} {
     set record [file join $folder run.sha256]
     set table [file join $folder integration.tsv]
@@ -472,7 +473,7 @@ proc ::coirra::results::integration_run {root folder} {
     if {[dict get $found products] ne [list $written]} {
         error "record $record hashes build products other than $written"
     }
-    return "The study ended [time_text $table], on [and_list $committed] as committed in [dict get $found commit]."
+    return "The study ended [time_text $record], on [and_list $committed] as committed in [dict get $found commit]."
 }
 
 # The sentence that names the commit of the sources of a computed table.
