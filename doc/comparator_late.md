@@ -54,7 +54,7 @@ where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 
 The integral is measured on the schematic by `tclsh tools/integration.tcl` (0.5 mV input, each corner of the specification at both common modes). Each of its decks runs on its own and is kept under build/integration.
 
 <!-- results integration -->
-Written by `tclsh tools/results.tcl` from the table of `make integration` (schematic netlist). The study ended 2026-12-23 18:46 UTC, on cells/comparator_late.spice, signoff/sar_adc.limits.toml, tools/integration.tcl, lib/coirra/integration.tcl and lib/coirra/config.tcl as committed in 1148fe69bacc.
+Written by `tclsh tools/results.tcl` from the table of `make integration` (schematic netlist). The study ended 2026-12-23 18:31 UTC, on cells/comparator_late.spice, signoff/sar_adc.limits.toml, tools/integration.tcl, lib/coirra/integration.tcl and lib/coirra/config.tcl as committed in 2a03213f841e.
 
 | corner | vcm (V) | vdd (V) | temp (C) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) | latch common mode at the end (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ inp and inn run on Metal2 across the whole width of the cell, between two tail t
 The tables below give the wiring capacitance of the matched nets and the coupling of the clock to the inputs in the resistive extraction of the sign-off run that each names. The nets of a pair are close but not equal. The difference of each pair, in percent of its mean, is the figure that the row late_wiring_match holds to at most 1 %. The matching bench (benches/comparator_matching.tcl) reads the same extracted netlist and prints the largest of these differences.
 
 <!-- results wiring comparator_late xn,xp on,op sp,sn inp,inn -->
-Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 1148fe69bacc, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
+Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 2a03213f841e, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
 
 | nets | wiring capacitance (fF) | difference (% of mean) |
 |---|---|---|
@@ -132,7 +132,7 @@ Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff 
 The clock crosses inp and inn once each, so both couplings are small and close. Their difference, in the last line, is the figure that the row late_clock_coupling_match holds to at most 0.01 fF.
 
 <!-- results coupling comparator_late clk inp inn -->
-Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 1148fe69bacc, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
+Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 2a03213f841e, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
 
 | from | to | coupling capacitance (fF) |
 |---|---|---|
@@ -155,7 +155,7 @@ signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LV
 A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The level at ready (outputs_at_ready_vdd) is taken where rdy first rises through vdd / 2 in each period. It is the part of the swing that each output has made towards the level that the input's sign gives it (v / vdd for the output that ends high, 1 - v / vdd for the one that ends low), and the figure is the smallest over both outputs and every period. A period in which rdy does not rise leaves the figure out and fails the run. The rows late_decisions, late_decision_time and late_outputs_at_ready are the project's own. With the ready of the first drawing (the OR of sp and sn), `signoff run signoff/sar_adc.toml` gave -0.1315 at ss and 0.72 V on the extracted cell, because the rising output was still below vss when rdy rose.
 
 <!-- results signoff late_decisions late_decision_time late_outputs_at_ready -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 1148fe69bacc, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 2a03213f841e, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
 
 | corner | vcm | late_decisions | late_decision_time | late_outputs_at_ready |
 |---|---|---|---|---|
@@ -172,7 +172,7 @@ Written by `tclsh tools/results.tcl` from the figures of the extracted netlists 
 The slow-decision bench (benches/comparator_slow.tcl, a command bench on the same extracted netlist, corners and common modes) holds the same level at ready for decisions near the balance point. After a first period at +10 mV, and again after -10 mV, it bisects the input of the second period from -1 mV to +1 mV in 24 runs, to a bracket of 1.2e-10 V around the balance point, where the decision takes about twice as long as at 1 mV. Over all 52 runs it prints the smallest level at ready (slow_outputs_at_ready_vdd, taken towards the levels the outputs hold just before clk falls) and the slowest time to rdy (slow_decision_ns). A run in which rdy does not rise, or whose outputs do not end at full levels, fails the bench. The rows late_slow_outputs_at_ready and late_slow_decision_time are the project's own. On the schematic with the first drawing's ready, `signoff sim signoff/sar_adc.toml comparator_slow --schematic` gave -0.077 to -0.068 of vdd at every corner.
 
 <!-- results signoff late_slow_outputs_at_ready late_slow_decision_time -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 1148fe69bacc, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 2a03213f841e, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
 
 | corner | vcm | late_slow_outputs_at_ready | late_slow_decision_time |
 |---|---|---|---|
@@ -189,7 +189,7 @@ Written by `tclsh tools/results.tcl` from the figures of the extracted netlists 
 The matching rows come from the capacitors of the extracted netlist, which are the same at every corner.
 
 <!-- results signoff late_wiring_match late_clock_coupling_match -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 1148fe69bacc, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-23 18:05 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp and cells/comparator_late.spice as committed in 2a03213f841e, and build/gds/comparator_late.gds with sha256 6a5ca02d0939b38d86d8105497dfe0a97118e22a727301532fb0f03e2966be3d.
 
 | corner | late_wiring_match | late_clock_coupling_match |
 |---|---|---|
