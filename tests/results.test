@@ -116,7 +116,9 @@ test results-unknown-place {a figure at a corner or common mode that the configu
         catch {signoff_table $directory late_decisions} message
         string range $message [string first line $message] end
     }
-} -result {{line 2: row late_decisions at xx vcm=0.48, a place that /work/wt/hB/signoff/sar_adc.toml does not ask for} {line 2: row late_decisions at tt vcm=0.60, a place that /work/wt/hB/signoff/sar_adc.toml does not ask for} {line 2: row late_decisions at tt vcm=0.48 vdd=1.0, a place that /work/wt/hB/signoff/sar_adc.toml does not ask for} {line 2: row late_decisions at tt, a place that /work/wt/hB/signoff/sar_adc.toml does not ask for}}
+} -result [lmap where {{xx vcm=0.48} {tt vcm=0.60} {tt vcm=0.48 vdd=1.0} tt} {
+    format "line 2: row late_decisions at %s, a place that %s does not ask for" $where $config
+}]
 
 test results-place-twice {a figure given twice at one place fails} -body {
     signoff_table [run_copy twice {} {"late_decisions,tt vcm=0.72," "late_decisions,tt vcm=0.480,"}] late_decisions
