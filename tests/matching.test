@@ -106,14 +106,22 @@ test matching-bench-no-clock {the bench on a netlist without clock capacitors fa
     list $code [regexp -all -inline -line {^\S+ = \S+$} $output] [string match {*net clk has no wiring*} $output]
 } -result {1 {} 1}
 
-# the extraction of the sign-off run, and copies of it with one fault each
-set extracted [file join $root tests fixtures comparator_late_extracted.spice]
+# the generated extraction, whose figures matching_netlist.tcl adds up by hand,
+# and copies of it with one fault each
+set extracted [file join $cases matching_extracted.spice]
 
 proc extracted_lines {} {
     set channel [open $::extracted r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
     return $lines
+}
+
+proc bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc extracted_case {name lines} {
@@ -127,15 +135,24 @@ proc capacitor_with {name capacitor text} {
     extracted_case $name [lreplace $lines $index $index {*}$text]
 }
 
-test matching-extracted {the extraction of the sign-off run gives 0.285 % and 0.0001 fF} -body {
+test matching-extracted-generated {the generator writes the committed extraction byte for byte} -body {
+    set path [makeFile "" generated.spice]
+    exec tclsh [file join $cases matching_netlist.tcl] $path
+    expr {[bytes $path] eq [bytes $extracted]}
+} -result 1
+
+test matching-extracted {the generated extraction gives 0.284 % and 0.0001 fF} -body {
     lassign [bench_run $extracted] code output
     list $code [regexp -all -inline -line {^\S+ = \S+$} $output]
-} -result {0 {{wiring_difference_percent = 0.285} {clock_coupling_difference_ff = 0.0001}}}
+} -result {0 {{wiring_difference_percent = 0.284} {clock_coupling_difference_ff = 0.0001}}}
 
-test matching-extracted-exact {the worst pair of the extraction, 10.0528 fF against 10.0814 fF} -body {
+test matching-extracted-exact {the totals of the four pairs and the clock couplings as added by hand} -body {
     set worst [::coirra::matching::wiring $extracted $matched]
-    list [dict get $worst pair] [lmap value [dict get $worst values] {format %.4f $value}]
-} -result {{xn xp} {10.0528 10.0814}}
+    set totals [::coirra::results::net_capacitance $extracted]
+    list [dict get $worst pair] [format %.4f [dict get $worst percent]] \
+        [lmap net {xn xp on op sp sn inp inn} {format %.5f [dict get $totals $net]}] \
+        [lmap net {inp inn} {format %.5f [::coirra::results::coupling $extracted clk $net]}]
+} -result {{xn xp} 0.2841 {10.05280 10.08140 6.00360 6.00300 3.44600 3.45000 9.44382 9.45148} {0.05862 0.05848}}
 
 test matching-cut {the extraction without its last three lines fails} -body {
     lassign [bench_run [extracted_case cut.spice [lrange [extracted_lines] 0 end-3]]] code output
@@ -147,79 +164,79 @@ test matching-no-ends {the extraction without .ends fails} -body {
 } -returnCodes error -match glob -result {*no_ends.spice: subcircuit comparator_late has no .ends, so the netlist may be cut short}
 
 test matching-no-exponent {a capacitance that lost its exponent fails} -body {
-    lassign [bench_run [capacitor_with no_exponent.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.84313"]]] code output
+    lassign [bench_run [capacitor_with no_exponent.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.843"]]] code output
     list $code [lindex [split $output \n] 0]
-} -match glob -result {1 {comparator_matching: *no_exponent.spice:953: capacitor Cw464: capacitance 6.84313 has neither an exponent nor a unit letter}}
+} -match glob -result {1 {comparator_matching: *no_exponent.spice:222: capacitor Cw91: capacitance 6.843 has neither an exponent nor a unit letter}}
 
 test matching-twice {a capacitor listed twice fails} -body {
-    set line "Cw17 clk__label4xn1 xp__a_n1446_1140n1 5.5705e-17"
-    lassign [bench_run [capacitor_with twice.spice Cw17 [list $line $line]]] code output
+    set line "Cw8 clk__label4xn1 xp__a_n1446_1140n1 5.57e-17"
+    lassign [bench_run [capacitor_with twice.spice Cw8 [list $line $line]]] code output
     list $code [lindex [split $output \n] 0]
-} -match glob -result {1 {comparator_matching: *twice.spice:507: Cw17 is named a second time (first at line 506)}}
+} -match glob -result {1 {comparator_matching: *twice.spice:140: Cw8 is named a second time (first at line 139)}}
 
 test matching-same-name-other-case {a capacitor named again in other letter case fails} -body {
-    set line "Cw17 clk__label4xn1 xp__a_n1446_1140n1 5.5705e-17"
-    ::coirra::matching::wiring [capacitor_with case.spice Cw17 [list $line "cw17 xn vss 1e-16"]] $matched
-} -returnCodes error -match glob -result {*case.spice:507: cw17 is named a second time (first at line 506)}
+    set line "Cw8 clk__label4xn1 xp__a_n1446_1140n1 5.57e-17"
+    ::coirra::matching::wiring [capacitor_with case.spice Cw8 [list $line "cw8 xn vss 1e-16"]] $matched
+} -returnCodes error -match glob -result {*case.spice:140: cw8 is named a second time (first at line 139)}
 
 test matching-negative {a negative capacitance fails} -body {
-    lassign [bench_run [capacitor_with negative.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 -6.84313e-16"]]] code output
+    lassign [bench_run [capacitor_with negative.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 -6.843e-16"]]] code output
     list $code [lindex [split $output \n] 0]
-} -match glob -result {1 {comparator_matching: *negative.spice:953: capacitor Cw464: capacitance -6.84313e-16 is negative}}
+} -match glob -result {1 {comparator_matching: *negative.spice:222: capacitor Cw91: capacitance -6.843e-16 is negative}}
 
 test matching-zero {a capacitance of zero fails, with and without its exponent} -body {
     lmap value {0 0.0e-15} {
-        set path [capacitor_with zero.spice Cw464 [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 $value"]]
+        set path [capacitor_with zero.spice Cw91 [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 $value"]]
         catch {::coirra::matching::wiring $path $matched} message
-        string range $message [string first Cw464: $message] end
+        string range $message [string first Cw91: $message] end
     }
-} -result {{Cw464: capacitance 0 is zero} {Cw464: capacitance 0.0e-15 is zero}}
+} -result {{Cw91: capacitance 0 is zero} {Cw91: capacitance 0.0e-15 is zero}}
 
 test matching-multiplier {a capacitor with m=2 fails} -body {
-    lassign [bench_run [capacitor_with multiplied.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.84313e-16 m=2"]]] code output
+    lassign [bench_run [capacitor_with multiplied.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.843e-16 m=2"]]] code output
     list $code [lindex [split $output \n] 0]
-} -match glob -result {1 {comparator_matching: *multiplied.spice:953: capacitor Cw464 has more than two nets and a value ('m=2')}}
+} -match glob -result {1 {comparator_matching: *multiplied.spice:222: capacitor Cw91 has more than two nets and a value ('m=2')}}
 
 test matching-multiplier-continued {m=2 on a continuation line fails} -body {
-    ::coirra::matching::wiring [capacitor_with continued.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.84313e-16" "+ m=2"]] $matched
-} -returnCodes error -match glob -result {*continued.spice:953: capacitor Cw464 has more than two nets and a value ('m=2')}
+    ::coirra::matching::wiring [capacitor_with continued.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.843e-16" "+ m=2"]] $matched
+} -returnCodes error -match glob -result {*continued.spice:222: capacitor Cw91 has more than two nets and a value ('m=2')}
 
 test matching-value-continued {a value on a continuation line is read} -body {
-    set worst [::coirra::matching::wiring [capacitor_with value_continued.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1" "+ 6.84313e-16"]] $matched]
+    set worst [::coirra::matching::wiring [capacitor_with value_continued.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1" "+ 6.843e-16"]] $matched]
     format %.3f [dict get $worst percent]
-} -result 0.285
+} -result 0.284
 
 test matching-leading-blank {a capacitor line that starts with a blank fails} -body {
-    lassign [bench_run [capacitor_with blank.spice Cw464 \
-        [list " Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.84313e-16"]]] code output
+    lassign [bench_run [capacitor_with blank.spice Cw91 \
+        [list " Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.843e-16"]]] code output
     list $code [lindex [split $output \n] 0]
-} -match glob -result {1 {comparator_matching: *blank.spice:953: a line that starts with a blank ('Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.84313e-16')}}
+} -match glob -result {1 {comparator_matching: *blank.spice:222: a line that starts with a blank ('Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1 6.843e-16')}}
 
 test matching-short-capacitor {a capacitor without its value fails} -body {
-    ::coirra::matching::wiring [capacitor_with short.spice Cw464 \
-        [list "Cw464 xn__a_n1190_1140n2 xp__a_n1446_1140n1"]] $matched
-} -returnCodes error -match glob -result {*short.spice:953: capacitor Cw464 has not two nets and a value}
+    ::coirra::matching::wiring [capacitor_with short.spice Cw91 \
+        [list "Cw91 xn__a_n1190_1140n2 xp__a_n1446_1140n1"]] $matched
+} -returnCodes error -match glob -result {*short.spice:222: capacitor Cw91 has not two nets and a value}
 
 test matching-unknown-line {a line of another kind fails} -body {
     lmap line {"M1 xn xp vss vss nmos" ".include more.spice" "V1 xn 0 1"} {
-        set path [capacitor_with unknown.spice Cw464 [list $line]]
+        set path [capacitor_with unknown.spice Cw91 [list $line]]
         catch {::coirra::matching::wiring $path $matched} message
-        string range $message [string first 953 $message] end
+        string range $message [string first 222 $message] end
     }
-} -result {{953: cannot read 'M1 xn xp vss vss nmos'} {953: cannot read '.include more.spice'} {953: cannot read 'V1 xn 0 1'}}
+} -result {{222: cannot read 'M1 xn xp vss vss nmos'} {222: cannot read '.include more.spice'} {222: cannot read 'V1 xn 0 1'}}
 
 test matching-after-ends {a capacitor after .ends fails} -body {
     ::coirra::matching::wiring [extracted_case after.spice [linsert [extracted_lines] end "C1 xn vss 1f"]] $matched
-} -returnCodes error -match glob -result {*after.spice:958: 'C1 xn vss 1f' after the .ends of comparator_late}
+} -returnCodes error -match glob -result {*after.spice:225: 'C1 xn vss 1f' after the .ends of comparator_late}
 
 test matching-second-subcircuit {a second .subckt inside the first fails} -body {
-    ::coirra::matching::wiring [capacitor_with nested.spice Cw464 [list ".subckt other a b"]] $matched
-} -returnCodes error -match glob -result {*nested.spice:953: a second .subckt inside comparator_late}
+    ::coirra::matching::wiring [capacitor_with nested.spice Cw91 [list ".subckt other a b"]] $matched
+} -returnCodes error -match glob -result {*nested.spice:222: a second .subckt inside comparator_late}
 
 test matching-before-subcircuit {a capacitor before the .subckt fails} -body {
     ::coirra::matching::wiring [extracted_case before.spice [linsert [extracted_lines] 1 "C1 xn vss 1f"]] $matched
@@ -227,7 +244,7 @@ test matching-before-subcircuit {a capacitor before the .subckt fails} -body {
 
 test matching-other-ends {an .ends that names another subcircuit fails} -body {
     ::coirra::matching::wiring [extracted_case other_ends.spice [lreplace [extracted_lines] end end ".ends other"]] $matched
-} -returnCodes error -match glob -result {*other_ends.spice:957: '.ends other' does not close comparator_late}
+} -returnCodes error -match glob -result {*other_ends.spice:224: '.ends other' does not close comparator_late}
 
 test matching-no-subcircuit {a netlist of capacitors without .subckt fails} -body {
     ::coirra::matching::wiring [extracted_case bare.spice [list "* bare" "C1 xn vss 1f" "C2 xp vss 1f"]] $matched

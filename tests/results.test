@@ -488,12 +488,12 @@ test results-render-nothing {a document without a block fails} -setup {
     ::coirra::results::render [file join $cases devices_good.spice] $directory
 } -returnCodes error -match glob -result {*has no results block}
 
-# wiring and coupling of the extraction of the sign-off run
-set extracted [file join $root tests fixtures comparator_late_extracted.spice]
+# wiring and coupling of the generated extraction, added up by hand in matching_netlist.tcl
+set extracted [file join $cases matching_extracted.spice]
 
 test results-wiring-table {each pair with both figures and its difference in percent of the mean} -body {
     lrange [::coirra::results::wiring_table $extracted {xn,xp sp,sn} "the run"] 0 end-1
-} -result {{Written by `tclsh tools/results.tcl` from the extracted netlist of the run.} {} {| nets | wiring capacitance (fF) | difference (% of mean) |} |---|---|---| {| xn, xp | 10.053, 10.081 | 0.285 |} {| sp, sn | 3.446, 3.450 | 0.120 |}}
+} -result {{Written by `tclsh tools/results.tcl` from the extracted netlist of the run.} {} {| nets | wiring capacitance (fF) | difference (% of mean) |} |---|---|---| {| xn, xp | 10.053, 10.081 | 0.284 |} {| sp, sn | 3.446, 3.450 | 0.116 |}}
 
 test results-wiring-not-pair {a group of three nets fails} -body {
     ::coirra::results::wiring_table $extracted {xn,xp,on} "the run"
