@@ -353,19 +353,69 @@ test integration-no-ngspice {a missing ngspice fails the tool} -body {
     list $status $message
 } -result {1 {integration: tt_0.48: ngspice did not start: couldn't execute "ngspice": no such file or directory}}
 
-test integration-run-no-result {a log without its result line fails the tool} -body {
+test integration-run-no-result {an aborted run, whose log stops before its result line, fails the tool} -body {
     set folder [file join $scratch noresult]
     with_ngspice "cat '[file join $cases integration_no_result.txt]'" {
-        run_tool -work $folder
+        lassign [run_tool -work $folder] status message
     }
-} -result [list 1 "integration: tt_0.48: no result line in the log, see [file join $scratch noresult tt_0.48.log]"]
+    list $status [lindex [split $message \n] 0]
+} -result [list 1 "integration: tt_0.48: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 1.21433e-09, timestep = 1.25e-22: trouble with node \"xdut.xn\"', see [file join $scratch noresult tt_0.48.log]"]
 
-test integration-run-garbled {a log with a garbled result line fails the tool} -body {
+test integration-run-garbled {a run whose measurements failed fails the tool} -body {
     set folder [file join $scratch garbled]
     with_ngspice "cat '[file join $cases integration_garbled.txt]'" {
+        lassign [run_tool -work $folder] status message
+    }
+    list $status [lindex [split $message \n] 0]
+} -result [list 1 "integration: tt_0.48: ngspice reported 'Error: measure  t_end  when(WHEN) : out of interval', see [file join $scratch garbled tt_0.48.log]"]
+
+test integration-run-result-only {a clean log without its result line fails the tool} -body {
+    set folder [file join $scratch resultless]
+    set log [file join $scratch resultless.txt]
+    spill $log [regsub -line {^result .*$} [slurp [file join $cases integration_good.txt]] ""]
+    with_ngspice "cat '$log'" {
         run_tool -work $folder
     }
-} -result [list 1 "integration: tt_0.48: garbled result line 'result vdd_v 1.08 vcm_v 0.72 window_s  gm_integral_s  id_integral_c  end_common_v', see [file join $scratch garbled tt_0.48.log]"]
+} -result [list 1 "integration: tt_0.48: no result line in the log, see [file join $scratch resultless tt_0.48.log]"]
+
+# ngspice's stderr belongs in the log
+test integration-run-stderr-kept {a note that ngspice writes on stderr lands in its log and fails nothing} -body {
+    set folder [file join $scratch stderr]
+    with_ngspice "echo 'stand-in: a note on stderr' >&2; cat '[file join $cases integration_good.txt]'" {
+        lassign [run_tool -jobs 1 -work $folder] status table
+    }
+    list $status [llength [split $table \n]] \
+        [regexp -line {^stand-in: a note on stderr$} [slurp [file join $folder ss_0.72.log]]]
+} -result {0 7 1}
+
+test integration-run-stderr-error {an error that ngspice writes only on stderr fails the tool} -body {
+    set folder [file join $scratch stderr_error]
+    with_ngspice "echo 'Error: no such vector v(outp)' >&2; cat '[file join $cases integration_good.txt]'" {
+        lassign [run_tool -work $folder] status message
+    }
+    list $status [lindex [split $message \n] 0]
+} -result [list 1 "integration: tt_0.48: ngspice reported 'Error: no such vector v(outp)', see [file join $scratch stderr_error tt_0.48.log]"]
+
+# lines that void a run whose log is complete and whose exit code is 0
+foreach {name line} {
+    timestep {doAnalyses: TRAN:  Timestep too small; time = 1.21433e-09, timestep = 1.25e-22: trouble with node "xdut.xn"}
+    aborted {tran simulation(s) aborted}
+    interrupted {Simulation interrupted due to error!}
+    fatal {Fatal error: no memory}
+    stdin {stdin: Error: unknown command}
+    mif {MIF-ERROR - unable to find definition of model}
+    parsed {Circuit not parsed.}
+} {
+    test integration-run-log-$name "a log with '$line' fails the tool" -body {
+        set folder [file join $scratch log_$name]
+        set log [file join $scratch log_$name.txt]
+        spill $log "[slurp [file join $cases integration_good.txt]]$line\n"
+        with_ngspice "cat '$log'" {
+            lassign [run_tool -work $folder] status message
+        }
+        list $status [lindex [split $message \n] 0]
+    } -result [list 1 "integration: tt_0.48: ngspice reported '$line', see [file join $scratch log_$name tt_0.48.log]"]
+}
 
 test integration-log-good {a whole log gives the figures of its result line} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_good.txt]]

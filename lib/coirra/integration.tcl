@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require coirra::config
+package require coirra::ngspice
 package provide coirra::integration 0.1
 
 namespace eval ::coirra::integration {
@@ -8,7 +9,6 @@ namespace eval ::coirra::integration {
     variable common_modes {0.48 0.72}
     variable boltzmann 1.380649e-23
     variable cell comparator_late
-    variable finished {}
 }
 
 # Instances of the cell whose gate is inp or inn, by side. Only the kit's
@@ -147,10 +147,6 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         ""] \n]
 }
 
-proc ::coirra::integration::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # What ngspice ran, from its own log: the corner from the title it echoes,
 # the temperature of the analysis and the figures of the result line.
 proc ::coirra::integration::read_log {text} {
@@ -170,7 +166,7 @@ proc ::coirra::integration::read_log {text} {
         error "more than one analysis temperature in the log"
     }
     set temperature [lindex $temperatures 1]
-    if {![number $temperature]} {
+    if {![::coirra::ngspice::number $temperature]} {
         error "garbled analysis temperature '$temperature'"
     }
 
@@ -189,7 +185,7 @@ proc ::coirra::integration::read_log {text} {
     }
     set result [dict create corner $corner temp_c $temperature]
     foreach key $keys {word value} $words {
-        if {$word ne $key || ![number $value]} {
+        if {$word ne $key || ![::coirra::ngspice::number $value]} {
             error "garbled result line '$line'"
         }
         dict set result $key $value
@@ -216,90 +212,6 @@ proc ::coirra::integration::row {result} {
         [format %.1f [expr {$gm_integral_s / $id_integral_c}]] \
         [format %.0f $noise] \
         [format %.3f $end_common_v]]
-}
-
-proc ::coirra::integration::start {work name} {
-    variable output
-    set here [pwd]
-    cd $work
-    try {
-        set channel [open |[list ngspice -b $name.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    chan configure $channel -blocking 0
-    set output($name) ""
-    chan event $channel readable [list [namespace current]::collect $channel $name]
-}
-
-proc ::coirra::integration::collect {channel name} {
-    variable output
-    variable finished
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    chan configure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "exit [lindex $code 2]"
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set status "killed by [lindex $code 2]"
-        } else {
-            set status $message
-        }
-    }
-    lappend finished [list $name $status]
-}
-
-# Runs the decks in work, at most jobs at once, and returns each log's text.
-proc ::coirra::integration::simulate {work names jobs} {
-    variable output
-    variable finished
-    array unset output
-    set finished {}
-    set queue $names
-    set active 0
-    set logs [dict create]
-    set failures [dict create]
-    while {[llength $queue] > 0 || $active > 0} {
-        while {$active < $jobs && [llength $queue] > 0 && [dict size $failures] == 0} {
-            set queue [lassign $queue name]
-            if {[catch {start $work $name} message]} {
-                dict set failures $name "ngspice did not start: $message"
-                break
-            }
-            incr active
-        }
-        if {$active == 0} {
-            break
-        }
-        vwait [namespace current]::finished
-        foreach entry $finished {
-            lassign $entry name status
-            incr active -1
-            set channel [open [file join $work $name.log] w]
-            puts -nonewline $channel $output($name)
-            close $channel
-            if {$status ne "ok"} {
-                dict set failures $name "ngspice failed ($status), see [file join $work $name.log]"
-            }
-            dict set logs $name $output($name)
-        }
-        set finished {}
-    }
-    if {[dict size $failures] > 0} {
-        set messages {}
-        foreach name $names {
-            if {[dict exists $failures $name]} {
-                lappend messages "$name: [dict get $failures $name]"
-            }
-        }
-        error [join $messages \n]
-    }
-    return $logs
 }
 
 proc ::coirra::integration::main {root arguments} {
@@ -353,7 +265,7 @@ proc ::coirra::integration::main {root arguments} {
         }
     }
 
-    set logs [simulate $work $names $jobs]
+    set logs [::coirra::ngspice::run ngspice $work $names $jobs]
 
     set lines [list [join $columns \t]]
     foreach name $names {
