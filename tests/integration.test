@@ -378,6 +378,16 @@ test integration-run-result-only {a clean log without its result line fails the 
     }
 } -result [list 1 "integration: tt_0.48: no result line in the log, see [file join $scratch resultless tt_0.48.log]"]
 
+test integration-run-wrong-decision {a run that decides outn high for inp above inn fails the tool} -body {
+    set folder [file join $scratch wrong]
+    set log [file join $scratch wrong.txt]
+    spill $log [string map {"decision outp_v 1.07998 outn_v 1.22941E-06" "decision outp_v 1.22941E-06 outn_v 1.07998"} \
+        [slurp [file join $cases integration_good.txt]]]
+    with_ngspice "cat '$log'" {
+        run_tool -work $folder
+    }
+} -result [list 1 "integration: tt_0.48: the comparator did not decide outp high for inp 0.5 mV above inn: outp 0.000 V and outn 1.080 V at 5.9 ns (full levels are over 0.972 V and under 0.108 V), see [file join $scratch wrong tt_0.48.log]"]
+
 # ngspice's stderr belongs in the log
 test integration-run-stderr-kept {a note that ngspice writes on stderr lands in its log and fails nothing} -body {
     set folder [file join $scratch stderr]
@@ -419,7 +429,7 @@ foreach {name line} {
 
 test integration-log-good {a whole log gives the figures of its result line} -body {
     ::coirra::integration::read_log [slurp [file join $cases integration_good.txt]]
-} -result {corner ss temp_c 125.000000 vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14 end_common_v 0.54}
+} -result {corner ss temp_c 125.000000 vdd_v 1.08 vcm_v 0.72 window_s 3.02906E-10 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14 end_common_v 0.54 outp_v 1.07998 outn_v 1.22941E-06}
 
 test integration-log-row {a row of the table from a log} -body {
     ::coirra::integration::row [::coirra::integration::read_log [slurp [file join $cases integration_good.txt]]]
@@ -465,6 +475,41 @@ test integration-log-window-zero {a window of zero fails and the shortest positi
     set small [::coirra::integration::read_log [string map {3.02906E-10 1e-300} $good]]
     list $zero $message [dict get $small window_s]
 } -result {1 {result line with a window_s that is not positive: 'result vdd_v 1.08 vcm_v 0.72 window_s 0.0 gm_integral_s 2.39665E-13 id_integral_c 3.20283E-14 end_common_v 0.54'} 1e-300}
+
+test integration-log-decision-edge {outp at 0.901 vdd and outn at 0.099 vdd decide, 0.899 vdd and 0.101 vdd do not} -body {
+    set messages {}
+    foreach {outp outn} {0.97308 0.0 1.08 0.10692} {
+        set text [string map [list "outp_v 1.07998 outn_v 1.22941E-06" "outp_v $outp outn_v $outn"] $good]
+        lappend messages [dict get [::coirra::integration::read_log $text] outp_v]
+    }
+    foreach {outp outn} {0.97092 0.0 1.08 0.10908} {
+        set text [string map [list "outp_v 1.07998 outn_v 1.22941E-06" "outp_v $outp outn_v $outn"] $good]
+        catch {::coirra::integration::read_log $text} message
+        lappend messages $message
+    }
+    set messages
+} -result {0.97308 1.08 {the comparator did not decide outp high for inp 0.5 mV above inn: outp 0.971 V and outn 0.000 V at 5.9 ns (full levels are over 0.972 V and under 0.108 V)} {the comparator did not decide outp high for inp 0.5 mV above inn: outp 1.080 V and outn 0.109 V at 5.9 ns (full levels are over 0.972 V and under 0.108 V)}}
+
+test integration-log-no-decision {a log without its decision line fails} -body {
+    ::coirra::integration::read_log [regsub -line {^decision .*$} $good ""]
+} -returnCodes error -result {no decision line in the log}
+
+test integration-log-garbled-decision {a decision line with failed measurements fails} -body {
+    ::coirra::integration::read_log [string map {"outp_v 1.07998 outn_v 1.22941E-06" "outp_v  outn_v "} $good]
+} -returnCodes error -result {garbled decision line 'decision outp_v  outn_v'}
+
+# With the input sources swapped, inp lies 0.5 mV below inn, so the deck must decide
+# outn high and its log must fail. The deck as written decides outp high in every row.
+test integration-deck-swapped {the tt deck with its input sources swapped decides outn high} -body {
+    set folder [file join $scratch swapped]
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    spill [file join $folder tt_0.48.sp] [string map {"{vcm + 0.5m}" "{vcm - 0.5m}" "{vcm - 0.5m}" "{vcm + 0.5m}"} \
+        [slurp [file join $work tt_0.48.sp]]]
+    set log [exec sh -c "cd '$folder' && ngspice -b tt_0.48.sp" 2>@1]
+    list [regexp -all -inline -line {^vin[pn] .*$} [slurp [file join $folder tt_0.48.sp]]] \
+        [catch {::coirra::integration::read_log $log} message] $message
+} -result {{{vinp inp 0 {vcm - 0.5m}} {vinn inn 0 {vcm + 0.5m}}} 1 {the comparator did not decide outp high for inp 0.5 mV above inn: outp 0.000 V and outn 1.200 V at 5.9 ns (full levels are over 1.080 V and under 0.120 V)}}
 
 test integration-deck-sections {a corner without res and cap loads the typical sections, and its params are set} -body {
     set devices {inp {{xm1a sg13_lv_nmos}} inn {{xm2a sg13_lv_nmos}}}

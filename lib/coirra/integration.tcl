@@ -119,7 +119,7 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         "xdut clk inp inn outp outn rdy vdd vss $cell" \
         "" \
         ".control" \
-        "save v(vdd) v(clk) v(inp) v(inn) v(xdut.on) v(xdut.op)" \
+        "save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.on) v(xdut.op)" \
         {*}$save \
         "tran 1p 6n" \
         "" \
@@ -140,6 +140,11 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         "meas tran gm_integral integ gm_side from=t_clock to=t_end" \
         "meas tran id_integral integ id_side from=t_clock to=t_end" \
         "let window = t_end - t_clock" \
+        "" \
+        "* the decision, outp high for inp above inn" \
+        "meas tran outp_end find v(outp) at=5.9n" \
+        "meas tran outn_end find v(outn) at=5.9n" \
+        "echo \"decision outp_v \$&outp_end outn_v \$&outn_end\"" \
         "echo \"result vdd_v \$&supply vcm_v \$&input_common window_s \$&window gm_integral_s \$&gm_integral id_integral_c \$&id_integral end_common_v \$&end_common\"" \
         ".endc" \
         "" \
@@ -148,7 +153,8 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
 }
 
 # What ngspice ran, from its own log: the corner from the title it echoes,
-# the temperature of the analysis and the figures of the result line.
+# the temperature of the analysis, the figures of the result line and the
+# levels of the decision line, which must be outp high.
 proc ::coirra::integration::read_log {text} {
     set circuits [regexp -all -inline -line {^Circuit: (.*)$} $text]
     if {[llength $circuits] == 0} {
@@ -170,32 +176,48 @@ proc ::coirra::integration::read_log {text} {
         error "garbled analysis temperature '$temperature'"
     }
 
-    set lines [regexp -all -inline -line {^result\M.*$} $text]
+    set result [dict merge [dict create corner $corner temp_c $temperature] \
+        [line_values $text result {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}]]
+    set line [lindex [regexp -inline -line {^result\M.*$} $text] 0]
+    foreach key {vdd_v window_s gm_integral_s id_integral_c} {
+        if {[dict get $result $key] <= 0} {
+            error "result line with a $key that is not positive: '[string trim $line]'"
+        }
+    }
+
+    set decision [line_values $text decision {outp_v outn_v}]
+    dict with decision {}
+    set vdd [dict get $result vdd_v]
+    if {!($outp_v > 0.9 * $vdd && $outn_v < 0.1 * $vdd)} {
+        error [format "the comparator did not decide outp high for inp 0.5 mV above inn:\
+            outp %.3f V and outn %.3f V at 5.9 ns (full levels are over %.3f V and under %.3f V)" \
+            $outp_v $outn_v [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]]
+    }
+    return [dict merge $result $decision]
+}
+
+# The figures of the one line of a log that starts with word, in the order of keys.
+proc ::coirra::integration::line_values {text word keys} {
+    set lines [regexp -all -inline -line "^$word\\M.*\$" $text]
     if {[llength $lines] == 0} {
-        error "no result line in the log"
+        error "no $word line in the log"
     }
     if {[llength $lines] > 1} {
-        error "more than one result line in the log"
+        error "more than one $word line in the log"
     }
     set line [string trim [lindex $lines 0]]
     set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    set keys {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}
     if {[llength $words] != 2 * [llength $keys]} {
-        error "garbled result line '$line'"
+        error "garbled $word line '$line'"
     }
-    set result [dict create corner $corner temp_c $temperature]
-    foreach key $keys {word value} $words {
-        if {$word ne $key || ![::coirra::ngspice::number $value]} {
-            error "garbled result line '$line'"
+    set values [dict create]
+    foreach key $keys {name value} $words {
+        if {$name ne $key || ![::coirra::ngspice::number $value]} {
+            error "garbled $word line '$line'"
         }
-        dict set result $key $value
+        dict set values $key $value
     }
-    foreach key {vdd_v window_s gm_integral_s id_integral_c} {
-        if {[dict get $result $key] <= 0} {
-            error "result line with a $key that is not positive: '$line'"
-        }
-    }
-    return $result
+    return $values
 }
 
 proc ::coirra::integration::row {result} {
