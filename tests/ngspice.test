@@ -4,6 +4,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require coirra::ngspice
+package require coirra::config
+package require coirra::slow
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set ::env(PDK) ihp-sg13g2
 
 # lines that void a run
 foreach {name line} {
@@ -86,5 +93,44 @@ test ngspice-run-stops {after a failure no further deck starts, and the failures
     file delete -force $work [file dirname $command]
 } -result {{a.sp b.sp} {a: ngspice failed (exit 3),
 b: ngspice failed (exit 3),}}
+
+# real logs of the kit, one step of both bisections and the resting point at every corner
+proc corner_header {path corner} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines [list "* [dict get $corner name] vcm=0.48"]
+    foreach {file section default} {cornerMOSlv.lib process tt cornerRES.lib res typ cornerCAP.lib cap typ} {
+        set prefix [dict get {process mos res res cap cap} $section]
+        set value [expr {[dict exists $corner $section] ? [dict get $corner $section] : $default}]
+        lappend lines ".lib [file join $models $file] ${prefix}_$value"
+    }
+    lappend lines ".option seed=1 reltol=1e-4 num_threads=1" ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" ".param vcm=0.48"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+test ngspice-real-logs {logs of the kit at every corner of the specification void nothing} -setup {
+    set work [exec mktemp -d]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
+} -body {
+    set seen {}
+    foreach corner [::coirra::config::corners [file join $root signoff sar_adc.limits.toml]] {
+        set header [file join $work [dict get $corner name].spice]
+        corner_header $header $corner
+        ::coirra::slow::run ngspice $work $header [file join $root cells comparator_late.spice] \
+            [dict get $corner vdd] {bisect_pos 10e-3 bisect_neg -10e-3} -1e-3 1e-3 1
+        foreach name {bisect_pos bisect_neg balance} {
+            set channel [open [file join $work $name.log] r]
+            set log [read $channel]
+            close $channel
+            regexp -line {^Doing analysis at TEMP = (\S+)} $log -> temperature
+            lappend seen [dict get $corner name] $name [format %g $temperature] [::coirra::ngspice::failures $log]
+        }
+    }
+    set seen
+} -cleanup {
+    file delete -force $work
+} -result {tt bisect_pos 27 {} tt bisect_neg 27 {} tt balance 27 {} ss bisect_pos 125 {} ss bisect_neg 125 {} ss balance 125 {} ff bisect_pos -40 {} ff bisect_neg -40 {} ff balance -40 {}}
 
 cleanupTests

@@ -322,25 +322,125 @@ test options-other {other values and garbled values are replaced} -body {
         [::coirra::slow::missing_options ".option reltol=1e-4x num_threads="]
 } -result {reltol=1e-4 num_threads=1 {reltol=1e-4 num_threads=1}}
 
-test deck-options {the deck states the missing options after both includes} -body {
-    set text [::coirra::slow::deck /h/header.spice /h/cells.spice {reltol=1e-4 num_threads=1} 0.01 1.25e-7 /h/run.dat]
-    lrange [split $text \n] 0 3
-} -result {{comparator slow decision run} {.include /h/header.spice} {.include /h/cells.spice} {.options reltol=1e-4 num_threads=1}}
+# input and prior decision of a run
+test measure-input {a run gives the input at the second rising clock and the decision held from the first period} -body {
+    set after [measure prior 10e-3 input -0.3e-3]
+    set before [measure prior -10e-3 input 0.7e-3]
+    list [dict get $after input] [dict get $after held] [dict get $before input] [dict get $before held]
+} -result {-0.0003 1 0.0007 -1}
 
-test deck-inputs {the deck carries both inputs exactly and no options line when none is missing} -body {
-    set input [expr {-1e-3 + 2e-3 / 3.0}]
-    set text [::coirra::slow::deck /h/header.spice /h/cells.spice {} -0.01 $input /h/run.dat]
-    regexp {pwl\(0 (\S+) 40n (\S+) 40.1n (\S+)\)} $text -> first again second
-    list [regexp {\.options} $text] $first $again [expr {$second == $input}] \
-        [regexp -line {^wrdata /h/run.dat v\(clk\) v\(outp\) v\(outn\) v\(rdy\)$} $text] \
-        [regexp -line {^tran 20p 70.2n$} $text]
-} -result {0 -0.01 -0.01 1 1 1}
+test measure-no-input {a table without the input column fails} -body {
+    set columns [::slow_tables::run]
+    dict unset columns differential
+    ::coirra::slow::measure $columns 1.2
+} -returnCodes error -result {waveform has no column differential}
+
+# decks
+test bisection-deck-head {the deck states the missing options after both includes} -body {
+    set text [::coirra::slow::bisection_deck /h/header.spice /h/cells.spice {reltol=1e-4 num_threads=1} \
+        bisect_pos 10e-3 -1e-3 1e-3 14]
+    lrange [split $text \n] 0 3
+} -result {{comparator slow decision, bisection after +10 mV} {.include /h/header.spice} {.include /h/cells.spice} {.options reltol=1e-4 num_threads=1}}
+
+test bisection-deck-loop {the deck carries the prior, the bracket, the run count and the table name exactly} -body {
+    set low [expr {-1e-3 / 3.0}]
+    set text [::coirra::slow::bisection_deck /h/header.spice /h/cells.spice {} bisect_neg -10e-3 $low 1e-3 14]
+    regexp -line {^vprior prior 0 (\S+)$} $text -> prior
+    regexp -line {^let bottom = (\S+)$} $text -> bottom
+    regexp -line {^let top = (\S+)$} $text -> top
+    list [regexp {\.options} $text] $prior [expr {$bottom == $low}] $top \
+        [regexp -line {^while index le 16$} $text] \
+        [regexp -line {^  wrdata bisect_neg_\{\$&index\}\.dat v\(clk\) differential v\(outp\) v\(outn\) v\(rdy\)$} $text] \
+        [regexp -line {^  tran 20p 11.7n$} $text]
+} -result {0 -0.01 1 0.001 1 1 1}
+
+test bisection-deck-bad {a bad prior, step count or table name fails} -body {
+    set messages {}
+    foreach {prior steps name} {10m 14 pos 10e-3 0 pos 10e-3 14 {two words}} {
+        catch {::coirra::slow::bisection_deck /h/header.spice /h/cells.spice {} $name $prior -1e-3 1e-3 $steps} message
+        lappend messages $message
+    }
+    set messages
+} -result {{prior input '10m' is not a number} {step count '0' is not a positive whole number} {table name 'two words' is not a lower-case word}}
 
 test deck-space {a path with white space fails} -body {
-    ::coirra::slow::deck {/h/a b/header.spice} /h/cells.spice {} 0.01 0.0 /h/run.dat
-} -returnCodes error -result {path '/h/a b/header.spice' holds white space, which a deck line cannot carry}
+    list [catch {::coirra::slow::bisection_deck {/h/a b/header.spice} /h/cells.spice {} pos 0.01 -1e-3 1e-3 2} message] \
+        $message [catch {::coirra::slow::balance_deck /h/header.spice {/h/a b/cells.spice} {}} message] $message
+} -result {1 {path '/h/a b/header.spice' holds white space, which a deck line cannot carry} 1 {path '/h/a b/cells.spice' holds white space, which a deck line cannot carry}}
 
-# simulation through a stand-in for ngspice
+test balance-deck {the resting point is an operating point with clk at vdd and both inputs at vcm} -body {
+    set text [::coirra::slow::balance_deck /h/header.spice /h/cells.spice {reltol=1e-4 num_threads=1}]
+    list [lrange [split $text \n] 1 3] [regexp -all -inline -line {^v(?:clk|inp|inn) .*$} $text] \
+        [regexp -line {^op$} $text] [regexp -line {^echo "balance on_v } $text]
+} -result {{{.include /h/header.spice} {.include /h/cells.spice} {.options reltol=1e-4 num_threads=1}} {{vclk clk 0 {vdd}} {vinp inp 0 {vcm}} {vinn inn 0 {vcm}}} 1 1}
+
+# resting point
+proc resting {on op {rdy 6e-06} {vdd 1.2}} {
+    ::coirra::slow::balance "Circuit: x\nbalance on_v $on op_v $op sp_v 0.03 sn_v 0.03 rdy_v $rdy\n" $vdd
+}
+
+test resting-good {a resting point gives rdy as a fraction of vdd} -body {
+    set result [resting 0.5898 0.5897 1.2e-3]
+    list [dict get $result on_v] [dict get $result sp_v] [format %.4f [dict get $result ready]]
+} -result {0.5898 0.03 0.0010}
+
+test resting-apart-edge {on and op 0.0119 V apart at 1.2 V rest and 0.0121 V apart do not} -body {
+    set near [resting 0.6 0.6119]
+    list [dict get $near op_v] [catch {resting 0.6 0.6121} message] $message \
+        [catch {resting 0.6121 0.6} message] $message
+} -result {0.6119 1 {on 0.6000 V and op 0.6121 V lie more than 0.01 vdd apart, so the operating point is not the latch's resting point} 1 {on 0.6121 V and op 0.6000 V lie more than 0.01 vdd apart, so the operating point is not the latch's resting point}}
+
+test resting-far-apart {a latch that has decided is not at its resting point} -body {
+    resting 0.0 1.2
+} -returnCodes error -result {on 0.0000 V and op 1.2000 V lie more than 0.01 vdd apart, so the operating point is not the latch's resting point}
+
+test resting-range-edge {on and op between 0.121 V and 1.079 V at 1.2 V rest, 0.119 V and 1.081 V do not} -body {
+    set messages {}
+    foreach level {0.121 1.079} {
+        lappend messages [dict get [resting $level $level] on_v]
+    }
+    foreach level {0.119 1.081} {
+        catch {resting $level $level} message
+        lappend messages $message
+    }
+    set messages
+} -result {0.121 1.079 {on at 0.1190 V lies outside 0.1 vdd to 0.9 vdd, so the operating point is not the latch's resting point} {on at 1.0810 V lies outside 0.1 vdd to 0.9 vdd, so the operating point is not the latch's resting point}}
+
+test resting-op-range {op alone outside the range fails} -body {
+    resting 0.125 0.118
+} -returnCodes error -result {op at 0.1180 V lies outside 0.1 vdd to 0.9 vdd, so the operating point is not the latch's resting point}
+
+test resting-reset {a latch held in reset, with on and op at vdd, is not at its resting point} -body {
+    resting 1.2 1.2
+} -returnCodes error -result {on at 1.2000 V lies outside 0.1 vdd to 0.9 vdd, so the operating point is not the latch's resting point}
+
+test resting-no-line {a log without the balance line fails} -body {
+    ::coirra::slow::balance "Circuit: x\nop simulation(s) aborted\n" 1.2
+} -returnCodes error -result {no balance line in the log}
+
+test resting-two-lines {a log with two balance lines fails} -body {
+    set line "balance on_v 0.6 op_v 0.6 sp_v 0.03 sn_v 0.03 rdy_v 1e-05"
+    ::coirra::slow::balance "$line\n$line\n" 1.2
+} -returnCodes error -result {more than one balance line in the log}
+
+test resting-garbled {a balance line with a value that is not a number or a missing value fails} -body {
+    set messages {}
+    foreach line {
+        "balance on_v 0.6 op_v nan sp_v 0.03 sn_v 0.03 rdy_v 1e-05"
+        "balance on_v 0.6 op_v 0.6 sp_v 0.03 sn_v 0.03 rdy_v "
+        "balance on_v 0.6 op_v 0.6 sp_v 0.03 sn_v 0.03 rdy_v 1e-05m"
+    } {
+        catch {::coirra::slow::balance $line 1.2} message
+        lappend messages $message
+    }
+    set messages
+} -result {{garbled balance line 'balance on_v 0.6 op_v nan sp_v 0.03 sn_v 0.03 rdy_v 1e-05'} {garbled balance line 'balance on_v 0.6 op_v 0.6 sp_v 0.03 sn_v 0.03 rdy_v'} {garbled balance line 'balance on_v 0.6 op_v 0.6 sp_v 0.03 sn_v 0.03 rdy_v 1e-05m'}}
+
+test resting-bad-supply {a supply that is not a positive number fails} -body {
+    resting 0.6 0.6 6e-06 0
+} -returnCodes error -result {supply '0' is not a positive number}
+
+# replay of the tables that a bisection has written
 proc scratch {} {
     set directory [exec mktemp -d]
     set channel [open [file join $directory header.spice] w]
@@ -352,79 +452,52 @@ proc scratch {} {
     return $directory
 }
 
-proc simulate {mode directory input} {
-    ::coirra::slow::simulate [list [info nameofexecutable] $::stand_in $mode 0.0] $directory \
-        [file join $directory header.spice] [file join $directory cells.spice] {} 1.2 10e-3 $input 3
+proc table {directory index args} {
+    ::slow_tables::write [file join $directory pos_$index.dat] [::slow_tables::run {*}$args]
 }
 
-test simulate-run {a run writes its deck, runs the stand-in and measures its table} -setup {
+test replay-input-edge {a table input 0.9 nV from the bisection's is taken and 1.1 nV is not} -setup {
     set directory [scratch]
 } -body {
-    set result [simulate good $directory -0.25e-3]
-    list [dict get $result decision] [levels $result] [format %.4f [dict get $result decision_ns]] \
-        [lsort [lmap path [glob -directory $directory run_*] {file tail $path}]]
+    table $directory 3 input [expr {0.25e-3 + 0.9e-9}]
+    table $directory 4 input [expr {0.25e-3 - 1.1e-9}]
+    set result [::coirra::slow::replay $directory pos 1.2 10e-3 0.25e-3 3]
+    list [dict get $result decision] [catch {::coirra::slow::replay $directory pos 1.2 10e-3 0.25e-3 4} message] $message
 } -cleanup {
     file delete -force $directory
-} -result {-1 {0.9600 0.9700 0.9600} 0.6000 {run_pos_03.dat run_pos_03.log run_pos_03.sp}}
+} -result {1 1 {the table holds an input of +2.4999890000e-04 V where the bisection takes +2.5000000000e-04 V}}
 
-# 0.25 mV from the balance point is two halvings under 1 mV: 0.5 + 2 x 0.05 ns.
-
-test simulate-no-table {a run that writes no table fails} -setup {
+test replay-held {outputs that do not hold the prior's decision fail, after either prior} -setup {
     set directory [scratch]
 } -body {
-    simulate none $directory 0.5e-3
+    table $directory 1 prior 10e-3 held -1
+    table $directory 2 prior -10e-3 held 1
+    list [catch {::coirra::slow::replay $directory pos 1.2 10e-3 0.25e-3 1} message] $message \
+        [catch {::coirra::slow::replay $directory pos 1.2 -10e-3 0.25e-3 2} message] $message
 } -cleanup {
     file delete -force $directory
-} -returnCodes error -match glob -result {ngspice wrote no waveform file */run_pos_03.dat (see */run_pos_03.log)}
+} -result {1 {the outputs do not hold the decision of the prior input when the second evaluation starts} 1 {the outputs do not hold the decision of the prior input when the second evaluation starts}}
 
-test simulate-garbled {a run that writes a garbled table fails} -setup {
+test replay-no-table {a run without its table fails} -setup {
     set directory [scratch]
 } -body {
-    simulate garbled $directory 0.5e-3
+    ::coirra::slow::replay $directory pos 1.2 10e-3 0.25e-3 5
 } -cleanup {
     file delete -force $directory
-} -returnCodes error -match glob -result {waveform file */run_pos_03.dat, line *: '1.2x' is not a number}
-
-test simulate-error {an ngspice that exits with an error fails with its message} -setup {
-    set directory [scratch]
-} -body {
-    simulate error $directory 0.5e-3
-} -cleanup {
-    file delete -force $directory
-} -returnCodes error -match glob -result {ngspice failed on */run_pos_03.sp: Error: unknown subckt: *}
-
-test simulate-error-line {an error line fails a run that exits 0} -setup {
-    set directory [scratch]
-} -body {
-    simulate warning $directory 0.5e-3
-} -cleanup {
-    file delete -force $directory
-} -returnCodes error -match glob -result {ngspice reported an error on */run_pos_03.sp: Error: no such vector v(rdy)}
-
-test simulate-between {a run whose outputs end between levels fails} -setup {
-    set directory [scratch]
-} -body {
-    simulate between $directory 0.5e-3
-} -cleanup {
-    file delete -force $directory
-} -returnCodes error -result {outputs end between levels: outp 0.600 V and outn 0.600 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}
-
-test simulate-stale-table {a table left by an earlier run is not read} -setup {
-    set directory [scratch]
-    file copy [file join $cases slow_run.dat] [file join $directory run_pos_03.dat]
-} -body {
-    simulate none $directory 0.5e-3
-} -cleanup {
-    file delete -force $directory
-} -returnCodes error -match glob -result {ngspice wrote no waveform file *}
+} -returnCodes error -match glob -result {no waveform file */pos_5.dat}
 
 # the bench, with the stand-in as ngspice on the path, or none for an empty mode
-proc bench {mode directory {netlist cells.spice}} {
+proc bench {mode directory {netlist cells.spice} {line ""}} {
     set bin [file join $directory bin]
     file mkdir $bin
     if {$mode ne ""} {
+        set arguments [list $::stand_in $mode 0.2e-3]
+        if {$line ne ""} {
+            lappend arguments $line
+        }
+        set quoted [lmap argument $arguments {format '%s' [string map {' '\\''} $argument]}]
         set channel [open [file join $bin ngspice] w]
-        puts $channel "#!/bin/sh\nexec [info nameofexecutable] $::stand_in $mode 0.2e-3 \"\$@\""
+        puts $channel "#!/bin/sh\nexec [info nameofexecutable] [join $quoted] \"\$@\""
         close $channel
         file attributes [file join $bin ngspice] -permissions 0755
         set path $bin:$::env(PATH)
@@ -442,20 +515,22 @@ proc bench {mode directory {netlist cells.spice}} {
     return [list $code $output]
 }
 
-test bench-figures {the bench prints both figures from two bisections of 26 runs} -setup {
+test bench-figures {the bench prints three figures from two bisections of 16 runs and the resting point} -setup {
     set directory [scratch]
 } -body {
     lassign [bench good $directory] code output
     set figures [regexp -all -inline -line {^\S+ = \S+$} $output]
-    list $code $figures [llength [glob -directory [file join $directory work] run_pos_*.sp]] \
-        [llength [glob -directory [file join $directory work] run_neg_*.sp]] \
-        [regexp {after \+10 mV the balance point lies from \+0.19999\d* mV to \+0.20000\d* mV} $output]
+    set work [file join $directory work]
+    list $code $figures [llength [glob -directory $work bisect_pos_*.dat]] \
+        [llength [glob -directory $work bisect_neg_*.dat]] \
+        [regexp {after \+10 mV the balance point lies from \+0.1999\d* mV to \+0.2000\d* mV \(width 1.22e-07 V, 16 runs\)} $output] \
+        [regexp {resting point with clk high and equal inputs: on 0.5880 V and op 0.5880 V} $output]
 } -cleanup {
     file delete -force $directory
-} -result {0 {{slow_outputs_at_ready_vdd = 0.9600} {slow_decision_ns = 1.7161}} 26 26 1}
+} -result {0 {{slow_outputs_at_ready_vdd = 0.9600} {slow_decision_ns = 1.2161} {balance_ready_vdd = 5e-06}} 16 16 1 1}
 
-# The nearest run lies 4.77e-11 V from the balance point, 24.32 halvings under 1 mV:
-# 0.5 + 24.32 x 0.05 ns.
+# The nearest run lies 4.88e-8 V from the balance point, 14.32 halvings under 1 mV:
+# 0.5 + 14.32 x 0.05 ns. The stand-in's rdy of 6e-6 V is 5e-6 of vdd.
 
 test bench-no-ready {a run without ready fails the bench with a line naming it} -setup {
     set directory [scratch]
@@ -473,7 +548,7 @@ test bench-no-ngspice {the bench fails when ngspice cannot be started} -setup {
     list $code [string trim $output]
 } -cleanup {
     file delete -force $directory
-} -match glob -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): ngspice failed on */run_pos_01.sp: couldn't execute "ngspice": no such file or directory}}
+} -result {1 {comparator_slow: bisect_pos: ngspice did not start: couldn't execute "ngspice": no such file or directory}}
 
 test bench-no-netlist {the bench fails without its netlist} -setup {
     set directory [scratch]
@@ -483,5 +558,176 @@ test bench-no-netlist {the bench fails without its netlist} -setup {
 } -cleanup {
     file delete -force $directory
 } -match glob -result {1 {comparator_slow: cannot read */missing.spice}}
+
+test bench-exit {an ngspice that exits with an error fails the bench for every deck} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench error $directory] code output
+    list $code [lmap line [split [string trim $output] \n] {regsub { see \S+$} $line { see LOG}}]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {{comparator_slow: bisect_pos: ngspice failed (exit 1), see LOG} {comparator_slow: bisect_neg: ngspice failed (exit 1), see LOG} {comparator_slow: balance: ngspice failed (exit 1), see LOG}}}
+
+test bench-no-tables {a bisection that writes no tables fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench none $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): no waveform file */work/bisect_pos_1.dat}}
+
+test bench-stale-tables {tables left by an earlier bench are not read} -setup {
+    set directory [scratch]
+} -body {
+    bench good $directory
+    lassign [bench none $directory] code output
+    list $code [glob -nocomplain -directory [file join $directory work] bisect_*.dat]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {}}
+
+test bench-garbled {a garbled table fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench garbled $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): waveform file */bisect_pos_1.dat, line *: '1.2x' is not a number}}
+
+test bench-between {a run whose outputs end between levels fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench between $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): outputs end between levels: outp 0.600 V and outn 0.600 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}}
+
+test bench-wrong-input {a run whose input is not the bisection's fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench wrong_input $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): the table holds an input of -9.9999800000e-04 V where the bisection takes -1.0000000000e-03 V}}
+
+test bench-not-held {a run whose first period does not leave the prior's decision fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench not_held $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -result {1 {comparator_slow: run 1 after +10 mV (input -1.0000000000e-03 V): the outputs do not hold the decision of the prior input when the second evaluation starts}}
+
+test bench-apart {a resting point with on and op apart fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench apart $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: balance: on 0.0000 V and op 1.2000 V lie more than 0.01 vdd apart, so the operating point is not the latch's resting point, see */work/balance.log}}
+
+test bench-reset {a resting point with on and op at vdd fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench reset $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: balance: on at 1.2000 V lies outside 0.1 vdd to 0.9 vdd, so the operating point is not the latch's resting point, see */work/balance.log}}
+
+test bench-no-balance {a resting-point log without its balance line fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench no_balance $directory] code output
+    list $code [string trim $output]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: balance: no balance line in the log, see */work/balance.log}}
+
+# ngspice's stderr belongs in the log
+test bench-stderr-kept {a note that ngspice writes on stderr lands in its log and fails nothing} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench stderr $directory] code output
+    set channel [open [file join $directory work bisect_pos.log] r]
+    set log [read $channel]
+    close $channel
+    list $code [regexp -line {^stand-in: a note on stderr$} $log] [regexp -line {^stand-in: 16 runs after 0.01$} $log]
+} -cleanup {
+    file delete -force $directory
+} -result {0 1 1}
+
+test bench-stderr-error {an error that ngspice writes only on stderr fails the bench} -setup {
+    set directory [scratch]
+} -body {
+    lassign [bench stderr_only $directory cells.spice "Error: no such vector v(rdy)"] code output
+    list $code [lindex [split [string trim $output] \n] 0]
+} -cleanup {
+    file delete -force $directory
+} -match glob -result {1 {comparator_slow: bisect_pos: ngspice reported 'Error: no such vector v(rdy)', see */work/bisect_pos.log}}
+
+# lines that void a run whose tables are complete and whose exit code is 0
+foreach {name line} {
+    timestep {doAnalyses: TRAN:  Timestep too small; time = 1.21433e-09, timestep = 1.25e-22: trouble with node "xdut.xn"}
+    aborted {tran simulation(s) aborted}
+    interrupted {Simulation interrupted due to error!}
+    fatal {Fatal error: no memory}
+    stdin {stdin: Error: unknown command}
+    mif {MIF-ERROR - unable to find definition of model}
+    parsed {Circuit not parsed.}
+} {
+    test bench-log-$name "a log with '$line' fails the bench" -setup {
+        set directory [scratch]
+    } -body {
+        lassign [bench log $directory cells.spice $line] code output
+        list $code [lindex [split [string trim $output] \n] 0] \
+            [llength [glob -nocomplain -directory [file join $directory work] bisect_pos_*.dat]]
+    } -cleanup {
+        file delete -force $directory
+    } -match glob -result [list 1 "comparator_slow: bisect_pos: ngspice reported '$line', see */work/bisect_pos.log" 16]
+}
+
+# short runs of the schematic at tt, 0.48 V
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set ::env(PDK) ihp-sg13g2
+set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+proc real_scratch {} {
+    set directory [exec mktemp -d]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
+    set channel [open [file join $directory header.spice] w]
+    puts $channel "* tt vcm=0.48\n.lib [file join $::models cornerMOSlv.lib] mos_tt\n.option seed=1 reltol=1e-4 num_threads=1\n.temp 27\n.param vdd=1.2\n.param vcm=0.48"
+    close $channel
+    return $directory
+}
+
+test real-bisection {two steps of both bisections and the resting point of the schematic decide with the input} -setup {
+    set directory [real_scratch]
+} -body {
+    set result [::coirra::slow::run ngspice $directory [file join $directory header.spice] \
+        [file join $root cells comparator_late.spice] 1.2 {bisect_pos 10e-3 bisect_neg -10e-3} -1e-3 1e-3 2]
+    set checks {}
+    dict for {name bisection} [dict get $result bisections] {
+        set runs [dict get $bisection runs]
+        set low [dict get $bisection low]
+        set high [dict get $bisection high]
+        lappend checks $name [llength $runs] [lmap run [lrange $runs 0 1] {dict get $run decision}] \
+            [expr {$high - $low == 0.5e-3 && $low >= -0.5e-3 && $high <= 0.5e-3}] \
+            [lsort -unique [lmap run $runs {dict get $run held}]]
+    }
+    set balance [dict get $result balance]
+    lappend checks [expr {abs([dict get $balance on_v] - [dict get $balance op_v]) < 1e-3}] \
+        [expr {[dict get $balance ready] < 1e-3}]
+} -cleanup {
+    file delete -force $directory
+} -result {bisect_pos 4 {-1 1} 1 1 bisect_neg 4 {-1 1} 1 -1 1 1}
 
 cleanupTests

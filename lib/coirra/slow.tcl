@@ -1,9 +1,10 @@
 package require Tcl 8.6
 package require coirra::decision
+package require coirra::ngspice
 package provide coirra::slow 0.1
 
 namespace eval ::coirra::slow {
-    namespace export measure bisect summary missing_options deck simulate run_name
+    namespace export measure bisect summary missing_options bisection_deck balance_deck balance replay run run_name
 }
 
 proc ::coirra::slow::millivolts {value} {
@@ -19,12 +20,13 @@ proc ::coirra::slow::run_name {prior index input} {
 # Each output's level is taken towards the level it holds just before the clock falls,
 # as a fraction of vdd: v / vdd for the output that ends high and 1 - v / vdd for the
 # one that ends low. The decision time runs from the rising clock to the rising ready,
-# both at vdd / 2.
+# both at vdd / 2. The input (differential, inp - inn) and the decision that the
+# outputs hold are those at the second rising clock.
 proc ::coirra::slow::measure {columns vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
     }
-    set waveform [::coirra::decision::signals $columns {clk outp outn rdy}]
+    set waveform [::coirra::decision::signals $columns {clk outp outn rdy differential}]
     dict with waveform {}
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
@@ -84,7 +86,11 @@ proc ::coirra::slow::measure {columns vdd} {
         set outp_level [expr {1.0 - $outp_ready / $vdd}]
         set outn_level [expr {$outn_ready / $vdd}]
     }
-    return [dict create decision $decision \
+    set input [::coirra::decision::value_at $times $differential $rise]
+    set outp_rise [::coirra::decision::value_at $times $outp $rise]
+    set outn_rise [::coirra::decision::value_at $times $outn $rise]
+    set held [expr {$outp_rise > $outn_rise ? 1 : -1}]
+    return [dict create decision $decision held $held input $input \
         outp_level $outp_level outn_level $outn_level level [expr {min($outp_level, $outn_level)}] \
         decision_ns [expr {($ready - $rise) * 1e9}] rise_ns [expr {$rise * 1e9}] \
         ready_ns [expr {$ready * 1e9}]]
@@ -192,26 +198,48 @@ proc ::coirra::slow::missing_options {header} {
     return $missing
 }
 
-# Deck of one run: two clock periods, the prior input in the first and the input
-# under test in the second, simulated until just after the second clock falls.
-proc ::coirra::slow::deck {header netlist options prior input table} {
-    foreach path [list $header $netlist $table] {
+proc ::coirra::slow::deck_head {title header netlist options} {
+    foreach path [list $header $netlist] {
         if {[regexp {\s} $path]} {
             error "path '$path' holds white space, which a deck line cannot carry"
         }
     }
-    set text "comparator slow decision run\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
+    set text "$title\n.include $header\n.include $netlist\n"
     if {[llength $options] > 0} {
         append text ".options [join $options]\n"
     }
+    return $text
+}
+
+# Deck of one bisection in one ngspice process. Each run has two clock periods, the
+# prior input in the first and the input under test in the second, and writes its
+# table as NAME_INDEX.dat. The loop takes the decision just before the second fall of
+# the clock, where measure takes the final levels.
+proc ::coirra::slow::bisection_deck {header netlist options name prior low high steps} {
+    foreach {what value} [list prior $prior low $low high $high] {
+        if {![string is double -strict $value]} {
+            error "$what input '$value' is not a number"
+        }
+    }
+    if {![string is entier -strict $steps] || $steps <= 0} {
+        error "step count '$steps' is not a positive whole number"
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "table name '$name' is not a lower-case word"
+    }
+    set text [deck_head "comparator slow decision, bisection after [millivolts $prior]" \
+        $header $netlist $options]
     append text [format {
-.param tper=40n
+* first evaluation from 0.5 ns, reset from 3 ns, second evaluation from 5.5 ns to 11.5 ns
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vclk clk 0 pulse(0 {vdd} 10n 100p 100p {tper/2-100p} {tper} 2)
-vdiff d 0 pwl(0 %.17g 40n %.17g 40.1n %.17g)
+vclk clk 0 pwl(0 0 0.5n 0 0.6n {vdd} 3n {vdd} 3.1n 0 5.5n 0 5.6n {vdd} 11.5n {vdd} 11.6n 0)
+
+* the prior input, then from 4.3 ns the input under test, which the loop sets on vstep
+vprior prior 0 %.17g
+vstep step 0 0
+vgate gate 0 pwl(0 0 4.3n 0 4.4n 1)
+bdiff d 0 v=v(prior)*(1-v(gate))+v(step)*v(gate)
 einp inp 0 value={vcm + v(d)/2}
 einn inn 0 value={vcm - v(d)/2}
 
@@ -225,50 +253,167 @@ cloadr rdy 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 70.2n
-wrdata %s v(clk) v(outp) v(outn) v(rdy)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(rdy)
+let bottom = %.17g
+let top = %.17g
+let index = 1
+while index le %d
+  if index eq 1
+    let input = bottom
+  else
+    if index eq 2
+      let input = top
+    else
+      let input = (bottom + top) / 2
+    end
+  end
+  alter vstep dc = input
+  tran 20p 11.7n
+  let differential = v(inp) - v(inn)
+  wrdata %s_{$&index}.dat v(clk) differential v(outp) v(outn) v(rdy)
+  meas tran outp_end find v(outp) at=11.43n
+  meas tran outn_end find v(outn) at=11.43n
+  if index gt 2
+    if outp_end gt outn_end
+      let top = input
+    else
+      let bottom = input
+    end
+  end
+  destroy $curplot
+  let index = index + 1
+end
 .endc
 
 .end
-} $prior $prior $input $table]
+} $prior $low $high [expr {$steps + 2}] $name]
     return $text
 }
 
-# Writes the deck of one run in directory, runs ngspice on it there and measures its table.
-# ngspice is the command prefix that runs a deck in batch mode.
-proc ::coirra::slow::simulate {ngspice directory header netlist options vdd prior input index} {
-    set name [format "run_%s_%02d" [expr {$prior >= 0 ? "pos" : "neg"}] $index]
-    set deck_path [file join $directory $name.sp]
-    set table [file join $directory $name.dat]
-    set log [file join $directory $name.log]
-    file delete -force $table
-    set channel [open $deck_path w]
-    puts -nonewline $channel [deck $header $netlist $options $prior $input $table]
+# Deck of the latch's resting point, an operating point with clk high and both inputs at vcm.
+proc ::coirra::slow::balance_deck {header netlist options} {
+    set text [deck_head "comparator_late resting point with clk high and equal inputs" \
+        $header $netlist $options]
+    append text {
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vclk clk 0 {vdd}
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
+
+xdut clk inp inn outp outn rdy vdd vss comparator_late
+
+* the load of a sequencer input on each output
+cloadp outp 0 5f
+cloadn outn 0 5f
+cloadr rdy 0 5f
+
+.control
+op
+let latch_on = v(xdut.on)
+let latch_op = v(xdut.op)
+let buffer_sp = v(xdut.sp)
+let buffer_sn = v(xdut.sn)
+let ready = v(rdy)
+echo "balance on_v $&latch_on op_v $&latch_op sp_v $&buffer_sp sn_v $&buffer_sn rdy_v $&ready"
+.endc
+
+.end
+}
+    return $text
+}
+
+# The resting point from the balance line of a log, with rdy as a fraction of vdd.
+# on and op must lie within 0.01 vdd of each other and between 0.1 vdd and 0.9 vdd,
+# or the operating point is not the balanced latch.
+proc ::coirra::slow::balance {text vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "supply '$vdd' is not a positive number"
+    }
+    set lines [regexp -all -inline -line {^balance\M.*$} $text]
+    if {[llength $lines] == 0} {
+        error "no balance line in the log"
+    }
+    if {[llength $lines] > 1} {
+        error "more than one balance line in the log"
+    }
+    set line [string trim [lindex $lines 0]]
+    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+    set keys {on_v op_v sp_v sn_v rdy_v}
+    if {[llength $words] != 2 * [llength $keys]} {
+        error "garbled balance line '$line'"
+    }
+    set result [dict create]
+    foreach key $keys {name value} $words {
+        if {$name ne $key || ![::coirra::ngspice::number $value]} {
+            error "garbled balance line '$line'"
+        }
+        dict set result $key $value
+    }
+    dict with result {}
+    if {abs($on_v - $op_v) > 0.01 * $vdd} {
+        error [format "on %.4f V and op %.4f V lie more than 0.01 vdd apart, so the operating point\
+            is not the latch's resting point" $on_v $op_v]
+    }
+    foreach node {on op} value [list $on_v $op_v] {
+        if {$value < 0.1 * $vdd || $value > 0.9 * $vdd} {
+            error [format "%s at %.4f V lies outside 0.1 vdd to 0.9 vdd, so the operating point\
+                is not the latch's resting point" $node $value]
+        }
+    }
+    dict set result ready [expr {$rdy_v / $vdd}]
+    return $result
+}
+
+# The result of run index of a bisection that ngspice has made, from its table, as
+# bisect's run command. The table must hold the input that bisect asks for, and the
+# outputs must hold the prior's decision when the second evaluation starts.
+proc ::coirra::slow::replay {directory name vdd prior input index} {
+    set result [measure [::coirra::decision::read_table [file join $directory ${name}_$index.dat]] $vdd]
+    if {abs([dict get $result input] - $input) > 1e-9} {
+        error [format "the table holds an input of %+.10e V where the bisection takes %+.10e V" \
+            [dict get $result input] $input]
+    }
+    if {[dict get $result held] != ($prior > 0 ? 1 : -1)} {
+        error "the outputs do not hold the decision of the prior input when the second evaluation starts"
+    }
+    return $result
+}
+
+# Runs a bisection for every prior and the resting point in directory, all at once,
+# and returns each bisection by name, the summary of their runs and the resting point.
+# priors holds a table name and a prior input for each bisection.
+proc ::coirra::slow::run {ngspice directory header netlist vdd priors low high steps} {
+    set channel [open $header r]
+    set options [missing_options [read $channel]]
     close $channel
 
-    set here [pwd]
-    cd $directory
-    set failed [catch {exec {*}$ngspice -b $name.sp > $log 2>@1} message]
-    cd $here
-    set errors {}
-    if {[file readable $log]} {
-        set channel [open $log r]
-        foreach line [split [read $channel] \n] {
-            if {[regexp -nocase {^\s*error\M} $line]} {
-                lappend errors [string trim $line]
-            }
+    set names {}
+    foreach {name prior} $priors {
+        foreach path [glob -nocomplain -directory $directory ${name}_*.dat] {
+            file delete $path
         }
+        set channel [open [file join $directory $name.sp] w]
+        puts -nonewline $channel [bisection_deck $header $netlist $options $name $prior $low $high $steps]
         close $channel
+        lappend names $name
     }
-    if {$failed} {
-        set seen [expr {[llength $errors] > 0 ? [lindex $errors 0] : [string trim $message]}]
-        error "ngspice failed on $deck_path: $seen"
+    set channel [open [file join $directory balance.sp] w]
+    puts -nonewline $channel [balance_deck $header $netlist $options]
+    close $channel
+    lappend names balance
+
+    set logs [::coirra::ngspice::run $ngspice $directory $names [llength $names]]
+
+    set bisections [dict create]
+    set runs {}
+    foreach {name prior} $priors {
+        set result [bisect [list [namespace current]::replay $directory $name $vdd] $prior $low $high $steps]
+        dict set bisections $name [dict merge $result [dict create prior $prior]]
+        lappend runs {*}[dict get $result runs]
     }
-    if {[llength $errors] > 0} {
-        error "ngspice reported an error on $deck_path: [lindex $errors 0]"
+    if {[catch {balance [dict get $logs balance] $vdd} resting]} {
+        error "balance: $resting, see [file join $directory balance.log]"
     }
-    if {![file exists $table]} {
-        error "ngspice wrote no waveform file $table (see $log)"
-    }
-    measure [::coirra::decision::read_table $table] $vdd
+    return [dict create bisections $bisections summary [summary $runs] balance $resting]
 }

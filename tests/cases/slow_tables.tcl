@@ -22,26 +22,33 @@ proc ::slow_tables::pwl {points at} {
 
 # Columns of a two-period run in the form read_table gives, sampled every 0.1 ns to 70.2 ns and
 # at every corner of the waveforms. The clock rises at 10 ns and 50 ns and falls at 30 ns and 70 ns
-# with 100 ps edges, so that it crosses vdd / 2 at 10.05, 30.05, 50.05 and 70.05 ns. The first
-# period leaves outp high. In the second, outp and outn move from there to the level given for the
-# ready time (a fraction of vdd) over 0.2 ns, and from there to their end levels over 0.2 ns more.
-# Ready crosses vdd / 2 at the ready time, in ns after 50.05 ns ("" for never), and rises to
-# top x vdd.
+# with 100 ps edges, so that it crosses vdd / 2 at 10.05, 30.05, 50.05 and 70.05 ns. The input
+# (inp - inn) is the prior input until 40 ns and the input under test from 40.1 ns. The first
+# period leaves outp high, or outn for held -1 (by default the sign of the prior input). In the
+# second, outp and outn move from there to the level given for the ready time (a fraction of vdd)
+# over 0.2 ns, and from there to their end levels over 0.2 ns more. Ready crosses vdd / 2 at the
+# ready time, in ns after 50.05 ns ("" for never), and rises to top x vdd.
 proc ::slow_tables::run {args} {
     set options [dict merge {
         vdd 1.2 ready 0.8 top 1.0 outp_ready 0.97 outn_ready 0.02 outp_end 1.0 outn_end 0.0
+        prior 10e-3 input 0.25e-3 held ""
     } $args]
     dict with options {}
+    if {$held eq ""} {
+        set held [expr {$prior > 0 ? 1 : -1}]
+    }
+    set held_p [expr {$held > 0 ? $vdd : 0.0}]
+    set held_n [expr {$held > 0 ? 0.0 : $vdd}]
     set clk [list 0 0 10.0 0 10.1 $vdd 30.0 $vdd 30.1 0 50.0 0 50.1 $vdd 70.0 $vdd 70.1 0 70.2 0]
-    set corners [list 10.0 10.1 10.4 10.5 10.55 30.0 30.1 30.2 30.25 50.0 50.1 70.0 70.1]
+    set corners [list 10.0 10.1 10.4 10.5 10.55 30.0 30.1 30.2 30.25 40.0 40.1 50.0 50.1 70.0 70.1]
     if {$ready eq ""} {
         set at 51.0
     } else {
         set at [expr {50.05 + $ready}]
     }
-    set outp [list 0 0 10.4 0 10.5 $vdd [expr {$at - 0.2}] $vdd $at [expr {$outp_ready * $vdd}] \
+    set outp [list 0 0 10.4 0 10.5 $held_p [expr {$at - 0.2}] $held_p $at [expr {$outp_ready * $vdd}] \
         [expr {$at + 0.2}] [expr {$outp_end * $vdd}]]
-    set outn [list 0 0 [expr {$at - 0.2}] 0 $at [expr {$outn_ready * $vdd}] \
+    set outn [list 0 0 10.4 0 10.5 $held_n [expr {$at - 0.2}] $held_n $at [expr {$outn_ready * $vdd}] \
         [expr {$at + 0.2}] [expr {$outn_end * $vdd}]]
     lappend corners [expr {$at - 0.2}] $at [expr {$at + 0.2}]
     set rdy [list 0 0 10.5 0 10.55 $vdd 30.2 $vdd 30.25 0]
@@ -50,6 +57,7 @@ proc ::slow_tables::run {args} {
         lappend rdy [expr {$at - 0.05}] 0 [expr {$at + 0.05}] [expr {$top * $vdd}]
         lappend corners [expr {$at - 0.05}] [expr {$at + 0.05}]
     }
+    set differential [list 0 $prior 40.0 $prior 40.1 $input]
 
     set grid {}
     for {set step 0} {$step <= 702} {incr step} {
@@ -57,12 +65,13 @@ proc ::slow_tables::run {args} {
     }
     # rounded, so that a corner on the grid gives one sample
     set times [lsort -real -unique [lmap time [concat $grid $corners] {format %.6f $time}]]
-    set columns [dict create time {} v(clk) {} v(outp) {} v(outn) {} v(rdy) {}]
+    set columns [dict create time {} v(clk) {} differential {} v(outp) {} v(outn) {} v(rdy) {}]
     foreach time $times {
         dict lappend columns time [expr {$time * 1e-9}]
         foreach name {clk outp outn rdy} {
             dict lappend columns v($name) [pwl [set $name] $time]
         }
+        dict lappend columns differential [pwl $differential $time]
     }
     return $columns
 }
