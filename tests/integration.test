@@ -498,18 +498,19 @@ test integration-log-garbled-decision {a decision line with failed measurements 
     ::coirra::integration::read_log [string map {"outp_v 1.07998 outn_v 1.22941E-06" "outp_v  outn_v "} $good]
 } -returnCodes error -result {garbled decision line 'decision outp_v  outn_v'}
 
-# With the input sources swapped, inp lies 0.5 mV below inn, so the deck must decide
-# outn high and its log must fail. The deck as written decides outp high in every row.
-test integration-deck-swapped {the tt deck with its input sources swapped decides outn high} -body {
-    set folder [file join $scratch swapped]
+# With inp moved to 1 mV below inn, and inn where it was, the deck must decide outn
+# high and its log must fail. The deck as written decides outp high in every row.
+# Only inp moves, so that a deck whose pair sees inn alone gives the same decision twice.
+test integration-deck-inp-below {the tt deck with inp 1 mV below inn decides outn high} -body {
+    set folder [file join $scratch below]
     file mkdir $folder
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    spill [file join $folder tt_0.48.sp] [string map {"{vcm + 0.5m}" "{vcm - 0.5m}" "{vcm - 0.5m}" "{vcm + 0.5m}"} \
+    spill [file join $folder tt_0.48.sp] [string map {"vinp inp 0 {vcm + 0.5m}" "vinp inp 0 {vcm - 1.5m}"} \
         [slurp [file join $work tt_0.48.sp]]]
     set log [exec sh -c "cd '$folder' && ngspice -b tt_0.48.sp" 2>@1]
     list [regexp -all -inline -line {^vin[pn] .*$} [slurp [file join $folder tt_0.48.sp]]] \
         [catch {::coirra::integration::read_log $log} message] $message
-} -result {{{vinp inp 0 {vcm - 0.5m}} {vinn inn 0 {vcm + 0.5m}}} 1 {the comparator did not decide outp high for inp 0.5 mV above inn: outp 0.000 V and outn 1.200 V at 5.9 ns (full levels are over 1.080 V and under 0.120 V)}}
+} -result {{{vinp inp 0 {vcm - 1.5m}} {vinn inn 0 {vcm - 0.5m}}} 1 {the comparator did not decide outp high for inp 0.5 mV above inn: outp 0.000 V and outn 1.200 V at 5.9 ns (full levels are over 1.080 V and under 0.120 V)}}
 
 test integration-deck-sections {a corner without res and cap loads the typical sections, and its params are set} -body {
     set devices {inp {{xm1a sg13_lv_nmos}} inn {{xm2a sg13_lv_nmos}}}
