@@ -17,7 +17,7 @@ The late comparator (cell comparator_late) makes the low-noise decisions of the 
 
 While clk is low, the four pmos reset devices hold the drains of the input pair (xn, xp) and the latch nodes (on, op) at vdd, both buffer outputs (sp, sn) are low and the NOR latch keeps the previous decision. When clk rises, the tail conducts and the input pair discharges xn and xp at rates set by inp and inn. The cross-coupled nmos devices then pass the imbalance to on and op, and the cross-coupled pmos devices regenerate it to full levels. With inp above inn, xn and on fall first, so sp rises, which pulls outn low, and outp rises once outn is low.
 
-rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rdy rises after it, and when a decision repeats the one before, the held output is already high and rdy follows sp alone. The buffers have a strong nmos and a weak pmos, which puts their threshold below the level at which a balanced latch rests (the threshold of its own inverters). While the latch has not resolved, sp and sn both stay low, rdy stays low and the NOR latch keeps the previous decision. So rdy cannot rise with an output between levels, however slow the decision is. Two benches hold this on the extracted cell (Verification below).
+rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rdy rises after it, and when a decision repeats the one before, the held output is already high and rdy follows sp alone. The buffers have a strong nmos and a weak pmos, which puts their threshold below the level at which a balanced latch rests (the threshold of its own inverters). While the latch has not resolved, sp and sn both stay low, rdy stays low and the NOR latch keeps the previous decision. So rdy cannot rise with an output between levels, however slow the decision is. Two benches hold this on the extracted cell, and an operating point at the latch's resting point holds rdy low for a decision that does not resolve at all (Verification below).
 
 ## Devices
 
@@ -168,20 +168,24 @@ Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.
 
 <!-- end results -->
 
-The slow-decision bench (benches/comparator_slow.tcl, a command bench on the same extracted netlist, corners and common modes) holds the same level at ready for decisions near the balance point. After a first period at +10 mV, and again after -10 mV, it bisects the input of the second period from -1 mV to +1 mV in 24 runs, to a bracket of 1.2e-10 V around the balance point, where the decision takes about twice as long as at 1 mV. Over all 52 runs it prints the smallest level at ready (slow_outputs_at_ready_vdd, taken towards the levels the outputs hold just before clk falls) and the slowest time to rdy (slow_decision_ns). A run in which rdy does not rise, or whose outputs do not end at full levels, fails the bench. The rows late_slow_outputs_at_ready and late_slow_decision_time are the project's own. On the schematic with the first drawing's ready, `signoff sim signoff/sar_adc.toml comparator_slow --schematic` gave -0.077 to -0.068 of vdd at every corner.
+The slow-decision bench (benches/comparator_slow.tcl, a command bench on the same extracted netlist, corners and common modes) holds the same level at ready for decisions near the balance point. Each run has two clock periods, a first evaluation of 2.5 ns with the prior input, a reset of 2.5 ns and a second evaluation of 6 ns with the input under test. After a prior input of +10 mV, and again after -10 mV, the bench bisects the input of the second period from -1 mV to +1 mV in 14 steps. Each bisection is a `.control` loop of 16 runs in one ngspice process, and both run at once. Over all 32 runs the bench prints the smallest level at ready (slow_outputs_at_ready_vdd, taken towards the levels the outputs hold just before clk falls) and the slowest time to rdy (slow_decision_ns). A run in which rdy does not rise, whose outputs do not end at full levels within the second evaluation, whose table does not hold the input of the bisection, or whose outputs do not hold the prior decision when the second evaluation starts fails the bench. So does an ngspice log with an error, a fatal error, an aborted or interrupted analysis, a time step too small or a circuit that was not parsed, whatever the exit code.
 
-<!-- results signoff late_slow_outputs_at_ready late_slow_decision_time -->
+The bisection ends at a bracket of 2 mV / 2^14 = 1.2e-7 V, because the balance point is not defined more closely than that. In the 24-step bisection of the previous bench (signoff 1.6c, commit abd743c), the balance points after +10 mV and after -10 mV lay 0.7e-7 V to 2.9e-7 V apart at the six corners and common modes. A narrower bracket therefore adds runs without telling more about the circuit. With its bracket of 1.2e-10 V and 52 separate ngspice runs a case, the previous bench gave a slowest decision of 2.88 ns at ss and 0.48 V, against 2.26 ns in the table below.
+
+A decision that never resolves is held by an operating point instead of a transient. The same bench solves the cell with clk high and both inputs at vcm, which finds the latch at rest between its two states, and prints rdy there as a fraction of vdd (balance_ready_vdd). The operating point must put on and op within 0.01 vdd of each other and between 0.1 vdd and 0.9 vdd, so that a latch that has decided, or one held in reset, fails the bench instead of passing it. The project's row late_balance_ready holds rdy at or below 0.1 vdd there, the level that the decision benches take as a full low. In the last signoff run, sp and sn lay at 0.032 V to 0.038 V at the resting point, at every corner and common mode. The rows late_slow_outputs_at_ready, late_slow_decision_time and late_balance_ready are the project's own. On the schematic with the first drawing's ready, `signoff sim signoff/sar_adc.toml comparator_slow --schematic` gave -0.077 to -0.068 of vdd at every corner.
+
+<!-- results signoff late_slow_outputs_at_ready late_slow_decision_time late_balance_ready -->
 Written by `tclsh tools/results.tcl` from the last `signoff run signoff/sar_adc.toml` (signoff 1.6c, extracted netlists, verdict OPEN).
 
-| corner | vcm | late_slow_outputs_at_ready | late_slow_decision_time |
-|---|---|---|---|
-| limit |  | at least 0.9 vdd | at most 17 ns |
-| tt, 1.2 V, 27 C | 0.48 | 0.9776 | 1.7091 |
-| tt, 1.2 V, 27 C | 0.72 | 0.9776 | 1.5244 |
-| ss, 1.08 V, 125 C | 0.48 | 0.9841 | 2.8781 |
-| ss, 1.08 V, 125 C | 0.72 | 0.9841 | 2.6339 |
-| ff, 1.32 V, -40 C | 0.48 | 0.9747 | 1.0375 |
-| ff, 1.32 V, -40 C | 0.72 | 0.9747 | 0.9442 |
+| corner | vcm | late_slow_outputs_at_ready | late_slow_decision_time | late_balance_ready |
+|---|---|---|---|---|
+| limit |  | at least 0.9 vdd | at most 17 ns | at most 0.1 vdd |
+| tt, 1.2 V, 27 C | 0.48 | 0.9776 | 1.3737 | 5e-06 |
+| tt, 1.2 V, 27 C | 0.72 | 0.9776 | 1.3074 | 5.18e-06 |
+| ss, 1.08 V, 125 C | 0.48 | 0.9841 | 2.2589 | 1e-05 |
+| ss, 1.08 V, 125 C | 0.72 | 0.9841 | 2.1223 | 1.01e-05 |
+| ff, 1.32 V, -40 C | 0.48 | 0.9747 | 0.9056 | 3.96e-05 |
+| ff, 1.32 V, -40 C | 0.72 | 0.9747 | 0.7713 | 4.01e-05 |
 
 <!-- end results -->
 
