@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require coirra::config
+package require coirra::ngspice
 package provide coirra::integration 0.1
 
 namespace eval ::coirra::integration {
@@ -8,7 +9,6 @@ namespace eval ::coirra::integration {
     variable common_modes {0.48 0.72}
     variable boltzmann 1.380649e-23
     variable cell comparator_late
-    variable finished {}
 }
 
 # Instances of the cell whose gate is inp or inn, by side. Only the kit's
@@ -119,7 +119,7 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         "xdut clk inp inn outp outn rdy vdd vss $cell" \
         "" \
         ".control" \
-        "save v(vdd) v(clk) v(inp) v(inn) v(xdut.on) v(xdut.op)" \
+        "save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.on) v(xdut.op)" \
         {*}$save \
         "tran 1p 6n" \
         "" \
@@ -140,6 +140,11 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         "meas tran gm_integral integ gm_side from=t_clock to=t_end" \
         "meas tran id_integral integ id_side from=t_clock to=t_end" \
         "let window = t_end - t_clock" \
+        "" \
+        "* the decision, outp high for inp above inn" \
+        "meas tran outp_end find v(outp) at=5.9n" \
+        "meas tran outn_end find v(outn) at=5.9n" \
+        "echo \"decision outp_v \$&outp_end outn_v \$&outn_end\"" \
         "echo \"result vdd_v \$&supply vcm_v \$&input_common window_s \$&window gm_integral_s \$&gm_integral id_integral_c \$&id_integral end_common_v \$&end_common\"" \
         ".endc" \
         "" \
@@ -147,12 +152,9 @@ proc ::coirra::integration::deck {corner vcm netlist devices} {
         ""] \n]
 }
 
-proc ::coirra::integration::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 # What ngspice ran, from its own log: the corner from the title it echoes,
-# the temperature of the analysis and the figures of the result line.
+# the temperature of the analysis, the figures of the result line and the
+# levels of the decision line, which must be outp high.
 proc ::coirra::integration::read_log {text} {
     set circuits [regexp -all -inline -line {^Circuit: (.*)$} $text]
     if {[llength $circuits] == 0} {
@@ -170,36 +172,52 @@ proc ::coirra::integration::read_log {text} {
         error "more than one analysis temperature in the log"
     }
     set temperature [lindex $temperatures 1]
-    if {![number $temperature]} {
+    if {![::coirra::ngspice::number $temperature]} {
         error "garbled analysis temperature '$temperature'"
     }
 
-    set lines [regexp -all -inline -line {^result\M.*$} $text]
+    set result [dict merge [dict create corner $corner temp_c $temperature] \
+        [line_values $text result {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}]]
+    set line [lindex [regexp -inline -line {^result\M.*$} $text] 0]
+    foreach key {vdd_v window_s gm_integral_s id_integral_c} {
+        if {[dict get $result $key] <= 0} {
+            error "result line with a $key that is not positive: '[string trim $line]'"
+        }
+    }
+
+    set decision [line_values $text decision {outp_v outn_v}]
+    dict with decision {}
+    set vdd [dict get $result vdd_v]
+    if {!($outp_v > 0.9 * $vdd && $outn_v < 0.1 * $vdd)} {
+        error [format "the comparator did not decide outp high for inp 0.5 mV above inn:\
+            outp %.3f V and outn %.3f V at 5.9 ns (full levels are over %.3f V and under %.3f V)" \
+            $outp_v $outn_v [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]]
+    }
+    return [dict merge $result $decision]
+}
+
+# The figures of the one line of a log that starts with word, in the order of keys.
+proc ::coirra::integration::line_values {text word keys} {
+    set lines [regexp -all -inline -line "^$word\\M.*\$" $text]
     if {[llength $lines] == 0} {
-        error "no result line in the log"
+        error "no $word line in the log"
     }
     if {[llength $lines] > 1} {
-        error "more than one result line in the log"
+        error "more than one $word line in the log"
     }
     set line [string trim [lindex $lines 0]]
     set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    set keys {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}
     if {[llength $words] != 2 * [llength $keys]} {
-        error "garbled result line '$line'"
+        error "garbled $word line '$line'"
     }
-    set result [dict create corner $corner temp_c $temperature]
-    foreach key $keys {word value} $words {
-        if {$word ne $key || ![number $value]} {
-            error "garbled result line '$line'"
+    set values [dict create]
+    foreach key $keys {name value} $words {
+        if {$name ne $key || ![::coirra::ngspice::number $value]} {
+            error "garbled $word line '$line'"
         }
-        dict set result $key $value
+        dict set values $key $value
     }
-    foreach key {vdd_v window_s gm_integral_s id_integral_c} {
-        if {[dict get $result $key] <= 0} {
-            error "result line with a $key that is not positive: '$line'"
-        }
-    }
-    return $result
+    return $values
 }
 
 proc ::coirra::integration::row {result} {
@@ -216,90 +234,6 @@ proc ::coirra::integration::row {result} {
         [format %.1f [expr {$gm_integral_s / $id_integral_c}]] \
         [format %.0f $noise] \
         [format %.3f $end_common_v]]
-}
-
-proc ::coirra::integration::start {work name} {
-    variable output
-    set here [pwd]
-    cd $work
-    try {
-        set channel [open |[list ngspice -b $name.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    chan configure $channel -blocking 0
-    set output($name) ""
-    chan event $channel readable [list [namespace current]::collect $channel $name]
-}
-
-proc ::coirra::integration::collect {channel name} {
-    variable output
-    variable finished
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    chan configure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "exit [lindex $code 2]"
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set status "killed by [lindex $code 2]"
-        } else {
-            set status $message
-        }
-    }
-    lappend finished [list $name $status]
-}
-
-# Runs the decks in work, at most jobs at once, and returns each log's text.
-proc ::coirra::integration::simulate {work names jobs} {
-    variable output
-    variable finished
-    array unset output
-    set finished {}
-    set queue $names
-    set active 0
-    set logs [dict create]
-    set failures [dict create]
-    while {[llength $queue] > 0 || $active > 0} {
-        while {$active < $jobs && [llength $queue] > 0 && [dict size $failures] == 0} {
-            set queue [lassign $queue name]
-            if {[catch {start $work $name} message]} {
-                dict set failures $name "ngspice did not start: $message"
-                break
-            }
-            incr active
-        }
-        if {$active == 0} {
-            break
-        }
-        vwait [namespace current]::finished
-        foreach entry $finished {
-            lassign $entry name status
-            incr active -1
-            set channel [open [file join $work $name.log] w]
-            puts -nonewline $channel $output($name)
-            close $channel
-            if {$status ne "ok"} {
-                dict set failures $name "ngspice failed ($status), see [file join $work $name.log]"
-            }
-            dict set logs $name $output($name)
-        }
-        set finished {}
-    }
-    if {[dict size $failures] > 0} {
-        set messages {}
-        foreach name $names {
-            if {[dict exists $failures $name]} {
-                lappend messages "$name: [dict get $failures $name]"
-            }
-        }
-        error [join $messages \n]
-    }
-    return $logs
 }
 
 proc ::coirra::integration::main {root arguments} {
@@ -353,7 +287,7 @@ proc ::coirra::integration::main {root arguments} {
         }
     }
 
-    set logs [simulate $work $names $jobs]
+    set logs [::coirra::ngspice::run ngspice $work $names $jobs]
 
     set lines [list [join $columns \t]]
     foreach name $names {
