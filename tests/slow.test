@@ -486,6 +486,38 @@ test replay-no-table {a run without its table fails} -setup {
     file delete -force $directory
 } -returnCodes error -match glob -result {no waveform file */pos_5.dat}
 
+test replay-columns {a table with a column more, or without one, fails} -setup {
+    set directory [scratch]
+} -body {
+    table $directory 1
+    table $directory 2
+    foreach {index change} {1 add 2 drop} {
+        set path [file join $directory pos_$index.dat]
+        set channel [open $path r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        set lines [lmap line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {$change eq "add"} {
+                lappend words [expr {[string is double -strict [lindex $words 0]] ? "0.0" : "v(inp)"}]
+            } else {
+                set words [lrange $words 0 end-1]
+            }
+            join $words " "
+        }]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    lmap index {1 2} {
+        catch {::coirra::slow::replay $directory pos 1.2 10e-3 0.25e-3 $index} message
+        regsub {^waveform file \S+ } $message {} message
+        set message
+    }
+} -cleanup {
+    file delete -force $directory
+} -result {{has more columns than time, clk, differential, outp, outn, rdy: v(inp)} {has no column rdy}}
+
 # the bench, with the stand-in as ngspice on the path, or none for an empty mode
 proc bench {mode directory {netlist cells.spice} {line ""}} {
     set bin [file join $directory bin]

@@ -369,7 +369,8 @@ proc ::coirra::slow::balance {text vdd} {
 # bisect's run command. The table must hold the input that bisect asks for, and the
 # outputs must hold the prior's decision when the second evaluation starts.
 proc ::coirra::slow::replay {directory name vdd prior input index} {
-    set result [measure [::coirra::decision::read_table [file join $directory ${name}_$index.dat]] $vdd]
+    set table [file join $directory ${name}_$index.dat]
+    set result [measure [::coirra::decision::read_table $table {clk differential outp outn rdy}] $vdd]
     if {abs([dict get $result input] - $input) > 1e-9} {
         error [format "the table holds an input of %+.10e V where the bisection takes %+.10e V" \
             [dict get $result input] $input]
