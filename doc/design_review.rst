@@ -189,7 +189,7 @@ These cases were found on the extracted netlist and the drawing of the signed-of
      - On the decision bench's own waveforms the rising output crossed vdd / 2 143 to 154 ps after rdy at tt and 231 to 252 ps after at ss, and reached 0.9 vdd up to 430 ps after.
      - high
      - rdy is sp.outp + sn.outn (an AOI22 and an inverter), so it follows the rising output and still rises on a repeated decision. The buffers have a strong nmos and a weak pmos, so their threshold lies below the latch's metastable level and both stay low until the latch resolves. The NOR latch pull-ups are 2 um.
-     - Rows late_slow_outputs_at_ready and late_slow_decision_time (benches/comparator_slow.tcl, bisection to within 1.2e-10 V of the balance point after +10 mV and after -10 mV, every corner and common mode on the extracted cell) and tests/slow.test. On the schematic, the first drawing's ready gave -0.077 to -0.068 of vdd on that bench.
+     - Rows late_slow_outputs_at_ready and late_slow_decision_time (benches/comparator_slow.tcl, bisection to within 1.2e-7 V of the balance point after +10 mV and after -10 mV, every corner and common mode on the extracted cell), row late_balance_ready (rdy at the latch's resting point, an operating point with clk high and equal inputs, on the same bench) and tests/slow.test. On the schematic, the first drawing's ready gave -0.077 to -0.068 of vdd on the slow-decision bench.
    * - L2
      - The decision bench judges the outputs only just before clk falls
      - rdy rising with the outputs between levels passes late_decisions, and a sequence that alternates the sign every period never shows two equal decisions in a row.

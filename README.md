@@ -41,7 +41,7 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 | cell | schematic | layout | benches | document | state |
 |---|---|---|---|---|---|
-| comparator_late | cells/comparator_late.spice | layout/comparator_late.tcl, drawn by layout/strongarm.tcl | benches/comparator_decision.sp, benches/comparator_slow.tcl, benches/comparator_matching.tcl | doc/comparator_late.md | drc, lvs and pex pass; decision, ready, slow-decision and matching rows met at every corner; noise and offset rows on signoff/pending |
+| comparator_late | cells/comparator_late.spice | layout/comparator_late.tcl, drawn by layout/strongarm.tcl | benches/comparator_decision.sp, benches/comparator_slow.tcl, benches/comparator_matching.tcl | doc/comparator_late.md | drc, lvs and pex pass; decision, ready, slow-decision, resting-point and matching rows met at every corner; noise and offset rows on signoff/pending |
 | comparator_early | | | | | not drawn yet (signoff/pending) |
 | cdac | | | | | not drawn yet (signoff/pending) |
 | sar_logic | | | | | not drawn yet (signoff/pending) |
@@ -49,7 +49,9 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 ## Results in the documents
 
-Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc, the integration-gain study in build/integration (tclsh tools/integration.tcl), the weight engine and the reference tables in tests/fixtures. Each table names the run that made it.
+Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc, the integration-gain study in build/integration, the weight engine and the reference tables in tests/fixtures. `make results` needs a finished `make signoff` and starts none itself. It runs `make integration` first when the study's record (build/integration/run.sha256) is missing or older than its inputs.
+
+Each table names the run that made it: the time the run ended, the signoff version and verdict, the commit at which the run's hashed inputs (the bench deck and the schematic) are committed, and the sha256 of the GDS. A commit is named only when every input that report.json hashes equals the file committed there. The scripts and libraries that a run calls are not hashed by signoff, so a table does not name them. The script refuses a report of another configuration, a report or values file without the figures of a row at every corner and common mode that the configuration asks for, and inputs that have changed since the run.
 
 ## Layout of the repository
 
