@@ -177,7 +177,7 @@ proc ::coirra::integration::read_log {text} {
     }
 
     set result [dict merge [dict create corner $corner temp_c $temperature] \
-        [line_values $text result {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}]]
+        [::coirra::ngspice::line_values $text result {vdd_v vcm_v window_s gm_integral_s id_integral_c end_common_v}]]
     set line [lindex [regexp -inline -line {^result\M.*$} $text] 0]
     foreach key {vdd_v window_s gm_integral_s id_integral_c} {
         if {[dict get $result $key] <= 0} {
@@ -185,7 +185,7 @@ proc ::coirra::integration::read_log {text} {
         }
     }
 
-    set decision [line_values $text decision {outp_v outn_v}]
+    set decision [::coirra::ngspice::line_values $text decision {outp_v outn_v}]
     dict with decision {}
     set vdd [dict get $result vdd_v]
     if {!($outp_v > 0.9 * $vdd && $outn_v < 0.1 * $vdd)} {
@@ -194,30 +194,6 @@ proc ::coirra::integration::read_log {text} {
             $outp_v $outn_v [expr {0.9 * $vdd}] [expr {0.1 * $vdd}]]
     }
     return [dict merge $result $decision]
-}
-
-# The figures of the one line of a log that starts with word, in the order of keys.
-proc ::coirra::integration::line_values {text word keys} {
-    set lines [regexp -all -inline -line "^$word\\M.*\$" $text]
-    if {[llength $lines] == 0} {
-        error "no $word line in the log"
-    }
-    if {[llength $lines] > 1} {
-        error "more than one $word line in the log"
-    }
-    set line [string trim [lindex $lines 0]]
-    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    if {[llength $words] != 2 * [llength $keys]} {
-        error "garbled $word line '$line'"
-    }
-    set values [dict create]
-    foreach key $keys {name value} $words {
-        if {$name ne $key || ![::coirra::ngspice::number $value]} {
-            error "garbled $word line '$line'"
-        }
-        dict set values $key $value
-    }
-    return $values
 }
 
 proc ::coirra::integration::row {result} {

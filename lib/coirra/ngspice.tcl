@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide coirra::ngspice 0.1
 
 namespace eval ::coirra::ngspice {
-    namespace export failures run number
+    namespace export failures run number line_values
     # Any of these in a log voids the run, wherever it stands in the line, because
     # ngspice can write a complete table and exit 0 after an aborted analysis.
     variable patterns {
@@ -35,6 +35,30 @@ proc ::coirra::ngspice::failures {text} {
 # a number as ngspice prints it, without unit letters
 proc ::coirra::ngspice::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# The figures of the one line of a log that starts with word, in the order of keys.
+proc ::coirra::ngspice::line_values {text word keys} {
+    set lines [regexp -all -inline -line "^$word\\M.*\$" $text]
+    if {[llength $lines] == 0} {
+        error "no $word line in the log"
+    }
+    if {[llength $lines] > 1} {
+        error "more than one $word line in the log"
+    }
+    set line [string trim [lindex $lines 0]]
+    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[llength $words] != 2 * [llength $keys]} {
+        error "garbled $word line '$line'"
+    }
+    set values [dict create]
+    foreach key $keys {name value} $words {
+        if {$name ne $key || ![number $value]} {
+            error "garbled $word line '$line'"
+        }
+        dict set values $key $value
+    }
+    return $values
 }
 
 proc ::coirra::ngspice::start {command work name} {

@@ -330,26 +330,7 @@ proc ::coirra::slow::balance {text vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "supply '$vdd' is not a positive number"
     }
-    set lines [regexp -all -inline -line {^balance\M.*$} $text]
-    if {[llength $lines] == 0} {
-        error "no balance line in the log"
-    }
-    if {[llength $lines] > 1} {
-        error "more than one balance line in the log"
-    }
-    set line [string trim [lindex $lines 0]]
-    set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-    set keys {on_v op_v sp_v sn_v rdy_v}
-    if {[llength $words] != 2 * [llength $keys]} {
-        error "garbled balance line '$line'"
-    }
-    set result [dict create]
-    foreach key $keys {name value} $words {
-        if {$name ne $key || ![::coirra::ngspice::number $value]} {
-            error "garbled balance line '$line'"
-        }
-        dict set result $key $value
-    }
+    set result [::coirra::ngspice::line_values $text balance {on_v op_v sp_v sn_v rdy_v}]
     dict with result {}
     if {abs($on_v - $op_v) > 0.01 * $vdd} {
         error [format "on %.4f V and op %.4f V lie more than 0.01 vdd apart, so the operating point\
