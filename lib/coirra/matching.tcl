@@ -15,24 +15,9 @@ proc ::coirra::matching::wiring {netlist pairs} {
     set totals [::coirra::results::net_capacitance $netlist]
     set worst ""
     foreach pair $pairs {
-        if {[llength $pair] != 2} {
-            error "'$pair' is not a pair of nets"
-        }
-        set values {}
-        foreach net $pair {
-            if {![dict exists $totals $net]} {
-                error "net $net has no wiring capacitance in $netlist"
-            }
-            lappend values [dict get $totals $net]
-        }
-        lassign $values first second
-        set mean [expr {($first + $second) / 2.0}]
-        if {$mean <= 0} {
-            error "nets [join $pair { and }] have no wiring capacitance in $netlist"
-        }
-        set percent [expr {100.0 * abs($first - $second) / $mean}]
+        lassign [::coirra::results::pair_wiring $totals $pair $netlist] first second percent
         if {$worst eq "" || $percent > [dict get $worst percent]} {
-            set worst [dict create percent $percent pair $pair values $values]
+            set worst [dict create percent $percent pair $pair values [list $first $second]]
         }
     }
     return $worst

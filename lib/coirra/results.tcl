@@ -696,6 +696,27 @@ proc ::coirra::results::integration_table {path} {
     return [concat $lines [markdown $header $rows]]
 }
 
+# Wiring of both nets of a pair, from the totals of net_capacitance, and their
+# difference in percent of the pair's mean, as {first second percent}.
+proc ::coirra::results::pair_wiring {totals pair netlist} {
+    if {[llength $pair] != 2} {
+        error "'$pair' is not a pair of nets"
+    }
+    set values {}
+    foreach net $pair {
+        if {![dict exists $totals $net]} {
+            error "net $net has no wiring capacitance in $netlist"
+        }
+        lappend values [dict get $totals $net]
+    }
+    lassign $values first second
+    set mean [expr {($first + $second) / 2.0}]
+    if {$mean <= 0} {
+        error "nets [join $pair { and }] have no wiring capacitance in $netlist"
+    }
+    return [list $first $second [expr {100.0 * abs($first - $second) / $mean}]]
+}
+
 # Wiring of each pair of nets and their difference in percent of the pair's mean.
 proc ::coirra::results::wiring_table {netlist pairs run} {
     set totals [net_capacitance $netlist]
@@ -705,15 +726,7 @@ proc ::coirra::results::wiring_table {netlist pairs run} {
         if {[llength $nets] != 2} {
             error "'$pair' is not a pair of nets"
         }
-        set figures {}
-        foreach net $nets {
-            if {![dict exists $totals $net]} {
-                error "net $net has no wiring capacitance in $netlist"
-            }
-            lappend figures [dict get $totals $net]
-        }
-        lassign $figures first second
-        set percent [expr {200.0 * abs($first - $second) / ($first + $second)}]
+        lassign [pair_wiring $totals $nets $netlist] first second percent
         lappend rows [list [join $nets ", "] [format "%.3f, %.3f" $first $second] [format %.3f $percent]]
     }
     set lines [list "Written by `tclsh tools/results.tcl` from the extracted netlist of $run." ""]
