@@ -18,7 +18,7 @@ step = start=$$(date +%s); $(2); result=$$?; \
 	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
 	[ $$result -eq 0 ] || status=1
 
-.PHONY: all setup layout test unit signoff integration results clean
+.PHONY: all setup layout test unit signoff integration results bench-search clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -88,6 +88,10 @@ $(INTEGRATION_RECORD): $(INTEGRATION_INPUTS)
 # missing or older than its inputs. The signoff run is never started from here.
 results: $(INTEGRATION_RECORD)
 	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md
+
+# benchmark of the weight search, written into doc/performance.md
+bench-search:
+	tclsh tools/bench_search.tcl
 
 clean:
 	rm -rf build

@@ -794,9 +794,13 @@ proc ::coirra::results::implied_table {fixture table} {
 proc ::coirra::results::budget_table {arguments} {
     package require coirra::budget
     lassign [::coirra::budget::options $arguments] conditions weights
-    lassign [::coirra::budget::fields [::coirra::budget::evaluate $conditions $weights]] rows summary
     set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget [join $arguments]`." ""]
-    set lines [concat $lines [markdown {k Cu(k) {Csum(k)} {Qos(k) (LSB)} {er(k) (LSB)} {q(k) (LSB)} {er - q (LSB)}} $rows]]
+    concat $lines [budget_rows [::coirra::budget::evaluate $conditions $weights]]
+}
+
+proc ::coirra::results::budget_rows {result} {
+    lassign [::coirra::budget::fields $result] rows summary
+    set lines [markdown {k Cu(k) {Csum(k)} {Qos(k) (LSB)} {er(k) (LSB)} {q(k) (LSB)} {er - q (LSB)}} $rows]
     set labels {dos {Dos (LSB)} levels {levels provided} levels_needed {levels needed}
         transition_noise {transition noise (LSB rms)} margin {margin (LSB)}}
     set figures {}
@@ -804,6 +808,55 @@ proc ::coirra::results::budget_table {arguments} {
         lappend figures [list [dict get $labels $name] $value]
     }
     return [concat $lines [markdown {figure value} $figures]]
+}
+
+# The set that `coirra search` finds with the given options, and its budget.
+proc ::coirra::results::search_table {arguments} {
+    package require coirra::search
+    set allowed {--bits --steps --cs --fs --vref --cp --switch --vos-early --vos-late --noise-early --noise-late}
+    lassign [::coirra::budget::options $arguments $allowed] conditions
+    set found [::coirra::search::best $conditions]
+    if {$found eq ""} {
+        error "coirra search [join $arguments] finds no weight set"
+    }
+    set weights [dict get $found weights]
+    set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search [join $arguments]`.\
+        The weights are [join $weights {, }] (a total of [dict get $found total] units)." ""]
+    concat $lines [budget_rows [::coirra::budget::evaluate $conditions $weights]]
+}
+
+# The best margin at every switch-over step, as `coirra search --switch all` prints it.
+proc ::coirra::results::map_table {arguments} {
+    package require coirra::search
+    set allowed {--bits --steps --cs --fs --vref --cp --vos-early --vos-late --noise-early --noise-late}
+    lassign [::coirra::budget::options $arguments $allowed] conditions
+    set rows {}
+    foreach {switch found} [::coirra::search::map $conditions] {
+        if {$found eq ""} {
+            lappend rows [list $switch none {} {}]
+            continue
+        }
+        dict set conditions switch $switch
+        set result [::coirra::budget::evaluate $conditions [dict get $found weights]]
+        lappend rows [list $switch [format %.4f [dict get $result margin]] [dict get $found total] \
+            [join [dict get $found weights] {, }]]
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search [join $arguments] --switch all`." ""]
+    concat $lines [markdown {s {margin (LSB)} {total (units)} weights} $rows]
+}
+
+# The set of the switch-over rule with the given options, and its budget.
+proc ::coirra::results::rule_table {arguments} {
+    package require coirra::search
+    set allowed {--bits --steps --cs --fs --vref --cp --vos-early --vos-late --noise-early --noise-late}
+    lassign [::coirra::budget::options $arguments $allowed] conditions
+    set found [::coirra::search::rule $conditions]
+    if {![dict get $found found]} {
+        error "coirra rule [join $arguments] gives no weight set that meets the budget"
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule [join $arguments]`.\
+        The weights are [join [dict get $found weights] {, }] with the switch at comparison [dict get $found switch]." ""]
+    concat $lines [budget_rows [dict get $found result]]
 }
 
 # Replaces every block between a line `<!-- results KIND ARGUMENTS -->` and the
@@ -857,8 +910,8 @@ proc ::coirra::results::render {document root} {
                     set table [implied_table [file join $root [lindex $arguments 0]] [lindex $arguments 1]]
                     set sentence [source_commit $root [linsert $sources end [lindex $arguments 0]]]
                 }
-                budget {
-                    set table [budget_table $arguments]
+                budget - search - map - rule {
+                    set table [${kind}_table $arguments]
                     set sentence [source_commit $root $sources]
                 }
                 default {

@@ -131,6 +131,12 @@ proc ::coirra::search::step {next errors low high unit limit} {
     list $values $choices
 }
 
+# less than found by more than a tie, or found is ""
+proc ::coirra::search::better {value found} {
+    variable tie
+    expr {$found eq "" || $value < $found - $tie}
+}
+
 proc ::coirra::search::largest {values} {
     for {set index [expr {[llength $values] - 1}]} {$index >= 0} {incr index -1} {
         if {[lindex $values $index] ne ""} {
@@ -156,7 +162,6 @@ proc ::coirra::search::reach {later unit limit {cap ""}} {
 # no set is within the limit. cap, where given, bounds the total.
 proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     variable floor
-    variable tie
     set prepared [prepare $conditions]
     dict with prepared {}
     set least [least_total $prepared]
@@ -207,7 +212,7 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
         set found ""
         for {set total $least} {$total <= $top} {incr total} {
             set value [lindex $values $total]
-            if {$value ne "" && ($found eq "" || $value < $found - $tie)} {
+            if {$value ne "" && [better $value $found]} {
                 set found $value
                 set best_total $total
                 set best_choices $choices
@@ -241,7 +246,7 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
                 continue
             }
             set value [lindex $next $total]
-            if {$found eq "" || $value < $found - $tie} {
+            if {[better $value $found]} {
                 set found $value
                 set best_total $total
                 set best_choices $trial

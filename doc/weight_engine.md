@@ -1,6 +1,6 @@
 # Weight engine
 
-The weight engine (package coirra::budget, command `tclsh bin/coirra budget`) computes the error budget of one weight set of a charge-sharing SAR converter with a redundant search. It follows section 4.2 of "Non-binary SAR ADC with Digital Compensation for Comparator Offset Effects" for one comparator and section 5 for two, with the late comparator's noise taken out of er(k) and the node parasitic Cp taken into every Csum(k).
+The weight engine (packages coirra::budget and coirra::search, command `tclsh bin/coirra`) computes the error budget of one weight set of a charge-sharing SAR converter with a redundant search, searches the integer weights with the largest margin, maps the switch-over steps that can be met and builds the switch-over rule of the reference paper. It follows section 4.2 of "Non-binary SAR ADC with Digital Compensation for Comparator Offset Effects" for one comparator and section 5 for two, with the late comparator's noise taken out of er(k) and the node parasitic Cp taken into every Csum(k).
 
 ## Error budget
 
@@ -140,3 +140,45 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 | margin (LSB) | -0.9266 |
 
 <!-- end results -->
+
+## Search
+
+    tclsh bin/coirra search [options]
+
+The search takes the options of `coirra budget` except --weights and --mode, and works in design mode. It finds the integer weights with the largest margin (the least worst excess er(k) - q(k)) among the sets whose levels suffice and whose every excess is at most 0.5 LSB. It prints a line `weights` with the weights, comma-separated, followed by the table and summary lines of `coirra budget` for that set.
+
+The search is exact. With R(k) = Cu(k) + ... + Cu(M-1), the weight still to come at comparison k, the tolerance is q(k) = 2 R(k+1) - R(k) + 1 units, and er(k) depends only on R(k) and on the total R(1). Going from the last comparison backwards, the search keeps for every suffix sum the least worst excess of the comparisons after it, so every feasible suffix sum is weighed for every candidate total. The excess of comparison k falls as R(k+1) grows, which lets each comparison pick its best R(k+1) by bisection among the suffix sums whose later worst excess is lower than that of every larger one. A late er(k) does not depend on the total, so the late comparisons are searched once for all totals. An early er(k) does, so for a switch at comparison 3 or later the early comparisons are searched again for every candidate total. The candidates run from the least total that provides the levels to the largest at which every excess can still be within 0.5 LSB (each comparison can at most take R(k) to 2 R(k+1) + 1 + 0.5 LSB / unit). Of sets with equal margin the search takes the least total, and then at each comparison from the first the smallest weight.
+
+Where no set meets the budget, the command prints one line on stderr and exits 1. The line gives the least worst excess of any set whose levels suffice, over the same candidate totals (or at the least total that provides the levels, where that lies above them), and the weights that reach it. A larger total cannot meet the budget, but its worst excess is not searched.
+
+One comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, as in the printed Table 4 set, and 572 units give the levels that 2 Dos needs.
+
+<!-- results search --vos-late 55m -->
+<!-- end results -->
+
+With Cp = 30 units the margin stays 0.335 LSB and the total rises to 574 units (tests/search.test, review-r4-search). Late noise leaves the weights as they are and shows only as transition noise (late-noise-search).
+
+## Switch-over map
+
+`coirra search --switch all` prints the map of switch-over steps instead of one set: a header line `s margin total weights` and one line for each s from 1 to M with the best margin, its total and its weights, or `none` where no set meets the budget. With both comparators independent in +-55 mV the early comparator can take at most the first decision.
+
+<!-- results map --vos-early 55m --vos-late 55m -->
+<!-- end results -->
+
+At the conditions of section 5 of the reference paper (early +8 mV with 1 mV of 3 sigma noise, late -7 mV with 0.2 mV of 3 sigma noise) the early comparator can take up to five decisions. The margin falls from s = 6, where the early error must be absorbed by a weight repeated in the middle of the array.
+
+<!-- results map --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
+<!-- end results -->
+
+## Switch-over rule
+
+    tclsh bin/coirra rule [options]
+
+The rule is the second generator, after section 3.2 of the reference paper. It starts from the binary weights 2^(N-2) to 1, repeats the weight equal to the tolerance needed, and switches to the late comparator at the comparison after the first of the two equal weights, so that every early comparison has that tolerance. It takes M = N + 1 and the options of `coirra search` except --switch. The repeated weight is the least power of two for which the budget check of `coirra budget` accepts the set. The command prints the lines `weights` and `switch`, then the table and summary lines. Where no repeated weight meets the budget, one line on stderr names the set with the largest margin, its margin and its levels, and the command exits 1.
+
+The conditions of section 5 give the weights of Table 6 and the switch at comparison 6. A repeated 8 leaves an excess of 8.29 LSB at k = 6 (tests/search.test, hand-rule-tolerance), and a repeated 32 also meets the budget (rule-least-repeat).
+
+<!-- results rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
+<!-- end results -->
+
+In the second map above, the search at the same conditions with the switch at 6 reaches the margin of the rule, 0.283 LSB, with 520 units of weight against the 527 of the rule's set, and with the switch at 5 or earlier it reaches 0.479 LSB.
