@@ -21,7 +21,7 @@ First review
      - With 0.4 mV of late noise, er(10) is at least 1.3 LSB against q(10) of at most 0, so no weight set passes.
      - high
      - Late noise is transition noise, Csum(M) x sigma2, held by the noise and SNDR rows. Early steps keep 3 sigma1. The printed tables are checked in their own table mode.
-     - tests/budget.test, late-noise-design (0.4 mV of late noise changes no er(k) and gives 0.42 LSB rms of transition noise), late-noise-table (the same in table mode fails at er(10) = 1.2526 LSB) and early-noise-table. tests/paper.test, table5-* and table6-* (Tables 5 and 6 reproduced in table mode). The search with 0.4 mV of late noise comes with the search (pending weights:search).
+     - tests/budget.test, late-noise-design (0.4 mV of late noise changes no er(k) and gives 0.42 LSB rms of transition noise), late-noise-table (the same in table mode fails at er(10) = 1.2526 LSB) and early-noise-table. tests/paper.test, table5-* and table6-* (Tables 5 and 6 reproduced in table mode). tests/search.test, late-noise-search (the search with 0.4 mV of late noise gives the weights and margin it gives without, and 0.4336 LSB rms of transition noise).
    * - R2
      - Unit capacitor too small for the mismatch rows
      - A 2 um unit fails 38 of 300 seeds at the switch at comparison 2, so a 20-sample row passes by chance.
@@ -39,7 +39,7 @@ First review
      - With Cp of 18 units and the late offset at +55 mV an end code is cut and DNL reaches 0.56 LSB.
      - high
      - Cp is an engine input inside every Csum(k) and Dos, with two spare levels. The linearity bench reports whether the end codes are reached.
-     - tests/budget.test, parasitic-late (Cp leaves the late er(k) and adds Cp x 55 mV to Dos), parasitic-early (Cp x (8 + 1 + 7) mV on an early er(k)) and parasitic-levels (571 units give 1144 levels against 1145.13 needed at 55 mV and 1147.11 with Cp = 18 units). review-r4-total (at Cp = 30 units and 55 mV, 574 units are the least total that provides the levels with the two spare levels, and 573 units meet 2^N + 2 Dos only without them). The total the search needs with Cp comes with the search (pending weights:search), the end codes with the linearity bench. The late comparator's input capacitance, about 26 fF a side from its operating point, is an input to the first estimate.
+     - tests/budget.test, parasitic-late (Cp leaves the late er(k) and adds Cp x 55 mV to Dos), parasitic-early (Cp x (8 + 1 + 7) mV on an early er(k)) and parasitic-levels (571 units give 1144 levels against 1145.13 needed at 55 mV and 1147.11 with Cp = 18 units). review-r4-total (at Cp = 30 units and 55 mV, 574 units are the least total that provides the levels with the two spare levels, and 573 units meet 2^N + 2 Dos only without them). tests/search.test, review-r4-search (the search keeps the margin of 0.335 LSB at Cp = 30 units and raises the total from 572 to 574 units). The end codes come with the linearity bench. The late comparator's input capacitance, about 26 fF a side from its operating point, is an input to the first estimate.
    * - R5
      - Weight-plate capacitance that does not scale with the weight
      - 1 fF on both plates of weight 8 gives DNL 0.555 LSB, and offset subtraction from the zero-input code adds a code.

@@ -17,7 +17,12 @@ The weight engine computes the error budget of a weight set (doc/weight_engine.m
 
     tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m
 
-Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), and `make results` writes the tables of the documents. doc/reference_tables.md compares the engine with the tables of the reference paper.
+It also finds the weights with the largest margin (`coirra search`), maps the switch-over steps that a pair of offset ranges allows (`coirra search --switch all`) and builds the switch-over rule of the reference paper (`coirra rule`):
+
+    tclsh bin/coirra search --vos-late 55m
+    tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all
+
+Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. doc/reference_tables.md compares the engine with the tables of the reference paper.
 
 ## Tools
 

@@ -60,7 +60,7 @@ Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (5
 The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted. The Reference tables document gives the weights behind the printed errors.
 
 <!-- results budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit 607a72acb18e (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237
 The weights of Table 6 with both comparators independent in the ranges of section 5 (+-8 mV with 1 mV of 3 sigma noise early, +-7 mV late) and 0.4 mV of late noise. The late noise leaves every er(k) as it is and appears as transition noise.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit 607a72acb18e (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 The same set in table mode puts 3 x 0.4 mV x Csum(k) into every late er(k), which fails at every late comparison. This is the case that keeps the late noise out of the design budget.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit 607a72acb18e (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -154,6 +154,29 @@ Where no set meets the budget, the command prints one line on stderr and exits 1
 One comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, as in the printed Table 4 set, and 572 units give the levels that 2 Dos needs.
 
 <!-- results search --vos-late 55m -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units). Its sources are those of commit 87c26e97b5a8 (2026-12-23).
+
+| k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | 268 | 512 | 28.1600 | 31.4600 | 37 | -5.5400 |
+| 2 | 144 | 780 | 42.9000 | 16.7200 | 17 | -0.2800 |
+| 3 | 76 | 924 | 50.8200 | 8.8000 | 9 | -0.2000 |
+| 4 | 40 | 1000 | 55.0000 | 4.6200 | 5 | -0.3800 |
+| 5 | 21 | 1040 | 57.2000 | 2.4200 | 3 | -0.5800 |
+| 6 | 11 | 1061 | 58.3550 | 1.2650 | 2 | -0.7350 |
+| 7 | 6 | 1072 | 58.9600 | 0.6600 | 1 | -0.3400 |
+| 8 | 3 | 1078 | 59.2900 | 0.3300 | 1 | -0.6700 |
+| 9 | 2 | 1081 | 59.4550 | 0.1650 | 0 | 0.1650 |
+| 10 | 1 | 1083 | 59.5650 | 0.0550 | 0 | 0.0550 |
+
+| figure | value |
+|---|---|
+| Dos (LSB) | 59.6200 |
+| levels provided | 1146 |
+| levels needed | 1145.2400 |
+| transition noise (LSB rms) | 0.0000 |
+| margin (LSB) | 0.3350 |
+
 <!-- end results -->
 
 With Cp = 30 units the margin stays 0.335 LSB and the total rises to 574 units (tests/search.test, review-r4-search). Late noise leaves the weights as they are and shows only as transition noise (late-noise-search).
@@ -163,11 +186,43 @@ With Cp = 30 units the margin stays 0.335 LSB and the total rises to 574 units (
 `coirra search --switch all` prints the map of switch-over steps instead of one set: a header line `s margin total weights` and one line for each s from 1 to M with the best margin, its total and its weights, or `none` where no set meets the budget. With both comparators independent in +-55 mV the early comparator can take at most the first decision.
 
 <!-- results map --vos-early 55m --vos-late 55m -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all`. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
+
+| s | margin (LSB) | total (units) | weights |
+|---|---|---|---|
+| 1 | 0.3350 | 572 | 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 |
+| 2 | 0.1150 | 572 | 215, 169, 89, 47, 25, 13, 7, 4, 2, 1 |
+| 3 | none |  |  |
+| 4 | none |  |  |
+| 5 | none |  |  |
+| 6 | none |  |  |
+| 7 | none |  |  |
+| 8 | none |  |  |
+| 9 | none |  |  |
+| 10 | none |  |  |
+| 11 | none |  |  |
+
 <!-- end results -->
 
 At the conditions of section 5 of the reference paper (early +8 mV with 1 mV of 3 sigma noise, late -7 mV with 0.2 mV of 3 sigma noise) the early comparator can take up to five decisions. The margin falls from s = 6, where the early error must be absorbed by a weight repeated in the middle of the array.
 
 <!-- results map --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all`. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
+
+| s | margin (LSB) | total (units) | weights |
+|---|---|---|---|
+| 1 | 0.4790 | 520 | 140, 189, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 2 | 0.4790 | 520 | 140, 189, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 3 | 0.4790 | 520 | 151, 178, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 4 | 0.4790 | 520 | 177, 165, 82, 48, 24, 12, 6, 3, 2, 1 |
+| 5 | 0.4790 | 520 | 239, 134, 66, 33, 24, 12, 6, 3, 2, 1 |
+| 6 | 0.2830 | 520 | 245, 131, 65, 32, 16, 16, 8, 4, 2, 1 |
+| 7 | none |  |  |
+| 8 | none |  |  |
+| 9 | none |  |  |
+| 10 | none |  |  |
+| 11 | none |  |  |
+
 <!-- end results -->
 
 ## Switch-over rule
@@ -179,6 +234,29 @@ The rule is the second generator, after section 3.2 of the reference paper. It s
 The conditions of section 5 give the weights of Table 6 and the switch at comparison 6. A repeated 8 leaves an excess of 8.29 LSB at k = 6 (tests/search.test, hand-rule-tolerance), and a repeated 32 also meets the budget (rule-least-repeat).
 
 <!-- results rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6. Its sources are those of commit 87c26e97b5a8 (2026-12-23).
+
+| k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
+|---|---|---|---|---|---|---|
+| 1 | 256 | 512 | 4.0960 | 11.8810 | 16 | -4.1190 |
+| 2 | 128 | 768 | 6.1440 | 14.1850 | 16 | -1.8150 |
+| 3 | 64 | 896 | 7.1680 | 15.3370 | 16 | -0.6630 |
+| 4 | 32 | 960 | 7.6800 | 15.9130 | 16 | -0.0870 |
+| 5 | 16 | 992 | 7.9360 | 16.2010 | 16 | 0.2010 |
+| 6 | 16 | 1008 | 7.0560 | 0.2170 | 0 | 0.2170 |
+| 7 | 8 | 1024 | 7.1680 | 0.1050 | 0 | 0.1050 |
+| 8 | 4 | 1032 | 7.2240 | 0.0490 | 0 | 0.0490 |
+| 9 | 2 | 1036 | 7.2520 | 0.0210 | 0 | 0.0210 |
+| 10 | 1 | 1038 | 7.2660 | 0.0070 | 0 | 0.0070 |
+
+| figure | value |
+|---|---|
+| Dos (LSB) | 7.2730 |
+| levels provided | 1056 |
+| levels needed | 1040.5460 |
+| transition noise (LSB rms) | 0.0693 |
+| margin (LSB) | 0.2830 |
+
 <!-- end results -->
 
-In the second map above, the search at the same conditions with the switch at 6 reaches the margin of the rule, 0.283 LSB, with 520 units of weight against the 527 of the rule's set, and with the switch at 5 or earlier it reaches 0.479 LSB.
+The smallest-weight rule for ties can leave Cu(1) below Cu(2) where the first comparison has tolerance to spare, as at s = 1 to 4 in the second map. In that map, the search at the same conditions with the switch at 6 reaches the margin of the rule, 0.283 LSB, with 520 units of weight against the 527 of the rule's set, and with the switch at 5 or earlier it reaches 0.479 LSB.
