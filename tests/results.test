@@ -515,6 +515,37 @@ test results-budget-bad {a budget block with bad options fails} -body {
     ::coirra::results::budget_table {--weights 1,2 --vos-late 55m}
 } -returnCodes error -result {2 weights given, 10 needed for 11 comparisons}
 
+test results-search-table {a search block names the weights and gives the budget of that set} -body {
+    set lines [::coirra::results::search_table {--vos-late 55m}]
+    list [lindex $lines 0] [lindex $lines 4] [lindex $lines end-1]
+} -result [list {Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units).} \
+    {| 1 | 268 | 512 | 28.1600 | 31.4600 | 37 | -5.5400 |} {| margin (LSB) | 0.3350 |}]
+
+test results-search-none {a search block where no set meets the budget fails} -body {
+    ::coirra::results::search_table {--vos-late 55m --steps 10}
+} -returnCodes error -result {coirra search --vos-late 55m --steps 10 finds no weight set}
+
+test results-search-weights {a search block takes no weights} -body {
+    ::coirra::results::search_table {--weights 1,2 --vos-late 55m}
+} -returnCodes error -result {unknown option '--weights'}
+
+test results-map-table {a map block has a row for every s, none where no set meets the budget} -body {
+    set lines [::coirra::results::map_table {--vos-early 55m --vos-late 55m}]
+    list [llength $lines] [lindex $lines 5] [lindex $lines 6] [lindex $lines end-1]
+} -result {16 {| 2 | 0.1150 | 572 | 215, 169, 89, 47, 25, 13, 7, 4, 2, 1 |} {| 3 | none |  |  |} {| 11 | none |  |  |}}
+
+test results-map-switch {a map block takes no --switch, since it covers every s} -body {
+    ::coirra::results::map_table {--switch 2 --vos-late 55m}
+} -returnCodes error -result {unknown option '--switch'}
+
+test results-rule-table {a rule block names the weights and the switch} -body {
+    lindex [::coirra::results::rule_table {--vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u}] 0
+} -result {Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6.}
+
+test results-rule-none {a rule block where no repeated weight meets the budget fails} -body {
+    ::coirra::results::rule_table {--vos-early 55m --vos-late 55m}
+} -returnCodes error -result {coirra rule --vos-early 55m --vos-late 55m gives no weight set that meets the budget}
+
 test results-reference-table {the reference block has a line for each of the 69 printed values} -body {
     set lines [::coirra::results::reference_table [file join $root tests fixtures reference_tables.tsv]]
     list [llength $lines] [lindex $lines 4] [lindex $lines 13]
