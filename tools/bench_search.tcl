@@ -1,12 +1,4 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-set document [file join $root doc performance.md]
-if {[llength $argv] == 1} {
-    set document [lindex $argv 0]
-} elseif {[llength $argv] > 1} {
-    puts stderr "usage: tclsh tools/bench_search.tcl ?DOCUMENT?"
-    exit 1
-}
-set repeats 5
 
 # name, options
 set cases {
@@ -16,11 +8,9 @@ set cases {
     {map, both comparators in +-55 mV} {--vos-early 55m --vos-late 55m --switch all}
     {map, conditions of section 5 of the reference paper} {--vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all}
 }
-
-proc fail {message} {
-    puts stderr "bench-search: $message"
-    exit 1
-}
+set repeats 5
+set opening "<!-- bench search -->"
+set closing "<!-- end bench -->"
 
 proc machine {} {
     set model ""
@@ -33,7 +23,7 @@ proc machine {} {
         close $channel
     }
     if {$model eq ""} {
-        fail "cannot read the processor's model from /proc/cpuinfo"
+        error "cannot read the processor's model from /proc/cpuinfo"
     }
     set cores [string trim [exec nproc]]
     return "$model, $cores cores, tclsh [info patchlevel]"
@@ -44,7 +34,7 @@ proc outcome {options output} {
     if {"all" in $options} {
         set lines [split $output \n]
         if {[lindex $lines 0] ne "s\tmargin\ttotal\tweights"} {
-            fail "coirra search $options printed no map"
+            error "coirra search $options printed no map"
         }
         set steps {}
         foreach line [lrange $lines 1 end] {
@@ -52,7 +42,7 @@ proc outcome {options output} {
             if {[llength $fields] == 4} {
                 lappend steps [lindex $fields 0]
             } elseif {[llength $fields] != 2 || [lindex $fields 1] ne "none"} {
-                fail "coirra search $options printed the line '$line'"
+                error "coirra search $options printed the line '$line'"
             }
         }
         if {[llength $steps] == 0} {
@@ -61,62 +51,90 @@ proc outcome {options output} {
         return "a set at s = [join $steps {, }]"
     }
     if {![regexp -line {^weights\t\S+$} $output] || ![regexp -line {^margin\t(\S+)$} $output -> margin]} {
-        fail "coirra search $options printed no weights or no margin"
+        error "coirra search $options printed no weights or no margin"
     }
     return "margin $margin LSB"
 }
 
-# the block between its markers, the rest of the document as it is
-if {[catch {open $document r} channel]} {
-    fail "cannot read $document"
-}
-set text [read $channel]
-close $channel
-set start "<!-- bench search -->"
-set end "<!-- end bench -->"
-set first [string first $start $text]
-if {$first < 0} {
-    fail "$document has no line '$start'"
-}
-set last [string first $end $text $first]
-if {$last < 0} {
-    fail "$document has no line '$end' after '$start'"
-}
-# one core, where taskset is there to pin it
-set pin {}
-if {[auto_execok taskset] ne ""} {
-    set pin {taskset -c 0}
-}
-
-set rows {}
-foreach {name options} $cases {
-    set times {}
-    for {set run 0} {$run < $repeats} {incr run} {
-        set start [clock microseconds]
-        if {[catch {exec {*}$pin [info nameofexecutable] [file join $root bin coirra] search {*}$options} output]} {
-            fail "coirra search $options failed: $output"
-        }
-        lappend times [expr {([clock microseconds] - $start) / 1e6}]
-        set result [outcome $options $output]
+# the text with the lines between the markers replaced
+proc replace_block {text lines where} {
+    set first [string first "$::opening\n" $text]
+    if {$first < 0} {
+        error "$where has no line '$::opening'"
     }
-    set times [lsort -real $times]
-    lappend rows [list $name "`tclsh bin/coirra search $options`" \
-        [format %.3f [lindex $times 0]] [format %.3f [lindex $times [expr {$repeats / 2}]]] \
-        [format %.3f [lindex $times end]] $result]
+    set after [expr {$first + [string length $::opening] + 1}]
+    set last [string first $::closing $text $after]
+    if {$last < 0} {
+        error "$where has no line '$::closing' after '$::opening'"
+    }
+    return "[string range $text 0 [expr {$after - 1}]][join $lines \n]\n[string range $text $last end]"
 }
 
-set lines [list "Written by `make bench-search` (tclsh tools/bench_search.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
-    on [machine][expr {$pin eq "" ? "" : ", pinned to one core by `taskset -c 0`"}]. Each command ran $repeats times,\
-    and the times are of the whole command, the start of tclsh included." "" \
-    "| case | command | least (s) | median (s) | most (s) | result |" \
-    "|---|---|---|---|---|---|"]
-foreach row $rows {
-    lappend lines "| [join $row { | }] |"
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
 }
-lappend lines ""
 
-set text "[string range $text 0 [expr {$first + [string length $start]}]][join $lines \n][string range $text $last end]"
-set channel [open $document w]
-puts -nonewline $channel $text
-close $channel
-puts "bench-search: $document written"
+proc main {document} {
+    global root cases repeats
+
+    # the document is checked before the runs
+    set text [read_text $document]
+    replace_block $text {} $document
+    set machine [machine]
+
+    # one core, where taskset is there to pin it
+    set pin {}
+    if {[auto_execok taskset] ne ""} {
+        set pin {taskset -c 0}
+    }
+
+    set rows {}
+    foreach {name options} $cases {
+        set times {}
+        for {set run 0} {$run < $repeats} {incr run} {
+            set begun [clock microseconds]
+            if {[catch {exec {*}$pin [info nameofexecutable] [file join $root bin coirra] search {*}$options} output]} {
+                error "coirra search $options failed: $output"
+            }
+            lappend times [expr {([clock microseconds] - $begun) / 1e6}]
+            set result [outcome $options $output]
+        }
+        set times [lsort -real $times]
+        lappend rows [list $name "`tclsh bin/coirra search $options`" \
+            [format %.3f [lindex $times 0]] [format %.3f [lindex $times [expr {$repeats / 2}]]] \
+            [format %.3f [lindex $times end]] $result]
+    }
+
+    set lines [list "Written by `make bench-search` (tclsh tools/bench_search.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+        on $machine[expr {$pin eq "" ? "" : ", pinned to one core by `taskset -c 0`"}]. Each command ran $repeats times,\
+        and the times are of the whole command, the start of tclsh included." "" \
+        "| case | command | least (s) | median (s) | most (s) | result |" \
+        "|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    set text [replace_block $text $lines $document]
+    set channel [open $document w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "bench-search: $document written"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set document [file join $root doc performance.md]
+    if {[llength $argv] == 1} {
+        set document [lindex $argv 0]
+    } elseif {[llength $argv] > 1} {
+        puts stderr "usage: tclsh tools/bench_search.tcl ?DOCUMENT?"
+        exit 1
+    }
+    if {[catch {main $document} message]} {
+        puts stderr "bench-search: $message"
+        exit 1
+    }
+}
