@@ -157,20 +157,30 @@ test better-tie {a worst excess within 1e-12 of the one found keeps the one foun
 
 # next: R' = 0 to 3 with later worst excess; errors for R = 4
 test step-larger-suffix-best {the larger R' wins where its later excess is lower} -body {
-    lassign [::coirra::search::step {{} 0.9 0.3 0.2} {0.0} 4 4 1.0 Inf] values choices
-    list [lindex $values 4] [lindex $choices 4]
-} -result {0.2 3}
+    ::coirra::search::step {0 {{} 0.9 0.3 0.2}} {0.0} 4 4 1.0 Inf
+} -result {4 0.2}
 
 test step-smaller-suffix-best {the smaller R' wins where the larger one's later excess is higher} -body {
-    lassign [::coirra::search::step {{} 0.1 0.3 5.0} {0.0} 4 4 1.0 Inf] values choices
-    list [lindex $values 4] [lindex $choices 4]
-} -result {0.3 2}
+    ::coirra::search::step {0 {{} 0.1 0.3 5.0}} {0.0} 4 4 1.0 Inf
+} -result {4 0.3}
 
 test step-limit {a worst excess just past the limit leaves the suffix sum out} -body {
-    set kept [lindex [::coirra::search::step {{} {} {} 0.2} {0.0} 4 4 1.0 0.2] 0 4]
-    set cut [lindex [::coirra::search::step {{} {} {} 0.2} {0.0} 4 4 1.0 0.1999] 0 4]
+    set kept [::coirra::search::step {0 {{} {} {} 0.2}} {0.0} 4 4 1.0 0.2]
+    set cut [::coirra::search::step {0 {{} {} {} 0.2}} {0.0} 4 4 1.0 0.1999]
     list $kept $cut
-} -result {0.2 {}}
+} -result {{4 0.2} {4 {{}}}}
+
+test step-from {suffix sums below from are not weighed} -body {
+    ::coirra::search::step {1 {0.1 0.3 5.0}} {0.0} 4 4 1.0 Inf 3
+} -result {4 5.0}
+
+test step-table-offset {a table that starts at 2 is read at its own sums (read from 0 it would give 1.0)} -body {
+    ::coirra::search::step {2 {0.3 0.2}} {0.0 0.0} 4 5 1.0 Inf
+} -result {4 {0.2 0.2}}
+
+test search-count-limit {a search whose suffix sums would pass 1048576 at a comparison fails before it starts} -body {
+    coirra search --bits 10 --steps 30
+} -result {1 {} {coirra: the search would weigh 2097131 suffix sums at comparison 9, more than the 1048576 it takes}}
 
 test budget-limit-just-past {at 71 mV the best margin is 0.003 LSB, at 71.5 mV the least worst excess is 0.5005 LSB} -body {
     set passing [coirra search --vos-late 71m]

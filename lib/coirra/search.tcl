@@ -8,6 +8,8 @@ namespace eval ::coirra::search {
     variable tie 1e-12
     # stands for the maximum over no step
     variable floor -1e300
+    # most suffix sums or totals weighed at one comparison
+    variable sums 1048576
 }
 
 proc ::coirra::search::prepare {conditions} {
@@ -20,6 +22,7 @@ proc ::coirra::search::prepare {conditions} {
     dict create steps $steps switch $switch bits $bits lsb $lsb \
         unit [expr {$vref * $lsb}] base [expr {$cs + $cp}] \
         late [expr {[::coirra::budget::magnitude $vos_late] * $lsb}] \
+        magnitude [::coirra::budget::magnitude $vos_late] \
         early $early vos_late $vos_late
 }
 
@@ -28,7 +31,8 @@ proc ::coirra::search::least_total {prepared} {
     dict with prepared {}
     set slope [expr {2.0 * $unit - 2.0 * $late}]
     if {$slope <= 0} {
-        return ""
+        # where Cs + Cp is below one unit the levels can still suffice, at the smallest totals only
+        return [expr {[provides $prepared [expr {$steps - 1}]] ? $steps - 1 : ""}]
     }
     set total [expr {max($steps - 1, int(ceil((2.0 ** $bits + 2.0 * $base * $late - 2.0 * $unit + 2.0) / $slope)) - 1)}]
     while {![provides $prepared $total]} {
@@ -42,20 +46,19 @@ proc ::coirra::search::least_total {prepared} {
 
 proc ::coirra::search::provides {prepared total} {
     dict with prepared {}
-    set dos [expr {($base + $total) * $late}]
+    set dos [expr {($base + $total) * $magnitude * $lsb}]
     expr {$unit * (2 * $total + 2) >= 2.0 ** $bits + 2.0 * $dos + 2.0}
 }
 
 # er of the early comparisons with R = low to high units still to come, out
-# of a total. Each corner of the offset box gives |c - a R|, so the corners
-# are written once into one expression for every R.
+# of a total. The corners of the offset box are written once into one
+# expression for every R, in the order of the budget's own sums.
 proc ::coirra::search::early_errors {prepared low high total} {
     set last [expr {[dict get $prepared base] + $total}]
     set terms {}
     foreach early [dict get $prepared early] {
         foreach late [dict get $prepared vos_late] {
-            set constant [expr {$last * $early - $last * $late}]
-            lappend terms [format {abs(%.17g - %.17g * $sum)} $constant $early]
+            lappend terms [format {abs((%.17g - $sum) * %.17g + %.17g)} $last $early [expr {-$last * $late}]]
         }
     }
     set corners "max([join $terms ,]) * [format %.17g [dict get $prepared lsb]]"
@@ -66,24 +69,26 @@ proc ::coirra::search::early_errors {prepared low high total} {
     return $errors
 }
 
-# One comparison of the backward search. next holds, for every suffix sum R'
-# of the later comparisons, the least worst excess over them ("" where none
-# is within the limit). For every R from low to high the weight R - R' is
-# chosen that gives the least worst excess here and later. errors holds er
-# for R = low to high. The excess here, er - unit x (2 R' - R + 1), falls
-# with R', so only the R' whose later worst excess is below that of every
-# larger R' can be best. They are kept on a stack and bisected.
-proc ::coirra::search::step {next errors low high unit limit} {
+# One comparison of the backward search. A table is a list of its lowest
+# suffix sum and of one entry for every sum from there on. next holds, for
+# every suffix sum R' of the later comparisons, the least worst excess over
+# them ("" where none is within the limit). For every R from low to high the
+# table holds the least worst excess here and later over every weight R - R'
+# with R' from from up. errors holds er for R = low to high. The excess here,
+# er - unit x (2 R' - R + 1), falls with R', so only the R' whose later worst
+# excess is below that of every larger R' can be best. They are kept on a
+# stack and bisected. Returns the table of R = low to high.
+proc ::coirra::search::step {next errors low high unit limit {from 0}} {
     variable tie
-    set values [lrepeat [expr {$high + 1}] {}]
-    set choices $values
+    lassign $next next_low next_values
+    set values [lrepeat [expr {$high - $low + 1}] {}]
     set stack_sums {}
     set stack_values {}
-    set pushed 0
-    set size [llength $next]
+    set pushed [expr {max($from, $next_low)}]
+    set size [expr {$next_low + [llength $next_values]}]
     for {set sum $low} {$sum <= $high} {incr sum} {
         while {$pushed < $sum && $pushed < $size} {
-            set value [lindex $next $pushed]
+            set value [lindex $next_values $pushed-$next_low]
             if {$value ne ""} {
                 while {[llength $stack_values] > 0 && [lindex $stack_values end] >= $value - $tie} {
                     set stack_values [lreplace $stack_values end end]
@@ -98,14 +103,15 @@ proc ::coirra::search::step {next errors low high unit limit} {
         if {$count == 0} {
             continue
         }
-        set offset [expr {[lindex $errors $sum-$low] + $unit * ($sum - 1)}]
+        # er - q as the budget forms it, so that a set exactly at the limit is judged alike
+        set error [lindex $errors $sum-$low]
 
         # first entry whose later excess is at least the excess here
         set first 0
         set last $count
         while {$first < $last} {
             set middle [expr {($first + $last) / 2}]
-            if {[lindex $stack_values $middle] >= $offset - 2.0 * $unit * [lindex $stack_sums $middle]} {
+            if {[lindex $stack_values $middle] >= $error - $unit * (2 * [lindex $stack_sums $middle] - $sum + 1)} {
                 set last $middle
             } else {
                 set first [expr {$middle + 1}]
@@ -117,18 +123,20 @@ proc ::coirra::search::step {next errors low high unit limit} {
                 continue
             }
             set later [lindex $stack_sums $index]
-            set value [expr {max($offset - 2.0 * $unit * $later, [lindex $stack_values $index])}]
-            if {$best eq "" || $value <= $best + $tie} {
+            set value [expr {max($error - $unit * (2 * $later - $sum + 1), [lindex $stack_values $index])}]
+            if {$best eq "" || $value < $best} {
                 set best $value
-                set choice $later
             }
         }
         if {$best <= $limit} {
-            lset values $sum $best
-            lset choices $sum $choice
+            lset values $sum-$low $best
         }
     }
-    list $values $choices
+    list $low $values
+}
+
+proc ::coirra::search::late_error {prepared sum} {
+    expr {$sum * [dict get $prepared magnitude] * [dict get $prepared lsb]}
 }
 
 # less than found by more than a tie, or found is ""
@@ -137,13 +145,35 @@ proc ::coirra::search::better {value found} {
     expr {$found eq "" || $value < $found - $tie}
 }
 
-proc ::coirra::search::largest {values} {
+# the entry of a table at a suffix sum, "" outside it
+proc ::coirra::search::entry {table sum} {
+    lassign $table low values
+    if {$sum < $low} {
+        return ""
+    }
+    lindex $values $sum-$low
+}
+
+# the largest suffix sum with a value, "" where none has
+proc ::coirra::search::largest {table} {
+    lassign $table low values
     for {set index [expr {[llength $values] - 1}]} {$index >= 0} {incr index -1} {
         if {[lindex $values $index] ne ""} {
-            return $index
+            return [expr {$low + $index}]
         }
     }
     return ""
+}
+
+# the most units by which R may pass 2 R' + 1 with the excess within limit;
+# the budget forms unit x count, which can stay within limit where limit / unit
+# falls just below count
+proc ::coirra::search::units {unit limit} {
+    set count [expr {int(floor($limit / $unit))}]
+    while {$unit * ($count + 1) <= $limit} {
+        incr count
+    }
+    return $count
 }
 
 # the largest R at which a comparison can keep its excess within limit, given the largest R' after it
@@ -151,8 +181,16 @@ proc ::coirra::search::reach {later unit limit {cap ""}} {
     if {$limit == Inf} {
         return $cap
     }
-    set high [expr {2 * $later + 1 + int(floor($limit / $unit))}]
+    set high [expr {2 * $later + 1 + [units $unit $limit]}]
     expr {$cap eq "" ? $high : min($high, $cap)}
+}
+
+# the least R' after a comparison at R that can keep its excess within limit
+proc ::coirra::search::floor_after {sum unit limit} {
+    if {$limit == Inf} {
+        return 0
+    }
+    expr {max(0, ($sum - 1 - [units $unit $limit] + 1) / 2)}
 }
 
 # The weight set of least worst excess er(k) - q(k) among the sets whose
@@ -162,6 +200,7 @@ proc ::coirra::search::reach {later unit limit {cap ""}} {
 # no set is within the limit. cap, where given, bounds the total.
 proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     variable floor
+    variable sums
     set prepared [prepare $conditions]
     dict with prepared {}
     set least [least_total $prepared]
@@ -170,18 +209,21 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     }
 
     # late comparisons, whose er does not depend on the total
-    set next [list $floor]
-    set choices [dict create]
+    set next [list 0 [list $floor]]
+    set tables [dict create]
     set bottom [expr {max($switch, 2)}]
     for {set k [expr {$steps - 1}]} {$k >= $bottom} {incr k -1} {
         set low [expr {$steps - $k}]
         set high [reach [largest $next] $unit $limit [expr {$cap eq "" ? "" : $cap - ($k - 1)}]]
+        if {$high - $low >= $sums} {
+            error "the search would weigh [expr {$high - $low + 1}] suffix sums at comparison $k, more than the $sums it takes"
+        }
         set errors {}
         for {set sum $low} {$sum <= $high} {incr sum} {
-            lappend errors [expr {$sum * $late}]
+            lappend errors [late_error $prepared $sum]
         }
-        lassign [step $next $errors $low $high $unit $limit] next chosen
-        dict set choices $k $chosen
+        set next [step $next $errors $low $high $unit $limit]
+        dict set tables $k $next
         if {[largest $next] eq ""} {
             return ""
         }
@@ -196,47 +238,61 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     if {$top < $least} {
         return ""
     }
+    if {$top - $least >= $sums} {
+        error "the search would weigh [expr {$top - $least + 1}] totals, more than the $sums it takes"
+    }
 
     if {$switch <= 2} {
         # the first comparison for every total at once
         set errors {}
         for {set total $least} {$total <= $top} {incr total} {
             if {$switch == 1} {
-                lappend errors [expr {$total * $late}]
+                lappend errors [late_error $prepared $total]
             } else {
                 lappend errors {*}[early_errors $prepared $total $total $total]
             }
         }
-        lassign [step $late_values $errors $least $top $unit $limit] values chosen
-        dict set choices 1 $chosen
+        set values [step $late_values $errors $least $top $unit $limit]
+        dict set tables 1 $values
         set found ""
         for {set total $least} {$total <= $top} {incr total} {
-            set value [lindex $values $total]
-            if {$value ne "" && [better $value $found]} {
+            set value [entry $values $total]
+            if {$value ne "" && [better $value $found] && [provides $prepared $total]} {
                 set found $value
                 set best_total $total
-                set best_choices $choices
+                set best_tables $tables
             }
         }
     } else {
-        # early comparisons depend on the total, so each total is searched on its own
+        # Early comparisons depend on the total, so each total is searched on
+        # its own, over the suffix sums that the comparisons before can use.
         set found ""
         for {set total $least} {$total <= $top} {incr total} {
+            if {![provides $prepared $total]} {
+                continue
+            }
             set bound [expr {$found eq "" ? $limit : min($limit, $found)}]
+            set lowest [dict create 1 $total]
+            for {set k 2} {$k <= $switch} {incr k} {
+                dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
+            }
             set next $late_values
-            set trial $choices
+            set trial $tables
             set reached 1
             for {set k [expr {$switch - 1}]} {$k >= 1} {incr k -1} {
+                set low [dict get $lowest $k]
                 if {$k == 1} {
-                    set low $total
                     set high $total
                 } else {
-                    set low [expr {$steps - $k}]
                     set high [reach [largest $next] $unit $bound [expr {$total - ($k - 1)}]]
                 }
+                if {$high < $low} {
+                    set reached 0
+                    break
+                }
                 set errors [early_errors $prepared $low $high $total]
-                lassign [step $next $errors $low $high $unit $bound] next chosen
-                dict set trial $k $chosen
+                set next [step $next $errors $low $high $unit $bound [dict get $lowest [expr {$k + 1}]]]
+                dict set trial $k $next
                 if {[largest $next] eq ""} {
                     set reached 0
                     break
@@ -245,11 +301,11 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
             if {!$reached} {
                 continue
             }
-            set value [lindex $next $total]
+            set value [entry $next $total]
             if {[better $value $found]} {
                 set found $value
                 set best_total $total
-                set best_choices $trial
+                set best_tables $trial
             }
         }
     }
@@ -257,15 +313,36 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
         return ""
     }
 
-    # weights from the first comparison on
+    # Weights from the first comparison on, at each the smallest whose excess
+    # and least worst excess later stay within the one found. The best weight
+    # of each comparison on its own can be larger where an earlier comparison
+    # sets the worst excess.
+    variable tie
     set weights {}
+    set worst $floor
     set sum $best_total
     for {set k 1} {$k < $steps} {incr k} {
-        set later [lindex [dict get $best_choices $k] $sum]
+        if {$k < $switch} {
+            set error [lindex [early_errors $prepared $sum $sum $best_total] 0]
+        } else {
+            set error [late_error $prepared $sum]
+        }
+        set after [list 0 [list $floor]]
+        if {$k < $steps - 1} {
+            set after [dict get $best_tables [expr {$k + 1}]]
+        }
+        for {set later [expr {$sum - 1}]} {$later >= 0} {incr later -1} {
+            set value [entry $after $later]
+            set excess [expr {$error - $unit * (2 * $later - $sum + 1)}]
+            if {$value ne "" && max($excess, $value) <= min($found + $tie, $limit)} {
+                break
+            }
+        }
         lappend weights [expr {$sum - $later}]
+        set worst [expr {max($worst, $excess)}]
         set sum $later
     }
-    dict create weights $weights excess $found total $best_total
+    dict create weights $weights excess $worst total $best_total
 }
 
 # the smallest total that some set beyond it could need, where every step keeps its excess within limit

@@ -147,7 +147,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 
 The search takes the options of `coirra budget` except --weights and --mode, and works in design mode. It finds the integer weights with the largest margin (the least worst excess er(k) - q(k)) among the sets whose levels suffice and whose every excess is at most 0.5 LSB. It prints a line `weights` with the weights, comma-separated, followed by the table and summary lines of `coirra budget` for that set.
 
-The search is exact. With R(k) = Cu(k) + ... + Cu(M-1), the weight still to come at comparison k, the tolerance is q(k) = 2 R(k+1) - R(k) + 1 units, and er(k) depends only on R(k) and on the total R(1). Going from the last comparison backwards, the search keeps for every suffix sum the least worst excess of the comparisons after it, so every feasible suffix sum is weighed for every candidate total. The excess of comparison k falls as R(k+1) grows, which lets each comparison pick its best R(k+1) by bisection among the suffix sums whose later worst excess is lower than that of every larger one. A late er(k) does not depend on the total, so the late comparisons are searched once for all totals. An early er(k) does, so for a switch at comparison 3 or later the early comparisons are searched again for every candidate total. The candidates run from the least total that provides the levels to the largest at which every excess can still be within 0.5 LSB (each comparison can at most take R(k) to 2 R(k+1) + 1 + 0.5 LSB / unit). Of sets with equal margin the search takes the least total, and then at each comparison from the first the smallest weight.
+The search is exact. With R(k) = Cu(k) + ... + Cu(M-1), the weight still to come at comparison k, the tolerance is q(k) = 2 R(k+1) - R(k) + 1 units, and er(k) depends only on R(k) and on the total R(1). Going from the last comparison backwards, the search keeps for every suffix sum the least worst excess of the comparisons after it, so every feasible suffix sum is weighed for every candidate total. The excess of comparison k falls as R(k+1) grows, which lets each comparison pick its best R(k+1) by bisection among the suffix sums whose later worst excess is lower than that of every larger one. A late er(k) does not depend on the total, so the late comparisons are searched once for all totals. An early er(k) does, so for a switch at comparison 3 or later the early comparisons are searched again for every candidate total, over the suffix sums that the comparisons before them can still use (a comparison at R(k) needs R(k+1) of at least (R(k) - 1 - 0.5 LSB / unit) / 2). The candidates run from the least total that provides the levels to the largest at which every excess can still be within 0.5 LSB (each comparison can at most take R(k) to 2 R(k+1) + 1 + 0.5 LSB / unit). The search weighs at most 1,048,576 suffix sums or totals at one comparison and refuses a larger search with one line on stderr, as for 30 comparisons at 10 bits. Of sets with equal margin the search takes the least total, and then at each comparison from the first the smallest weight.
 
 Where no set meets the budget, the command prints one line on stderr and exits 1. The line gives the least worst excess of any set whose levels suffice, over the same candidate totals (or at the least total that provides the levels, where that lies above them), and the weights that reach it. A larger total cannot meet the budget, but its worst excess is not searched.
 
