@@ -200,6 +200,7 @@ proc ::coirra::search::floor_after {sum unit limit} {
 # no set is within the limit. cap, where given, bounds the total.
 proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     variable floor
+    variable tie
     variable sums
     set prepared [prepare $conditions]
     dict with prepared {}
@@ -317,7 +318,6 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     # and least worst excess later stay within the one found. The best weight
     # of each comparison on its own can be larger where an earlier comparison
     # sets the worst excess.
-    variable tie
     set weights {}
     set worst $floor
     set sum $best_total
@@ -337,6 +337,9 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
             if {$value ne "" && max($excess, $value) <= min($found + $tie, $limit)} {
                 break
             }
+        }
+        if {$later < 0} {
+            error "no weight at comparison $k keeps the worst excess found, [format %.6f $found] LSB"
         }
         lappend weights [expr {$sum - $later}]
         set worst [expr {max($worst, $excess)}]
