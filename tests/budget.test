@@ -330,6 +330,17 @@ test command-table {coirra budget prints the header, ten rows and the five figur
 } -result [list 0 {} 16 "k\tcu\tcsum\tqos\ter\ttolerance\texcess" "1\t237\t512\t28.1600\t28.2150\t40\t-11.7850" \
     [list "dos\t56.3750" "levels\t1028" "levels_needed\t1138.7500" "transition_noise\t0.0000" "margin\t0.3350"]]
 
+test levels-hand {572 units at +-55 mV: Dos = 1084 x 0.055 = 59.62 LSB, levels 2 x 572 + 2 = 1146, needed 1024 + 2 x 59.62 + 2 = 1145.24} -body {
+    set levels [::coirra::budget::levels [conditions vos_late {-0.055 0.055}] 572]
+    list [rounded [dict get $levels dos]] [rounded [dict get $levels levels]] [rounded [dict get $levels levels_needed]]
+} -result {59.6200 1146.0000 1145.2400}
+
+test levels-same-as-evaluate {the levels of a set are those of its total, Cp of 30 units} -body {
+    set conditions [conditions vos_late {-0.055 0.055} cp 30]
+    set result [::coirra::budget::evaluate $conditions {270 144 76 40 21 11 6 3 2 1}]
+    expr {[::coirra::budget::levels $conditions 574] eq [dict filter $result key dos levels levels_needed]}
+} -result 1
+
 test command-table-mode {--mode table reproduces Table 6 at k = 6 (0.4 LSB printed)} -body {
     lassign [coirra budget --weights [join $table6 ,] --switch 6 --vos-early 8m:8m --vos-late -7m:-7m \
         --noise-early 333.3333u --noise-late 66.66667u --mode table] code output message

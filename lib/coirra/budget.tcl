@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide coirra::budget 0.1
 
 namespace eval ::coirra::budget {
-    namespace export number options evaluate fields report defaults accepted magnitude lsb figure
+    namespace export number options evaluate fields report defaults accepted magnitude lsb levels figure
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     # option ranges, low high unit. Every figure stays below about 1e26 inside them.
@@ -266,13 +266,20 @@ proc ::coirra::budget::evaluate {conditions weights} {
         }
     }
 
-    set dos [expr {$last * [magnitude $vos_late] * $lsb}]
-    dict create rows $rows dos $dos \
-        levels [expr {$unit * (2 * $total + 2)}] \
-        levels_needed [expr {2.0 ** $bits + 2.0 * $dos + 2.0}] \
+    dict create rows $rows {*}[levels $conditions $total] \
         transition_noise [expr {$last * $noise_late * $lsb}] \
         margin [expr {0.5 - [dict get $worst excess]}] \
         worst_k [dict get $worst k]
+}
+
+# Dos, the levels and the levels needed of a weight set of a total, which
+# depend on nothing else of the set
+proc ::coirra::budget::levels {conditions total} {
+    dict with conditions {}
+    set lsb [lsb $conditions]
+    set dos [expr {($cs + $cp + $total) * [magnitude $vos_late] * $lsb}]
+    dict create dos $dos levels [expr {$vref * $lsb * (2 * $total + 2)}] \
+        levels_needed [expr {2.0 ** $bits + 2.0 * $dos + 2.0}]
 }
 
 proc ::coirra::budget::figure {value} {

@@ -23,7 +23,7 @@ proc ::coirra::search::prepare {conditions} {
         unit [expr {$vref * $lsb}] base [expr {$cs + $cp}] \
         late [expr {[::coirra::budget::magnitude $vos_late] * $lsb}] \
         magnitude [::coirra::budget::magnitude $vos_late] \
-        early $early vos_late $vos_late
+        early $early vos_late $vos_late conditions $conditions
 }
 
 # least total of weights whose levels cover 2^N + 2 Dos + 2
@@ -45,9 +45,8 @@ proc ::coirra::search::least_total {prepared} {
 }
 
 proc ::coirra::search::provides {prepared total} {
-    dict with prepared {}
-    set dos [expr {($base + $total) * $magnitude * $lsb}]
-    expr {$unit * (2 * $total + 2) >= 2.0 ** $bits + 2.0 * $dos + 2.0}
+    set levels [::coirra::budget::levels [dict get $prepared conditions] $total]
+    expr {[dict get $levels levels] >= [dict get $levels levels_needed]}
 }
 
 # er of the early comparisons with R = low to high units still to come, out
