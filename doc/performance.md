@@ -11,9 +11,9 @@ Written by `make bench-search` (tclsh tools/bench_search.tcl) on 2026-12-23, on 
 
 | case | command | least (s) | median (s) | most (s) | result |
 |---|---|---|---|---|---|
-| N = 10, M = 11, one comparator at 55 mV | `tclsh bin/coirra search --vos-late 55m` | 0.058 | 0.059 | 0.060 | margin 0.3350 LSB |
-| N = 12, M = 14, Cs = 2048 units, one comparator at 55 mV | `tclsh bin/coirra search --bits 12 --steps 14 --cs 2048 --vos-late 55m` | 0.142 | 0.157 | 0.168 | margin 0.4450 LSB |
-| N = 10, M = 11, both comparators in +-55 mV, switch at 2 | `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch 2` | 0.041 | 0.043 | 0.066 | margin 0.1150 LSB |
-| map, both comparators in +-55 mV | `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all` | 0.479 | 0.508 | 0.515 | a set at s = 1, 2 |
-| map, conditions of section 5 of the reference paper | `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all` | 1.585 | 1.626 | 1.668 | a set at s = 1, 2, 3, 4, 5, 6 |
+| N = 10, M = 11, one comparator at 55 mV | `tclsh bin/coirra search --vos-late 55m` | 0.031 | 0.032 | 0.049 | margin 0.3350 LSB |
+| N = 12, M = 14, Cs = 2048 units, one comparator at 55 mV | `tclsh bin/coirra search --bits 12 --steps 14 --cs 2048 --vos-late 55m` | 0.075 | 0.075 | 0.078 | margin 0.4450 LSB |
+| N = 10, M = 11, both comparators in +-55 mV, switch at 2 | `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch 2` | 0.036 | 0.036 | 0.036 | margin 0.1150 LSB |
+| map, both comparators in +-55 mV | `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all` | 0.473 | 0.478 | 0.540 | a set at s = 1, 2 |
+| map, conditions of section 5 of the reference paper | `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all` | 1.535 | 1.549 | 1.596 | a set at s = 1, 2, 3, 4, 5, 6 |
 <!-- end bench -->
