@@ -1,0 +1,428 @@
+package require Tcl 8.6
+package require coirra::budget
+package provide coirra::convert 0.1
+
+namespace eval ::coirra::convert {
+    namespace export machine analog perturb convert code offset linearity energy random gauss
+    # halvings of the full scale before an edge is placed, about 1e-6 LSB at 10 bits
+    variable halvings 30
+    # halvings for the mid-scale crossing of the offset estimate
+    variable offset_halvings 48
+}
+
+# seeded generator (splitmix64), so that a seed gives the same draws on every machine
+proc ::coirra::convert::random {seed} {
+    if {![string is entier -strict $seed] || $seed < 0 || $seed >= 2 ** 63} {
+        error "seed '$seed' is not an integer from 0 to 2^63 - 1"
+    }
+    dict create state $seed spare ""
+}
+
+proc ::coirra::convert::uniform {generatorName} {
+    upvar 1 $generatorName generator
+    set mask 0xFFFFFFFFFFFFFFFF
+    set state [expr {([dict get $generator state] + 0x9E3779B97F4A7C15) & $mask}]
+    dict set generator state $state
+    set z $state
+    set z [expr {(($z ^ ($z >> 30)) * 0xBF58476D1CE4E5B9) & $mask}]
+    set z [expr {(($z ^ ($z >> 27)) * 0x94D049BB133111EB) & $mask}]
+    set z [expr {$z ^ ($z >> 31)}]
+    # 53 bits, never 0
+    expr {(($z >> 11) + 0.5) / 9007199254740992.0}
+}
+
+# unit normal draw, Box-Muller, the second value kept for the next call
+proc ::coirra::convert::gauss {generatorName} {
+    upvar 1 $generatorName generator
+    set spare [dict get $generator spare]
+    if {$spare ne ""} {
+        dict set generator spare ""
+        return $spare
+    }
+    set radius [expr {sqrt(-2.0 * log([uniform generator]))}]
+    set angle [expr {2.0 * acos(-1.0) * [uniform generator]}]
+    dict set generator spare [expr {$radius * sin($angle)}]
+    expr {$radius * cos($angle)}
+}
+
+# Nominal analog capacitors of a weight set in units: Cs and Cp of each side,
+# and for each weight the capacitor precharged to vref and the one to vss.
+proc ::coirra::convert::nominal {conditions weights} {
+    set cs [dict get $conditions cs]
+    set cp [dict get $conditions cp]
+    dict create cs [list $cs $cs] cp [list $cp $cp] ref $weights vss $weights
+}
+
+# Each unit of a capacitor varies by sigma (relative), independently, so a
+# capacitor of n units varies by sigma x sqrt(n) units. Cp is left as it is.
+proc ::coirra::convert::perturb {capacitors sigma seed} {
+    set generator [random $seed]
+    set drawn {}
+    foreach name {cs ref vss} {
+        set values {}
+        foreach value [dict get $capacitors $name] {
+            lappend values [expr {$value + $sigma * sqrt($value) * [gauss generator]}]
+        }
+        dict set drawn $name $values
+    }
+    dict set drawn cp [dict get $capacitors cp]
+    return $drawn
+}
+
+# Capacitors from a file, in units: "cs P N", "cp P N" and "weight K REF VSS"
+# for every weight, blank lines and # comments aside.
+proc ::coirra::convert::analog {path steps} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "--analog $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set where "--analog $path:$number"
+        switch -- [lindex $fields 0] {
+            cs - cp {
+                if {[llength $fields] != 3} {
+                    error "$where: '$line' is not '[lindex $fields 0] P N'"
+                }
+                set key [lindex $fields 0]
+            }
+            weight {
+                if {[llength $fields] != 4} {
+                    error "$where: '$line' is not 'weight K REF VSS'"
+                }
+                set k [lindex $fields 1]
+                if {![regexp {^[1-9][0-9]*$} $k] || $k >= $steps} {
+                    error "$where: weight number '$k' is not one of 1 to [expr {$steps - 1}]"
+                }
+                set key "weight $k"
+            }
+            default {
+                error "$where: cannot read '$line'"
+            }
+        }
+        if {[dict exists $found $key]} {
+            error "$where: $key is given twice"
+        }
+        set values {}
+        foreach field [lrange $fields end-1 end] {
+            if {[catch {::coirra::budget::number $field} value] || $value <= 0 || $value > 1e9} {
+                error "$where: '$field' is not a capacitance above 0 and up to 1e9 units"
+            }
+            lappend values $value
+        }
+        dict set found $key $values
+    }
+    foreach key {cs cp} {
+        if {![dict exists $found $key]} {
+            error "--analog $path has no '$key' line"
+        }
+    }
+    set ref {}
+    set vss {}
+    for {set k 1} {$k < $steps} {incr k} {
+        if {![dict exists $found "weight $k"]} {
+            error "--analog $path has no line for weight $k"
+        }
+        lassign [dict get $found "weight $k"] high low
+        lappend ref $high
+        lappend vss $low
+    }
+    dict create cs [dict get $found cs] cp [dict get $found cp] ref $ref vss $vss
+}
+
+# Everything one conversion needs. The input common mode and vdd set where the
+# nodes start, which matters only where the two sides differ.
+proc ::coirra::convert::machine {conditions weights {capacitors ""} {vdd 1.2} {vcm 0.6}} {
+    ::coirra::budget::check $conditions $weights
+    if {$capacitors eq ""} {
+        set capacitors [nominal $conditions $weights]
+    }
+    set steps [dict get $conditions steps]
+    set bits [dict get $conditions bits]
+    set digital {}
+    foreach weight $weights {
+        lappend digital [expr {2 * $weight}]
+    }
+    lappend digital 1
+    set total [tcl::mathop::+ {*}$weights]
+    lassign [dict get $capacitors cs] csp csn
+    lassign [dict get $capacitors cp] cpp cpn
+    set kernel [list $csp $csn $cpp $cpn $vdd $vcm [dict get $conditions vref] \
+        [expr {2 ** ($bits - 1) - 1 - $total}] \
+        [concat [dict get $capacitors ref] 0.0] [concat [dict get $capacitors vss] 0.0] $digital]
+    dict create conditions $conditions weights $weights capacitors $capacitors \
+        steps $steps bits $bits switch [dict get $conditions switch] vdd $vdd vcm $vcm \
+        lsb_volts [expr {[dict get $conditions fs] / 2.0 ** $bits}] kernel $kernel
+}
+
+# comparator offset and noise sigma of every comparison
+proc ::coirra::convert::comparators {machine early late {noise_early 0.0} {noise_late 0.0}} {
+    set offsets {}
+    set sigmas {}
+    for {set k 1} {$k <= [dict get $machine steps]} {incr k} {
+        if {$k < [dict get $machine switch]} {
+            lappend offsets $early
+            lappend sigmas $noise_early
+        } else {
+            lappend offsets $late
+            lappend sigmas $noise_late
+        }
+    }
+    list $offsets $sigmas
+}
+
+# One conversion of a differential input vin. Each side's node charge is
+# counted as Q = C x V against vss, starting from Cs (vdd - vin of the side).
+# A decision of 1 (vn - vp above the offset) puts the vref capacitor on the
+# p side and the vss capacitor on the n side. Returns the decisions and the
+# corrected code before offset subtraction and clipping. With traceName the
+# node voltages of each comparison are kept there.
+proc ::coirra::convert::convert {machine vin offsets {sigmas ""} {generatorName ""} {traceName ""}} {
+    lassign [dict get $machine kernel] csp csn cpp cpn vdd vcm vref shift ref vss digital
+    if {$generatorName ne ""} {
+        upvar 1 $generatorName generator
+    }
+    if {$traceName ne ""} {
+        upvar 1 $traceName trace
+        set trace {}
+    }
+    set charge_p [expr {$csp * ($vdd - $vcm - 0.5 * $vin)}]
+    set charge_n [expr {$csn * ($vdd - $vcm + 0.5 * $vin)}]
+    set total_p [expr {$csp + $cpp}]
+    set total_n [expr {$csn + $cpn}]
+    set decisions {}
+    set code $shift
+    foreach offset $offsets high $ref low $vss weight $digital sigma $sigmas {
+        set difference [expr {$charge_n / $total_n - $charge_p / $total_p}]
+        set seen $difference
+        if {$sigma ne "" && $sigma > 0} {
+            set seen [expr {$difference + $sigma * [gauss generator]}]
+        }
+        if {$traceName ne ""} {
+            lappend trace [dict create vp [expr {$charge_p / $total_p}] vn [expr {$charge_n / $total_n}] \
+                difference $difference seen $seen offset $offset]
+        }
+        if {$seen > $offset} {
+            lappend decisions 1
+            incr code $weight
+            set charge_p [expr {$charge_p + $high * $vref}]
+            set total_p [expr {$total_p + $high}]
+            set total_n [expr {$total_n + $low}]
+        } else {
+            lappend decisions 0
+            set charge_n [expr {$charge_n + $high * $vref}]
+            set total_n [expr {$total_n + $high}]
+            set total_p [expr {$total_p + $low}]
+        }
+    }
+    if {$traceName ne ""} {
+        lappend trace [dict create vp [expr {$charge_p / $total_p}] vn [expr {$charge_n / $total_n}]]
+    }
+    list $decisions $code
+}
+
+# corrected code of an input, noise off, before offset subtraction and clipping
+proc ::coirra::convert::code {machine vin offsets} {
+    lindex [convert $machine $vin $offsets] 1
+}
+
+proc ::coirra::convert::clip {machine code} {
+    expr {min(max($code, 0), 2 ** [dict get $machine bits] - 1)}
+}
+
+# The converter offset in LSB: the input at which the code, before offset
+# subtraction, first reaches mid-scale, found by bisection with noise off.
+proc ::coirra::convert::offset {machine offsets} {
+    variable offset_halvings
+    set middle [expr {2 ** ([dict get $machine bits] - 1)}]
+    set high [expr {0.5 * [dict get $machine conditions fs]}]
+    set low [expr {-$high}]
+    if {[code $machine $low $offsets] >= $middle || [code $machine $high $offsets] < $middle} {
+        error "the code does not cross mid-scale between [format %g $low] V and [format %g $high] V, so the converter offset cannot be estimated"
+    }
+    for {set halving 0} {$halving < $offset_halvings} {incr halving} {
+        set between [expr {0.5 * ($low + $high)}]
+        if {[code $machine $between $offsets] >= $middle} {
+            set high $between
+        } else {
+            set low $between
+        }
+    }
+    expr {0.5 * ($low + $high) / [dict get $machine lsb_volts]}
+}
+
+# output code after subtraction of the rounded offset estimate and clipping
+proc ::coirra::convert::output {machine code correction} {
+    clip $machine [expr {$code + $correction}]
+}
+
+# The first input of every code edge in -fs/2 to +fs/2, by bisection of every
+# interval whose ends give different codes, noise off. edges holds, for each
+# code from 1 to 2^N - 1, the input in LSB at which the output first reaches
+# it, below for edges under -fs/2 and above for those over +fs/2.
+proc ::coirra::convert::edges {machine offsets correction} {
+    variable halvings
+    set bits [dict get $machine bits]
+    set top [expr {2 ** $bits - 1}]
+    set half [expr {0.5 * [dict get $machine conditions fs]}]
+    set lsb [dict get $machine lsb_volts]
+    set finest [expr {2.0 * $half / 2.0 ** $halvings}]
+
+    set first [output $machine [code $machine [expr {-$half}] $offsets] $correction]
+    set last [output $machine [code $machine $half $offsets] $correction]
+    set edges [dict create]
+    for {set c 1} {$c <= $first} {incr c} {
+        dict set edges $c below
+    }
+    set reached $first
+    set stack [list [list [expr {-$half}] $first $half $last]]
+    while {[llength $stack] > 0} {
+        lassign [lindex $stack end] low low_code high high_code
+        set stack [lreplace $stack end end]
+        if {$high_code == $low_code || $high_code <= $reached} {
+            continue
+        }
+        if {$high - $low <= $finest} {
+            set place [expr {0.5 * ($low + $high) / $lsb}]
+            for {set c [expr {$reached + 1}]} {$c <= $high_code} {incr c} {
+                dict set edges $c $place
+            }
+            set reached $high_code
+            continue
+        }
+        set between [expr {0.5 * ($low + $high)}]
+        set between_code [output $machine [code $machine $between $offsets] $correction]
+        # the upper half waits below the lower one, so edges come in order of input
+        lappend stack [list $between $between_code $high $high_code] [list $low $low_code $between $between_code]
+    }
+    for {set c [expr {$reached + 1}]} {$c <= $top} {incr c} {
+        dict set edges $c above
+    }
+    return $edges
+}
+
+# DNL, INL and the figures beside them for one pair of comparator offsets.
+proc ::coirra::convert::linearity {machine early late} {
+    lassign [comparators $machine $early $late] offsets
+    set estimate [offset $machine $offsets]
+    set correction [expr {round($estimate)}]
+    set edges [edges $machine $offsets $correction]
+    set top [expr {2 ** [dict get $machine bits] - 1}]
+    set half [expr {0.5 * [dict get $machine conditions fs] / [dict get $machine lsb_volts]}]
+
+    # codes with both edges inside +-fs/2
+    set widths {}
+    set codes {}
+    for {set c 1} {$c < $top} {incr c} {
+        set lower [dict get $edges $c]
+        set upper [dict get $edges [expr {$c + 1}]]
+        if {[string is double -strict $lower] && [string is double -strict $upper]} {
+            lappend codes $c
+            lappend widths [expr {$upper - $lower}]
+        }
+    }
+    if {[llength $codes] < 2} {
+        error "fewer than two codes have both edges inside +-fs/2"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}]
+    set dnl {}
+    set inl {}
+    set sum 0.0
+    set missing 0
+    foreach width $widths {
+        set value [expr {$width / $mean - 1.0}]
+        if {$width == 0} {
+            set value -1.0
+            incr missing
+        }
+        lappend dnl $value
+        set sum [expr {$sum + $value}]
+        lappend inl $sum
+    }
+
+    # the edges nearest -fs/2 and +fs/2, among those inside
+    set inside {}
+    dict for {c place} $edges {
+        if {[string is double -strict $place]} {
+            lappend inside $c $place
+        }
+    }
+    set ends [expr {([dict get $edges 1] ne "below") + ([dict get $edges $top] ne "above")}]
+    set nearest_low [lindex $inside 0]
+    set nearest_high [lindex $inside end-1]
+
+    dict create estimate $estimate correction $correction edges $edges codes $codes \
+        dnl $dnl inl $inl \
+        dnl_max [tcl::mathfunc::max {*}$dnl] dnl_min [tcl::mathfunc::min {*}$dnl] \
+        inl_max [tcl::mathfunc::max {*}$inl] inl_min [tcl::mathfunc::min {*}$inl] \
+        missing $missing ends $ends \
+        gain_error [expr {2.0 ** [dict get $machine bits] / $mean - 2.0 ** [dict get $machine bits]}] \
+        spanned [expr {$nearest_high - $nearest_low}] half $half
+}
+
+# Offsets of a comparator as typed: V for that one offset, LO:HI for both ends.
+proc ::coirra::convert::offsets {text name} {
+    set parts [split $text :]
+    if {[llength $parts] > 2} {
+        error "$name '$text' is neither an offset nor a range LO:HI"
+    }
+    set values {}
+    foreach part $parts {
+        lappend values [::coirra::budget::number $part $name]
+    }
+    if {[llength $values] == 2} {
+        lassign $values low high
+        if {$low > $high} {
+            error "$name '$text' has its low end above its high end"
+        }
+        if {$low == $high} {
+            set values [list $low]
+        }
+    }
+    return $values
+}
+
+# The worst of each figure over the results of several offset cases, as name
+# and printed value: the largest DNL and INL, the smallest, the most missing
+# codes, the fewest end codes reached, the gain error of largest magnitude and
+# the fewest codes spanned.
+proc ::coirra::convert::worst {results} {
+    if {[llength $results] == 0} {
+        error "no linearity results to take the worst of"
+    }
+    set picks {
+        dnl_max_lsb dnl_max max
+        dnl_min_lsb dnl_min min
+        inl_max_lsb inl_max max
+        inl_min_lsb inl_min min
+        missing_codes missing max
+        end_codes_reached ends min
+        gain_error_lsb gain_error magnitude
+        codes_spanned spanned min
+    }
+    set figures {}
+    foreach {figure name pick} $picks {
+        set chosen ""
+        foreach result $results {
+            set value [dict get $result $name]
+            if {$chosen eq "" || ($pick eq "max" && $value > $chosen) || ($pick eq "min" && $value < $chosen)
+                    || ($pick eq "magnitude" && abs($value) > abs($chosen))} {
+                set chosen $value
+            }
+        }
+        if {$name in {missing ends spanned}} {
+            lappend figures $figure $chosen
+        } else {
+            lappend figures $figure [format %.4f $chosen]
+        }
+    }
+    return $figures
+}
