@@ -2,11 +2,12 @@ package require Tcl 8.6
 
 set directory [file dirname [file normalize [info script]]]
 set misses_path ""
-set usage "usage: tclsh tests/all.tcl ?-directory FOLDER? ?-misses FILE?"
+set only {}
+set usage "usage: tclsh tests/all.tcl ?-directory FOLDER? ?-misses FILE? ?-file NAME ...?"
 set arguments $argv
 while {[llength $arguments] > 0} {
     set arguments [lassign $arguments option]
-    if {$option ni {-directory -misses} || [llength $arguments] == 0} {
+    if {$option ni {-directory -misses -file} || [llength $arguments] == 0} {
         puts $usage
         puts "0 passed, 1 failed"
         exit 1
@@ -14,6 +15,8 @@ while {[llength $arguments] > 0} {
     set arguments [lassign $arguments value]
     if {$option eq "-directory"} {
         set directory [file normalize $value]
+    } elseif {$option eq "-file"} {
+        lappend only $value
     } else {
         set misses_path $value
     }
@@ -58,6 +61,20 @@ if {[llength $files] == 0} {
     puts "no test files in $directory"
     puts "0 passed, 1 failed"
     exit 1
+}
+# -file runs the files named, each of which must exist
+if {[llength $only] > 0} {
+    set chosen {}
+    foreach name $only {
+        set path [file join $directory $name]
+        if {$path ni $files} {
+            puts "no test file $name in $directory"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        lappend chosen $path
+    }
+    set files $chosen
 }
 
 # Every file runs in a process of its own and reports each test that starts,
@@ -168,8 +185,9 @@ foreach file $files {
     }
 }
 
+# with -file, a miss of a file that did not run is not looked for
 foreach name [dict keys $misses] {
-    if {$name ni $defined} {
+    if {[llength $only] == 0 && $name ni $defined} {
         puts "$name is listed in $misses_path but no test file defines it, counted as one failure"
         incr failed
     }

@@ -127,7 +127,26 @@ test runner-empty {a folder without test files is a failure} -body {
 test runner-unknown-option {an unknown option is refused} -body {
     lassign [run_all passing -match sample-one] code last lines
     list $code $last [lindex $lines 0]
-} -result {1 {0 passed, 1 failed} {usage: tclsh tests/all.tcl ?-directory FOLDER? ?-misses FILE?}}
+} -result {1 {0 passed, 1 failed} {usage: tclsh tests/all.tcl ?-directory FOLDER? ?-misses FILE? ?-file NAME ...?}}
+
+test runner-file {-file runs only the file named, and a miss of another file is not looked for} -body {
+    lassign [run_all two_files -file good.test] code last lines
+    list $code $last [has_line $lines "*bad-listed*"]
+} -result {0 {1 passed, 0 failed} 0}
+
+test runner-file-failing {-file on a failing file fails} -body {
+    lassign [run_all two_files -file bad.test] code last lines
+    list $code $last [has_line $lines "listed miss bad-listed failed: *"]
+} -result {1 {0 passed, 1 failed} 1}
+
+test runner-file-both {-file twice runs both files} -body {
+    lrange [run_all two_files -file good.test -file bad.test] 0 1
+} -result {1 {1 passed, 1 failed}}
+
+test runner-file-missing {-file of a file that does not exist fails} -body {
+    lassign [run_all two_files -file none.test] code last lines
+    list $code $last [has_line $lines "no test file none.test in *two_files"]
+} -result {1 {0 passed, 1 failed} 1}
 
 test runner-last-line {the last line of the suite is the totals line alone} -body {
     set pattern {^[0-9]+ passed, [0-9]+ failed$}

@@ -111,10 +111,13 @@ proc ::coirra::convert::analog {path steps} {
         if {[dict exists $found $key]} {
             error "$where: $key is given twice"
         }
+        # a node may have no fixed capacitance, every other capacitor must be there
+        set least [expr {$key eq "cp" ? "0" : "above 0"}]
         set values {}
         foreach field [lrange $fields end-1 end] {
-            if {[catch {::coirra::budget::number $field} value] || $value <= 0 || $value > 1e9} {
-                error "$where: '$field' is not a capacitance above 0 and up to 1e9 units"
+            if {[catch {::coirra::budget::number $field} value] || $value < 0 || $value > 1e9
+                    || ($key ne "cp" && $value == 0)} {
+                error "$where: '$field' is not a capacitance of $least to 1e9 units"
             }
             lappend values $value
         }
@@ -147,6 +150,7 @@ proc ::coirra::convert::machine {conditions weights {capacitors ""} {vdd 1.2} {v
     }
     set steps [dict get $conditions steps]
     set bits [dict get $conditions bits]
+    # digital correction: 2 Cu(k) for each weighted comparison, 1 for the last
     set digital {}
     foreach weight $weights {
         lappend digital [expr {2 * $weight}]

@@ -1,0 +1,6 @@
+package require tcltest
+namespace import ::tcltest::*
+
+test good-one {one passes} -body {expr {1 + 1}} -result 2
+
+cleanupTests

@@ -1,0 +1,476 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require coirra::convert
+package require coirra::search
+
+set coirra [file join $root bin coirra]
+set cases [file join $root tests cases]
+set redundant {268 144 76 40 21 11 6 3 2 1}
+set binary {256 128 64 32 16 8 4 2 1}
+
+proc conditions {args} {
+    set conditions [::coirra::budget::defaults]
+    foreach {name value} $args {
+        dict set conditions $name $value
+    }
+    return $conditions
+}
+
+# three bits, Cs of 4 units, so one unit is one LSB of 0.25 V
+proc small {args} {
+    conditions bits 3 steps 4 cs 4.0 {*}$args
+}
+
+# fixed decimals, without the sign of a rounded zero
+proc rounded {values {digits 6}} {
+    lmap value $values {
+        set text [format %.${digits}f $value]
+        if {[regexp {^-0\.0+$} $text]} {
+            set text [string range $text 1 end]
+        }
+        set text
+    }
+}
+
+# runs bin/coirra: exit code, standard output, standard error
+proc coirra {args} {
+    set outputs [makeFile {} convert_output.txt]
+    set errors [makeFile {} convert_errors.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] $::coirra {*}$args > $outputs 2> $errors} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            set code [lindex $status 2]
+        } else {
+            set code "crashed: $message"
+        }
+    }
+    set texts {}
+    foreach path [list $outputs $errors] {
+        set channel [open $path r]
+        lappend texts [string trimright [read $channel] \n]
+        close $channel
+    }
+    removeFile convert_output.txt
+    removeFile convert_errors.txt
+    return [list $code {*}$texts]
+}
+
+proc figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# linearity figures outside the rows of the specification, over every pair of offsets given
+proc outside_rows {machine earlies lates} {
+    set results {}
+    foreach early $earlies {
+        foreach late $lates {
+            lappend results [::coirra::convert::linearity $machine $early $late]
+        }
+    }
+    set bad {}
+    foreach {name value} [::coirra::convert::worst $results] {
+        if {($name eq "dnl_max_lsb" && $value > 0.5) || ($name eq "dnl_min_lsb" && $value < -0.5)
+                || ($name eq "inl_max_lsb" && $value > 1.0) || ($name eq "inl_min_lsb" && $value < -1.0)
+                || ($name eq "missing_codes" && $value > 0) || ($name eq "end_codes_reached" && $value < 2)} {
+            lappend bad "$name = $value"
+        }
+    }
+    return $bad
+}
+
+# conversion traced by hand
+
+test trace-small {+0.3 V through three bits and weights 2, 1, 1, worked by hand} -body {
+    # X = Cs vin / vref = 1.2 units. After each weight X moves by -2 (d 1), +1 (d 0), -1 (d 1),
+    # so the node difference X / Csum is 0.3, -0.8 / 6, 0.2 / 7 and -0.8 / 8 V. raw is
+    # 2 (2 + 1) + 0 = 6, and the code 6 - 4 + 3 = 5, the code of 0.3 / 0.25 + 4 = 5.2.
+    set machine [::coirra::convert::machine [small] {2 1 1}]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0] offsets
+    lassign [::coirra::convert::convert $machine 0.3 $offsets "" "" trace] decisions code
+    set nodes {}
+    foreach step [lrange $trace 0 end-1] {
+        lappend nodes [format %.6f [dict get $step vp]] [format %.6f [dict get $step vn]]
+    }
+    list $decisions $code $nodes [rounded [lmap step [lrange $trace 0 end-1] {dict get $step difference}]]
+} -result {{1 0 1 0} 5 {0.450000 0.750000 0.633333 0.500000 0.542857 0.571429 0.600000 0.500000} {0.300000 -0.133333 0.028571 -0.100000}}
+
+test trace-command {coirra convert prints each decision and the code of +0.3 V at 10 bits} -body {
+    lassign [coirra convert --weights [join $redundant ,] --vin 0.3] code output errors
+    set lines [split $output \n]
+    list $code [lindex $lines 0] [lindex $lines 1] [lrange $lines end-3 end] $errors
+} -result [list 0 "k\tcomparator\tvp\tvn\tdifference\tseen\toffset\tdecision" \
+    "1\tlate\t0.450000\t0.750000\t0.300000\t0.300000\t0.000000\t1" \
+    [list "raw\t726" "code\t665" "offset\t0.0000" "output\t665"] ""]
+
+test trace-offset-command {with 55 mV the raw code falls by about Dos and the output is that of no offset} -body {
+    lassign [coirra convert --weights [join $redundant ,] --vin 0.3 --vos-late 55m] code output errors
+    list $code [lrange [split $output \n] end-3 end] $errors
+} -result [list 0 [list "raw\t666" "code\t605" "offset\t59.6200" "output\t665"] ""]
+
+test correction-binary-ideal {binary weights without offset give every code its width of one LSB} -body {
+    set machine [::coirra::convert::machine [conditions steps 10] $binary]
+    set result [::coirra::convert::linearity $machine 0.0 0.0]
+    list [rounded [list [dict get $result dnl_max] [dict get $result dnl_min] [dict get $result gain_error]] 4] \
+        [dict get $result missing] [dict get $result ends] [dict get $result spanned] \
+        [format %.4f [dict get [dict get $result edges] 512]] [format %.4f [dict get [dict get $result edges] 1]]
+} -result {{0.0000 0.0000 0.0000} 0 2 1022 0.0000 -511.0000}
+
+test correction-levels {the output of the redundant set without offset spans 0 to 1023 with edges at whole LSB} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    set result [::coirra::convert::linearity $machine 0.0 0.0]
+    set edges [dict get $result edges]
+    list [format %.4f [dict get $edges 1]] [format %.4f [dict get $edges 700]] [format %.4f [dict get $edges 1023]] \
+        [dict get $result ends] [format %.4f [dict get $result dnl_max]]
+} -result {-511.0000 188.0000 511.0000 2 0.0000}
+
+# code edges and figures, worked by hand
+
+test edges-small-hand {three bits with weight 2 drawn at 1.5 units, every edge and figure by hand} -body {
+    # thresholds in units (LSB) of X: 0, +-2, then +-0.5 and +-3.5, so the widths of
+    # codes 1 to 6 are 1.5 1.5 0.5 0.5 1.5 1.5 with a mean of 7/6
+    set capacitors [::coirra::convert::analog [file join $cases analog_small.txt] 3]
+    set machine [::coirra::convert::machine [small steps 3] {2 1} $capacitors]
+    set result [::coirra::convert::linearity $machine 0.0 0.0]
+    set edges [dict get $result edges]
+    list [rounded [lmap c {1 2 3 4 5 6 7} {dict get $edges $c}] 4] [dict get $result codes] \
+        [rounded [dict get $result dnl] 4] [rounded [dict get $result inl] 4] \
+        [format %.4f [dict get $result gain_error]] [dict get $result spanned] [dict get $result ends] \
+        [dict get $result missing]
+} -result {{-3.5000 -2.0000 -0.5000 0.0000 0.5000 2.0000 3.5000} {1 2 3 4 5 6} {0.2857 0.2857 -0.5714 -0.5714 0.2857 0.2857} {0.2857 0.5714 0.0000 -0.5714 -0.2857 0.0000} -1.1429 6 2 0}
+
+test edges-missing-hand {weight 2 drawn at 2.5 units loses codes 3 and 4 and both end codes, worked by hand} -body {
+    set capacitors [::coirra::convert::analog [file join $cases analog_missing_codes.txt] 3]
+    set machine [::coirra::convert::machine [small steps 3] {2 1} $capacitors]
+    set result [::coirra::convert::linearity $machine 0.0 0.0]
+    set edges [dict get $result edges]
+    list [lmap c {1 7} {dict get $edges $c}] [dict get $result codes] [rounded [dict get $result dnl] 4] \
+        [dict get $result missing] [dict get $result ends] [dict get $result spanned]
+} -result {{below above} {2 3 4 5} {1.0000 -1.0000 -1.0000 1.0000} 2 0 4}
+
+test edges-resolution {an edge is placed within 1e-5 LSB of the threshold worked by hand} -body {
+    # 0.3 LSB (75 mV) of late offset on the three-bit set 2, 1, 1: code 4 is reached
+    # on the path 1 0 0 1, where the charge X in units comes back to X before the
+    # last comparison, which flips at X = Csum(4) x 0.3 LSB = 8 x 0.3 / 4 = 0.6 LSB
+    set machine [::coirra::convert::machine [small] {2 1 1}]
+    lassign [::coirra::convert::comparators $machine 0.0 0.075] offsets
+    set edges [::coirra::convert::edges $machine $offsets 0]
+    expr {abs([dict get $edges 4] - 0.6) < 1e-5}
+} -result 1
+
+# offset estimate and subtraction
+
+test offset-estimate-dos {the sub-LSB offset estimate at 55 mV is Dos of the budget} -body {
+    set conditions [conditions vos_late {0.055 0.055}]
+    set machine [::coirra::convert::machine $conditions $redundant]
+    lassign [::coirra::convert::comparators $machine 0.0 0.055] offsets
+    set dos [dict get [::coirra::budget::evaluate $conditions $redundant] dos]
+    list [format %.6f [::coirra::convert::offset $machine $offsets]] [format %.6f $dos]
+} -result {59.620000 59.620000}
+
+test offset-estimate-sign {a negative late offset gives the estimate of the other sign} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    lassign [::coirra::convert::comparators $machine 0.0 -0.055] offsets
+    format %.4f [::coirra::convert::offset $machine $offsets]
+} -result -59.6200
+
+# Offsets that put Dos 0.001 LSB either side of 60: zero input then sits on a code
+# edge, so the single code at zero input differs by one between the two, while
+# the rounded sub-LSB estimate subtracts 60 in both and the outputs agree.
+test offset-near-edge {offset subtraction near a decision edge gives the code the sub-LSB estimate says} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    set total [tcl::mathop::+ {*}$redundant]
+    set rows {}
+    foreach target {59.999 60.001} {
+        set late [expr {$target * 512.0 * 2.0 / (1024.0 * (512.0 + $total))}]
+        lassign [::coirra::convert::comparators $machine 0.0 $late] offsets
+        set estimate [::coirra::convert::offset $machine $offsets]
+        set correction [expr {round($estimate)}]
+        set zero [::coirra::convert::code $machine 0.0 $offsets]
+        set outputs {}
+        # code centres
+        foreach vin {-0.8994140625 -0.2490234375 0.0009765625 0.2998046875 0.9501953125} {
+            lappend outputs [::coirra::convert::output $machine [::coirra::convert::code $machine $vin $offsets] $correction]
+        }
+        lappend rows [format %.3f $estimate] $correction $zero $outputs
+    }
+    return $rows
+} -result {59.999 60 452 {51 384 512 665 998} 60.001 60 451 {51 384 512 665 998}}
+
+test offset-no-crossing {a code that never reaches mid-scale inside +-fs/2 gives no estimate} -body {
+    set machine [::coirra::convert::machine [small] {2 1 1}]
+    lassign [::coirra::convert::comparators $machine 0.0 1.5] offsets
+    ::coirra::convert::offset $machine $offsets
+} -returnCodes error -result "the code does not cross mid-scale between -1 V and 1 V, so the converter offset cannot be estimated"
+
+test clip-ends {the output is clipped to 0 and 2^N - 1} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    list [::coirra::convert::output $machine -70 5] [::coirra::convert::output $machine 1100 -5] \
+        [::coirra::convert::output $machine 1020 3] [::coirra::convert::output $machine 1020 4]
+} -result {0 1023 1023 1023}
+
+# binary against redundant weights at the 55 mV example
+
+test binary-fails-55mv {binary weights fail the DNL bound at 55 mV} -body {
+    set machine [::coirra::convert::machine [conditions steps 10] $binary]
+    set result [::coirra::convert::linearity $machine 0.0 0.055]
+    list [expr {[dict get $result dnl_max] > 0.5}] [expr {[dict get $result missing] > 0}]
+} -result {1 1}
+
+test redundant-passes-55mv {the searched set at 55 mV holds DNL, INL, codes and end codes at both signs} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    outside_rows $machine {0.0} {-0.055 0.055}
+} -result {}
+
+test redundant-dnl-budget {the largest DNL at +55 mV is the offset share of the budget, 0.165 LSB} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    set result [::coirra::convert::linearity $machine 0.0 0.055]
+    format %.4f [dict get $result dnl_max]
+} -result 0.1650
+
+test two-comparators-55mv {the set of the switch at 2 holds the rows at every corner of +-55 mV on both} -body {
+    set conditions [conditions switch 2 vos_early {-0.055 0.055} vos_late {-0.055 0.055}]
+    set found [::coirra::search::best $conditions]
+    set machine [::coirra::convert::machine $conditions [dict get $found weights]]
+    outside_rows $machine {-0.055 0.055} {-0.055 0.055}
+} -result {}
+
+# gain against the charge of a unit, finding D3
+
+test gain-weights-larger {weights 10 % larger than Cs / 512 span about 10 % fewer codes, which DNL does not show} -body {
+    set lines [list "cs 512 512" "cp 0 0"]
+    set k 0
+    foreach weight $redundant {
+        incr k
+        lappend lines "weight $k [expr {1.1 * $weight}] [expr {1.1 * $weight}]"
+    }
+    set path [makeFile [join $lines \n] analog_larger.txt]
+    lassign [coirra linearity --weights [join $redundant ,] --analog $path] code output errors
+    set figures [figures $output]
+    removeFile analog_larger.txt
+    set spanned [dict get $figures codes_spanned]
+    list $code [expr {$spanned / 1022.0 > 0.89 && $spanned / 1022.0 < 0.92}] \
+        [expr {abs([dict get $figures dnl_max_lsb]) < 0.2 && abs([dict get $figures dnl_min_lsb]) < 0.2}] \
+        [expr {[dict get $figures gain_error_lsb] < -85 && [dict get $figures gain_error_lsb] > -100}] $errors
+} -result {0 1 1 1 {}}
+
+test gain-nominal {nominal weights span 1022 codes between the edges nearest -1 V and +1 V} -body {
+    lassign [coirra linearity --weights [join $redundant ,] --vos-late 55m] code output errors
+    list $code [dict get [figures $output] codes_spanned] [dict get [figures $output] gain_error_lsb]
+} -result {0 1022 0.0000}
+
+# two sides that differ
+
+test sides-common-mode {a Cs that differs between the sides turns the node common mode into an offset} -body {
+    # Cs of 513 on the p side: at zero input the difference is vn - vp with
+    # vp = 513 x 0.6 / 513 and vn = 512 x 0.6 / 512, so 0, but the first weight
+    # adds 268 units at vref to one side, which moves the two sides apart by
+    # different amounts; the estimate then differs from 0
+    set capacitors [::coirra::convert::nominal [conditions] $redundant]
+    dict set capacitors cs {513.0 512.0}
+    set machine [::coirra::convert::machine [conditions] $redundant $capacitors]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0] offsets
+    expr {abs([::coirra::convert::offset $machine $offsets]) > 0.01}
+} -result 1
+
+# noise
+
+test random-splitmix {the generator gives the first splitmix64 output of seed 0} -body {
+    set generator [::coirra::convert::random 0]
+    set value [::coirra::convert::uniform generator]
+    expr {$value == ((0xE220A8397B1DCDAF >> 11) + 0.5) / 9007199254740992.0}
+} -result 1
+
+test random-normal {20000 normal draws have a mean near 0 and a sigma near 1} -body {
+    set generator [::coirra::convert::random 7]
+    set sum 0.0
+    set squares 0.0
+    for {set index 0} {$index < 20000} {incr index} {
+        set value [::coirra::convert::gauss generator]
+        set sum [expr {$sum + $value}]
+        set squares [expr {$squares + $value * $value}]
+    }
+    set mean [expr {$sum / 20000}]
+    set sigma [expr {sqrt($squares / 20000 - $mean * $mean)}]
+    list [expr {abs($mean) < 0.03}] [expr {abs($sigma - 1.0) < 0.02}]
+} -result {1 1}
+
+test random-seed-garbled {a seed that is not an integer from 0 to 2^63 - 1 is refused} -body {
+    list [catch {::coirra::convert::random -1} one] $one [catch {::coirra::convert::random 1.5} two]
+} -result {1 {seed '-1' is not an integer from 0 to 2^63 - 1} 1}
+
+test noise-repeats {the same seed gives the same noisy conversion, another seed another} -body {
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0 0.0 0.002] offsets sigmas
+    set runs {}
+    foreach seed {11 11 12} {
+        set generator [::coirra::convert::random $seed]
+        set codes {}
+        for {set index 0} {$index < 50} {incr index} {
+            lappend codes [lindex [::coirra::convert::convert $machine 0.1 $offsets $sigmas generator] 1]
+        }
+        lappend runs $codes
+    }
+    list [expr {[lindex $runs 0] eq [lindex $runs 1]}] [expr {[lindex $runs 0] ne [lindex $runs 2]}] \
+        [expr {[llength [lsort -unique [lindex $runs 0]]] > 1}]
+} -result {1 1 1}
+
+test noise-at-edge {at an input on the first threshold the noisy first decision is 1 about half the time} -body {
+    # 2000 conversions, so 1000 +- 3 x 22
+    set machine [::coirra::convert::machine [conditions] $redundant]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0 0.0 0.001] offsets sigmas
+    set generator [::coirra::convert::random 5]
+    set ones 0
+    for {set index 0} {$index < 2000} {incr index} {
+        incr ones [lindex [::coirra::convert::convert $machine 0.0 $offsets $sigmas generator] 0 0]
+    }
+    expr {abs($ones - 1000) < 67}
+} -result 1
+
+test noise-command-seed {coirra convert with noise needs a seed and repeats with it} -body {
+    set arguments [list convert --weights [join $redundant ,] --vin 0.1 --noise-late 2m]
+    lassign [coirra {*}$arguments] code1 output1 errors1
+    lassign [coirra {*}$arguments --seed 3] code2 output2
+    lassign [coirra {*}$arguments --seed 3] code3 output3
+    list $code1 $errors1 $code2 [expr {$output2 eq $output3}]
+} -result {1 {coirra: noise needs --seed, so that the conversion can be repeated} 0 1}
+
+# capacitor mismatch
+
+test mismatch-seeds-differ {two seeds give different weights, one seed the same} -body {
+    set nominal [::coirra::convert::nominal [conditions] $redundant]
+    set one [::coirra::convert::perturb $nominal 0.005 1]
+    set again [::coirra::convert::perturb $nominal 0.005 1]
+    set two [::coirra::convert::perturb $nominal 0.005 2]
+    list [expr {$one eq $again}] [expr {[lindex [dict get $one ref] 0] != [lindex [dict get $two ref] 0]}] \
+        [dict get $one cp]
+} -result {1 1 {0.0 0.0}}
+
+test mismatch-spread {over 400 seeds Cu(1) of 268 units spreads by 0.5 % x sqrt(268) units} -body {
+    set nominal [::coirra::convert::nominal [conditions] $redundant]
+    set values {}
+    for {set seed 1} {$seed <= 400} {incr seed} {
+        lappend values [lindex [dict get [::coirra::convert::perturb $nominal 0.005 $seed] ref] 0]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / 400.0}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / 399.0)}]
+    list [expr {abs($mean - 268) < 0.03}] [expr {abs($sigma / (0.005 * sqrt(268)) - 1) < 0.1}]
+} -result {1 1}
+
+test mismatch-command {coirra linearity with --mismatch and --seed repeats and moves the figures} -body {
+    set arguments [list linearity --weights [join $redundant ,] --vos-late 55m --mismatch 0.005]
+    lassign [coirra {*}$arguments --seed 4] code1 output1
+    lassign [coirra {*}$arguments --seed 4] code2 output2
+    lassign [coirra {*}$arguments --seed 5] code3 output3
+    list $code1 [expr {$output1 eq $output2}] [expr {$output1 ne $output3}] \
+        [expr {[dict get [figures $output1] dnl_max_lsb] != 0.1650}]
+} -result {0 1 1 1}
+
+# the worst over offset cases
+
+proc case {dnl_max dnl_min inl_max inl_min missing ends gain spanned} {
+    dict create dnl_max $dnl_max dnl_min $dnl_min inl_max $inl_max inl_min $inl_min \
+        missing $missing ends $ends gain_error $gain spanned $spanned
+}
+
+test worst-both-orders {each figure takes its worst over the cases, whatever their order} -body {
+    set first [case 0.30 -0.10 0.50 -0.20 0 2 -3.0 1020]
+    set second [case 0.20 -0.40 0.60 -0.70 2 1 1.0 1022]
+    list [::coirra::convert::worst [list $first $second]] [::coirra::convert::worst [list $second $first]]
+} -result [lrepeat 2 {dnl_max_lsb 0.3000 dnl_min_lsb -0.4000 inl_max_lsb 0.6000 inl_min_lsb -0.7000 missing_codes 2 end_codes_reached 1 gain_error_lsb -3.0000 codes_spanned 1020}]
+
+test worst-none {no cases give no worst} -body {
+    ::coirra::convert::worst {}
+} -returnCodes error -result "no linearity results to take the worst of"
+
+test linearity-offset-cases {a range of each offset runs every corner and prints the worst} -body {
+    set weights [dict get [::coirra::search::best [conditions switch 2 vos_early {-0.055 0.055} vos_late {-0.055 0.055}]] weights]
+    lassign [coirra linearity --weights [join $weights ,] --switch 2 --vos-early -55m:55m --vos-late -55m:55m] code output
+    set lines [split $output \n]
+    list $code [llength [lsearch -all -regexp $lines {^-?0\.055\t}]] [dict get [figures $output] dnl_max_lsb]
+} -result {0 4 0.3850}
+
+test linearity-late-only {at a switch of 1 the early offset is not used and one early case runs} -body {
+    lassign [coirra linearity --weights [join $redundant ,] --vos-early -55m:55m --vos-late -55m:55m] code output
+    list $code [llength [split $output \n]]
+} -result {0 11}
+
+# analog capacitors from a file
+
+test analog-read {a file gives Cs and Cp of each side and both capacitors of every weight} -body {
+    ::coirra::convert::analog [file join $cases analog_small.txt] 3
+} -result {cs {4.0 4.0} cp {0.0 0.0} ref {2.0 1.5} vss {2.0 1.5}}
+
+foreach {name text} {
+    missing-file {--analog */no_such_file.txt cannot be read}
+    no_weight {--analog */analog_no_weight.txt has no line for weight 2}
+    twice {--analog */analog_twice.txt:5: weight 2 is given twice}
+    garbled {--analog */analog_garbled.txt:4: 'one' is not a capacitance of above 0 to 1e9 units}
+    zero {--analog */analog_zero.txt:1: '0' is not a capacitance of above 0 to 1e9 units}
+    no_cp {--analog */analog_no_cp.txt has no 'cp' line}
+    extra_weight {--analog */analog_extra_weight.txt:5: weight number '3' is not one of 1 to 2}
+    unknown {--analog */analog_unknown.txt:5: cannot read 'switch 2'}
+} {
+    test analog-$name "an analog file that is $name fails" -body {
+        set file [expr {$name eq "missing-file" ? "no_such_file.txt" : "analog_$name.txt"}]
+        list [catch {::coirra::convert::analog [file join $cases $file] 3} message] $message
+    } -match glob -result [list 1 $text]
+}
+
+# options of the commands
+
+foreach {name arguments text} {
+    analog-and-mismatch {--analog x --mismatch 0.005 --seed 1} {coirra: --analog and --mismatch cannot be given together; the capacitors of --analog are taken as they are}
+    mismatch-no-seed {--mismatch 0.005} {coirra: --mismatch needs --seed, so that the capacitors drawn can be drawn again}
+    seed-alone {--seed 3} {coirra: --seed draws the capacitors of --mismatch, which is not given}
+    mismatch-large {--mismatch 0.2 --seed 1} {coirra: --mismatch 0.2 is outside 0 to 0.1, the relative sigma of one unit}
+    mismatch-garbled {--mismatch half --seed 1} {coirra: --mismatch 'half' is not a number}
+    seed-garbled {--mismatch 0.005 --seed x} {coirra: --seed x: seed 'x' is not an integer from 0 to 2^63 - 1}
+    offset-garbled {--vos-late 55q} {coirra: --vos-late '55q' is not a number}
+    offset-reversed {--vos-late 55m:-55m} {coirra: --vos-late '55m:-55m' has its low end above its high end}
+    offset-twice {--vos-late 55m --vos-late 5m} {coirra: option --vos-late is given twice}
+    noise {--noise-late 0.4m} {coirra: unknown option '--noise-late'}
+    no-value {--seed} {coirra: option --seed needs a value}
+} {
+    test linearity-option-$name "coirra linearity refuses $name" -body {
+        lassign [coirra linearity --weights [join $redundant ,] {*}$arguments] code output errors
+        list $code $output $errors
+    } -result [list 1 {} $text]
+}
+
+foreach {name arguments text} {
+    no-vin {} {coirra: option --vin is missing}
+    vin-outside {--vin 1.5} {coirra: --vin 1.5 is outside -1.0 to 1.0 V}
+    vin-garbled {--vin up} {coirra: --vin 'up' is not a number}
+    range {--vin 0.1 --vos-late -5m:5m} {coirra: a conversion takes one offset of each comparator, not a range}
+} {
+    test convert-option-$name "coirra convert refuses $name" -body {
+        lassign [coirra convert --weights [join $redundant ,] {*}$arguments] code output errors
+        list $code $output $errors
+    } -result [list 1 {} $text]
+}
+
+test linearity-no-weights {coirra linearity needs the nominal weights} -body {
+    coirra linearity --vos-late 55m
+} -result {1 {} {coirra: option --weights is missing}}
+
+test linearity-analog-file {coirra linearity reads --analog and names a file it cannot read} -body {
+    lassign [coirra linearity --bits 3 --steps 3 --cs 4 --weights 2,1 --analog [file join $cases analog_small.txt]] code output
+    lassign [coirra linearity --bits 3 --steps 3 --cs 4 --weights 2,1 --analog [file join $cases no_such_file.txt]] code2 output2 errors2
+    list $code [dict get [figures $output] dnl_max_lsb] $code2 [string match "coirra: --analog */no_such_file.txt cannot be read" $errors2]
+} -result {0 0.2857 1 1}
+
+cleanupTests
