@@ -87,7 +87,7 @@ $(INTEGRATION_RECORD): $(INTEGRATION_INPUTS)
 # weight engine and the reference tables. The study is run when its record is
 # missing or older than its inputs. The signoff run is never started from here.
 results: $(INTEGRATION_RECORD)
-	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md
+	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md doc/study_weights.md
 
 # benchmark of the weight search, written into doc/performance.md
 bench-search:

@@ -244,6 +244,68 @@ test two-comparators-55mv {the set of the switch at 2 holds the rows at every co
     outside_rows $machine {-0.055 0.055} {-0.055 0.055}
 } -result {}
 
+# The budget accepts this set at a margin of exactly 0, where the widest code is
+# 1.5 LSB wide. The mean code width is below one LSB, so the normalised DNL is
+# 0.00016 LSB above the row: a listed miss of the engine's acceptance at zero margin.
+test switchmap-zero-margin {a set that the budget accepts at a margin of 0 holds DNL within 0.5 LSB in the loop} -body {
+    set conditions [conditions switch 3 vos_early {-0.005 0.005} vos_late {-0.055 0.055}]
+    set weights {254 128 90 48 25 13 7 4 2 1}
+    set result [::coirra::budget::evaluate $conditions $weights]
+    set machine [::coirra::convert::machine $conditions $weights]
+    list [::coirra::budget::accepted $result] [format %.4f [dict get $result margin]] \
+        [outside_rows $machine {-0.005 0.005} {-0.055 0.055}]
+} -result {1 0.0000 {}}
+
+test switchmap-zero-margin-width {at that set the widest code is 1.5 LSB, as the budget says, and the mean width below 1} -body {
+    set conditions [conditions switch 3 vos_early {-0.005 0.005} vos_late {-0.055 0.055}]
+    set machine [::coirra::convert::machine $conditions {254 128 90 48 25 13 7 4 2 1}]
+    set result [::coirra::convert::linearity $machine 0.005 0.055]
+    set edges [dict get $result edges]
+    set widths [lmap c [dict get $result codes] {expr {[dict get $edges [expr {$c + 1}]] - [dict get $edges $c]}}]
+    set mean [expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}]
+    list [format %.4f [tcl::mathfunc::max {*}$widths]] [expr {$mean < 0.9999}] [format %.4f [dict get $result dnl_max]]
+} -result {1.5000 1 0.5002}
+
+# ramp against an ideal converter
+
+test ramp-ideal {the binary set without offset or noise gives every code of the ideal converter} -body {
+    set machine [::coirra::convert::machine [conditions steps 10] $binary]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0] offsets sigmas
+    ::coirra::convert::ramp $machine $offsets $sigmas 1 2048
+} -result {inputs 2048 largest 0 above 0 correction 0}
+
+test ramp-small-hand {three bits with weight 2 drawn at 1.5 units, eight inputs worked by hand} -body {
+    # inputs at X = -3.5, -2.5, ... 3.5 LSB; the edges at -3.5 -2 -0.5 0 0.5 2 3.5 give
+    # codes 1 1 2 3 5 5 6 7 against the ideal 0 1 2 3 4 5 6 7, so the largest error is 1
+    set capacitors [::coirra::convert::analog [file join $cases analog_small.txt] 3]
+    set machine [::coirra::convert::machine [small steps 3] {2 1} $capacitors]
+    lassign [::coirra::convert::comparators $machine 0.0 0.0] offsets sigmas
+    ::coirra::convert::ramp $machine $offsets $sigmas 1 8
+} -result {inputs 8 largest 1 above 0 correction 0}
+
+test ramp-binary-two-comparators {binary weights with the comparators of section 5 lose every other code} -body {
+    lassign [coirra ramp --weights [join $binary ,] --steps 10 --switch 10 --vos-early 8m --vos-late -7m --seed 1 --count 1024] code output
+    list $code [expr {[dict get [figures $output] largest_error_lsb] > 1}]
+} -result {0 1}
+
+test ramp-table6 {the weights of Table 6 with both comparators' noise stay within one LSB of the ideal converter} -body {
+    lassign [coirra ramp --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m \
+        --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 1024] code output errors
+    list $code [expr {[dict get [figures $output] largest_error_lsb] <= 1}] [dict get [figures $output] errors_above_1_lsb] $errors
+} -result {0 1 0 {}}
+
+foreach {name arguments text} {
+    no-count {--seed 1} {coirra: option --count is missing}
+    no-seed {--count 10} {coirra: option --seed is missing}
+    count-garbled {--count ten --seed 1} {coirra: count 'ten' of inputs is not an integer from 1 to 1000000}
+    count-zero {--count 0 --seed 1} {coirra: count '0' of inputs is not an integer from 1 to 1000000}
+} {
+    test ramp-option-$name "coirra ramp refuses $name" -body {
+        lassign [coirra ramp --weights [join $redundant ,] {*}$arguments] code output errors
+        list $code $output $errors
+    } -result [list 1 {} $text]
+}
+
 # gain against the charge of a unit, finding D3
 
 test gain-weights-larger {weights 10 % larger than Cs / 512 span about 10 % fewer codes, which DNL does not show} -body {

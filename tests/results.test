@@ -559,5 +559,42 @@ test results-implied-missing {an implied block for a table that is not in the fi
     ::coirra::results::implied_table [file join $root tests fixtures reference_tables.tsv] 7
 } -returnCodes error -match glob -result {table 7 is missing from *reference_tables.tsv}
 
+# behavioural converter
+test results-linearity-table {a linearity block gives the offset cases and the worst figures of coirra linearity} -body {
+    set lines [::coirra::results::command_table $root linearity [list --bits 3 --steps 3 --cs 4 --weights 2,1 \
+        --analog tests/cases/analog_small.txt]]
+    list [lindex $lines 2] [lindex $lines 4] [lindex $lines 9] [lindex $lines end-1]
+} -result {{| early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |} {| 0.0 | 0.0 | 0.0000 | 0.2857 | -0.5714 | 0.5714 | -0.5714 | 0 | 2 | -1.1429 | 6 |} {| dnl_max_lsb | 0.2857 |} {| codes_spanned | 6 |}}
+
+test results-ramp-table {a ramp block gives the figures of coirra ramp} -body {
+    set lines [::coirra::results::command_table $root ramp [list --bits 3 --steps 3 --cs 4 --weights 2,1 \
+        --analog tests/cases/analog_small.txt --seed 1 --count 8]]
+    lrange $lines 2 end-1
+} -result {{| figure | value |} |---|---| {| inputs | 8 |} {| offset_correction | 0 |} {| largest_error_lsb | 1 |} {| errors_above_1_lsb | 0 |}}
+
+test results-command-failing {a command block whose command fails gives its message} -body {
+    ::coirra::results::command_table [file join $root tests cases results_fake] failing {}
+} -returnCodes error -result {coirra failing failed: coirra: no such set}
+
+test results-command-garbled {a command block fails on a line that is neither a figure nor a table row} -body {
+    ::coirra::results::command_table [file join $root tests cases results_fake] garbled {}
+} -returnCodes error -result {coirra garbled printed a line that cannot be read: 'this line is no figure'}
+
+test results-command-empty {a command block fails where the command prints no figure} -body {
+    ::coirra::results::command_table [file join $root tests cases results_fake] empty {}
+} -returnCodes error -result {coirra empty printed no figures}
+
+test results-switchmap-table {a switchmap block gives the latest switch, the offset share and the loop's DNL} -body {
+    lindex [::coirra::results::switchmap_table {55m 55m}] 4
+} -result {| 55m | 55m | 2 | 0.3850 | 0.3850 | 215, 169, 89, 47, 25, 13, 7, 4, 2, 1 |}
+
+test results-switchmap-none {a switchmap block names a box where no switch-over has a set} -body {
+    lindex [::coirra::results::switchmap_table {55m 55m,100m}] 5
+} -result {| 55m | 100m | none |  |  |  |}
+
+test results-switchmap-arguments {a switchmap block needs both lists} -body {
+    ::coirra::results::switchmap_table {55m}
+} -returnCodes error -result {a switchmap block takes the early and the late offsets, each a comma-separated list}
+
 file delete -force $scratch
 cleanupTests

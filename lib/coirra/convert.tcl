@@ -430,3 +430,30 @@ proc ::coirra::convert::worst {results} {
     }
     return $figures
 }
+
+# Conversions of count inputs spread evenly over -fs/2 to +fs/2, with the
+# comparators' noise drawn from seed, against the code of an ideal converter.
+# The offset is subtracted as estimated with noise off.
+proc ::coirra::convert::ramp {machine offsets sigmas seed count} {
+    if {![string is entier -strict $count] || $count < 1 || $count > 1000000} {
+        error "count '$count' of inputs is not an integer from 1 to 1000000"
+    }
+    set correction [expr {round([offset $machine $offsets])}]
+    set generator [random $seed]
+    set fs [dict get $machine conditions fs]
+    set lsb [dict get $machine lsb_volts]
+    set middle [expr {2 ** ([dict get $machine bits] - 1)}]
+    set largest 0
+    set above 0
+    for {set index 0} {$index < $count} {incr index} {
+        set vin [expr {-0.5 * $fs + ($index + 0.5) * $fs / $count}]
+        set code [lindex [convert $machine $vin $offsets $sigmas generator] 1]
+        set ideal [clip $machine [expr {int(floor($vin / $lsb)) + $middle}]]
+        set error [expr {abs([output $machine $code $correction] - $ideal)}]
+        set largest [expr {max($largest, $error)}]
+        if {$error > 1} {
+            incr above
+        }
+    }
+    dict create inputs $count largest $largest above $above correction $correction
+}

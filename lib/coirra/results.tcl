@@ -859,6 +859,86 @@ proc ::coirra::results::rule_table {arguments} {
     concat $lines [budget_rows [dict get $found result]]
 }
 
+# Runs `coirra KIND ARGUMENTS` (linearity or ramp) and gives its table of
+# offset cases, where it prints one, and its figures.
+proc ::coirra::results::command_table {root kind arguments} {
+    set shown [string trim "coirra $kind [join $arguments]"]
+    set command [list [info nameofexecutable] [file join $root bin coirra] $kind {*}$arguments]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set output [regsub {\nchild process exited abnormally$} $output ""]
+        error "$shown failed: $output"
+    }
+    set header {}
+    set rows {}
+    set figures {}
+    foreach line [split [string trimright $output \n] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend figures [list $name $value]
+        } elseif {$header eq "" && [llength $figures] == 0 && [string match vos_early\t* $line]} {
+            set header [split $line \t]
+        } elseif {$header ne "" && [llength $figures] == 0 && [llength [split $line \t]] == [llength $header]} {
+            lappend rows [split $line \t]
+        } else {
+            error "$shown printed a line that cannot be read: '$line'"
+        }
+    }
+    if {[llength $figures] == 0} {
+        error "$shown printed no figures"
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from `tclsh bin/coirra $kind [join $arguments]`." ""]
+    if {$header ne ""} {
+        set names {vos_early {early offset (V)} vos_late {late offset (V)} offset_lsb {offset (LSB)}
+            dnl_max {DNL max} dnl_min {DNL min} inl_max {INL max} inl_min {INL min}
+            missing {missing codes} ends {end codes} gain_error {gain error (LSB)} spanned {codes spanned}}
+        set labels [lmap name $header {expr {[dict exists $names $name] ? [dict get $names $name] : $name}}]
+        lappend lines {*}[markdown $labels $rows] ""
+    }
+    concat $lines [markdown {figure value} $figures]
+}
+
+# For each early and late offset range (+-a, +-b), the latest switch-over step
+# with a weight set, its offset share 0.5 - margin, and the largest |DNL| of the
+# behavioural loop with that set over the four corners of the box.
+proc ::coirra::results::switchmap_table {arguments} {
+    package require coirra::search
+    package require coirra::convert
+    if {[llength $arguments] != 2} {
+        error "a switchmap block takes the early and the late offsets, each a comma-separated list"
+    }
+    set rows {}
+    foreach early [split [lindex $arguments 0] ,] {
+        foreach late [split [lindex $arguments 1] ,] {
+            lassign [::coirra::budget::options [list --vos-early $early --vos-late $late] {--vos-early --vos-late}] conditions
+            set latest ""
+            foreach {switch found} [::coirra::search::map $conditions] {
+                if {$found ne ""} {
+                    set latest $switch
+                    set chosen $found
+                }
+            }
+            if {$latest eq ""} {
+                lappend rows [list $early $late none {} {} {}]
+                continue
+            }
+            dict set conditions switch $latest
+            set weights [dict get $chosen weights]
+            set margin [dict get [::coirra::budget::evaluate $conditions $weights] margin]
+            set machine [::coirra::convert::machine $conditions $weights]
+            set largest 0.0
+            foreach first [dict get $conditions vos_early] {
+                foreach second [dict get $conditions vos_late] {
+                    set result [::coirra::convert::linearity $machine $first $second]
+                    set largest [expr {max($largest, [dict get $result dnl_max], -[dict get $result dnl_min])}]
+                }
+            }
+            lappend rows [list $early $late $latest [format %.4f [expr {0.5 - $margin}]] [format %.4f $largest] \
+                [join $weights {, }]]
+        }
+    }
+    set lines [list "Written by `tclsh tools/results.tcl` from `::coirra::search::map` and `::coirra::convert::linearity` at offsets of +-a on the early and +-b on the late comparator." ""]
+    concat $lines [markdown {{a (V)} {b (V)} {latest s} {offset share (LSB)} {largest abs DNL of the loop (LSB)} weights} $rows]
+}
+
 # Replaces every block between a line `<!-- results KIND ARGUMENTS -->` and the
 # next `<!-- end results -->` by the table that KIND makes from the root's build folder.
 proc ::coirra::results::render {document root} {
@@ -910,8 +990,12 @@ proc ::coirra::results::render {document root} {
                     set table [implied_table [file join $root [lindex $arguments 0]] [lindex $arguments 1]]
                     set sentence [source_commit $root [linsert $sources end [lindex $arguments 0]]]
                 }
-                budget - search - map - rule {
+                budget - search - map - rule - switchmap {
                     set table [${kind}_table $arguments]
+                    set sentence [source_commit $root $sources]
+                }
+                linearity - ramp {
+                    set table [command_table $root $kind $arguments]
                     set sentence [source_commit $root $sources]
                 }
                 default {
