@@ -27,7 +27,7 @@ First review
      - A 2 um unit fails 38 of 300 seeds at the switch at comparison 2, so a 20-sample row passes by chance.
      - high
      - Switch-over and unit are chosen together from the margin report and at least 150 seeds before the array is drawn.
-     - Not built yet. The switch-over study of the behavioural converter issue (pending convert:loop), repeated on extracted weights with the cdac.
+     - The unit and switch-over study (Behavioural converter and weight study, Unit and switch-over study, ``make study``), 150 seeds at every plate and switch-over with every combination of +-55 mV. It is repeated on extracted weights with the cdac (pending cell:cdac and the mismatch rows).
    * - R3
      - Capacitors read from the netlist text
      - cap_cmim mismatch and corners live inside the kit's model, so every sample and corner would print the nominal figure.
@@ -45,7 +45,7 @@ First review
      - 1 fF on both plates of weight 8 gives DNL 0.555 LSB, and offset subtraction from the zero-input code adds a code.
      - high
      - Identical stubs, switches from a repeated unit finger, at most 0.05 unit of non-proportional capacitance per plate, offset from a sub-LSB estimate.
-     - Not built yet. Behavioural tests of offset subtraction (pending convert:loop) and the plate-capacitance check of the cdac (pending cell:cdac).
+     - tests/convert.test, offset-near-edge (with Dos 0.001 LSB either side of 60 the single code at zero input differs by one, while the rounded sub-LSB estimate subtracts 60 in both and gives the same outputs), offset-estimate-dos (the estimate at 55 mV is the budget's Dos), and edges-small-hand and edges-missing-hand (DNL over the codes with both edges inside +-1 V, lost end codes reported). The plate-capacitance check of the cdac is not built yet (pending cell:cdac).
    * - R6
      - CI time on a 2-core machine
      - Eight extracted conversions at three corners take 60 to 120 minutes on 2 cores.
@@ -253,13 +253,13 @@ These cases were worked on the release 3 part of the plan with the kit's Liberty
      - A 0.3 um switch puts 2.7 fF of junction beside a 14 fF weight unit, precharged with it, while a Cs unit has none. +-1 V then spans about 860 codes, which the normalised DNL and INL do not show.
      - medium
      - The weight unit's plate is drawn smaller by its junction and stub, so that it delivers the same charge as a Cs unit within 1 % at tt. A project row holds the codes spanned by +-1 V to 1024 within 2 % at every corner.
-     - Not built yet. The gain row of the linearity bench (pending cell:cdac) and the behavioural test that weights 10 % larger than Cs / 512 span about 10 % fewer codes (pending convert:loop).
+     - tests/convert.test, gain-weights-larger (weights 10 % larger than Cs / 512 span 89 % to 92 % of the 1022 codes of nominal weights, with DNL within +-0.2 LSB) and gain-nominal. The gain row of the linearity bench is not built yet (pending cell:cdac).
    * - D4
      - The array-area row needs a plate of at most 2.3 um
      - 2,168 plates of 3 um take about 28,100 um2 at the MIM spacing pitch of 3.6 um, before dummies and switches, against the 20,000 um2 stretch row.
      - medium
      - The unit study compares plates of 2.0, 2.3 and 3.0 um and keeps the smallest for which no seed exceeds 0.45 LSB of DNL. If that plate cannot meet the area row, the row stays a printed stretch miss.
-     - Not built yet. The unit and switch-over study of the behavioural converter (pending convert:loop) and the area of the drawn cdac (pending stretch:array_area).
+     - The unit and switch-over study (Behavioural converter and weight study, Unit and switch-over study), which gives the array area of every plate beside its DNL and energy. The area of the drawn cdac is not built yet (pending stretch:array_area).
    * - D5
      - A switch finger on every unit makes a transistor-level conversion 4 to 8 minutes longer
      - 2,000 static sg13_lv_nmos fingers beside the extracted late comparator took a 90 ns transient from 12.7 s to 184 s, so 2,300 to 4,600 fingers would add 4 to 8 minutes to every conversion against the plan's limit of 4 minutes.

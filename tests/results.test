@@ -563,7 +563,7 @@ test results-implied-missing {an implied block for a table that is not in the fi
 test results-linearity-table {a linearity block gives the offset cases and the worst figures of coirra linearity} -body {
     set lines [::coirra::results::command_table $root linearity [list --bits 3 --steps 3 --cs 4 --weights 2,1 \
         --analog tests/cases/analog_small.txt]]
-    list [lindex $lines 2] [lindex $lines 4] [lindex $lines 9] [lindex $lines end-1]
+    list [lindex $lines 2] [lindex $lines 4] [lindex $lines 8] [lindex $lines end-1]
 } -result {{| early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |} {| 0.0 | 0.0 | 0.0000 | 0.2857 | -0.5714 | 0.5714 | -0.5714 | 0 | 2 | -1.1429 | 6 |} {| dnl_max_lsb | 0.2857 |} {| codes_spanned | 6 |}}
 
 test results-ramp-table {a ramp block gives the figures of coirra ramp} -body {

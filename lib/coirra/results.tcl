@@ -891,7 +891,7 @@ proc ::coirra::results::command_table {root kind arguments} {
             dnl_max {DNL max} dnl_min {DNL min} inl_max {INL max} inl_min {INL min}
             missing {missing codes} ends {end codes} gain_error {gain error (LSB)} spanned {codes spanned}}
         set labels [lmap name $header {expr {[dict exists $names $name] ? [dict get $names $name] : $name}}]
-        lappend lines {*}[markdown $labels $rows] ""
+        lappend lines {*}[markdown $labels $rows]
     }
     concat $lines [markdown {figure value} $figures]
 }

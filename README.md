@@ -22,6 +22,10 @@ It also finds the weights with the largest margin (`coirra search`), maps the sw
     tclsh bin/coirra search --vos-late 55m
     tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all
 
+The behavioural converter (doc/study_weights.md) converts one input with its decisions (`coirra convert`), finds DNL, INL, missing and end codes, gain error and codes spanned from every code edge (`coirra linearity`, with analog capacitors from a file or drawn with capacitor mismatch), and converts a ramp with comparator noise against an ideal converter (`coirra ramp`):
+
+    tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late -55m:55m
+
 Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. doc/reference_tables.md compares the engine with the tables of the reference paper.
 
 ## Tools
