@@ -3,7 +3,7 @@
 # checks the tools that come with the machine rather than from a package.
 set -euo pipefail
 
-packages=(tcl tcllib make patch rsync)
+packages=(tcl tcllib make patch rsync gnuplot-nox)
 missing=()
 for package in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" \
