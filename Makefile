@@ -18,7 +18,7 @@ step = start=$$(date +%s); $(2); result=$$?; \
 	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
 	[ $$result -eq 0 ] || status=1
 
-.PHONY: all setup layout test unit signoff integration results bench-search clean
+.PHONY: all setup layout test unit signoff integration results bench-search bench-linearity clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -92,6 +92,10 @@ results: $(INTEGRATION_RECORD)
 # benchmark of the weight search, written into doc/performance.md
 bench-search:
 	tclsh tools/bench_search.tcl
+
+# benchmark of one 10-bit linearity run, written into doc/performance.md
+bench-linearity:
+	tclsh tools/bench_linearity.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,134 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set options {--weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m}
+set repeats 5
+set opening "<!-- bench linearity -->"
+set closing "<!-- end bench -->"
+
+proc machine {} {
+    set model ""
+    if {![catch {open /proc/cpuinfo r} channel]} {
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^model name\s*:\s*(.+)$} $line -> model]} {
+                break
+            }
+        }
+        close $channel
+    }
+    if {$model eq ""} {
+        error "cannot read the processor's model from /proc/cpuinfo"
+    }
+    # --all, so that a run under taskset still counts every core
+    set cores [string trim [exec nproc --all]]
+    return "$model, $cores cores, tclsh [info patchlevel]"
+}
+
+# the worst figures printed by one offset case
+proc outcome {output} {
+    set lines [split $output \n]
+    if {[lindex $lines 0] ne [join {vos_early vos_late offset_lsb dnl_max dnl_min inl_max inl_min missing ends gain_error spanned} \t]} {
+        error "coirra linearity printed no table of cases"
+    }
+    if {[llength [split [lindex $lines 1] \t]] != 11} {
+        error "coirra linearity printed no case"
+    }
+    set figures [dict create]
+    foreach line [lrange $lines 2 end] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "coirra linearity printed the line '$line'"
+        }
+        dict set figures $name $value
+    }
+    foreach name {dnl_max_lsb dnl_min_lsb inl_max_lsb inl_min_lsb missing_codes} {
+        if {![dict exists $figures $name]} {
+            error "coirra linearity printed no $name"
+        }
+    }
+    dict with figures {}
+    return "DNL $dnl_max_lsb to $dnl_min_lsb LSB, INL $inl_max_lsb to $inl_min_lsb LSB, $missing_codes missing codes"
+}
+
+# least, median and most of an odd count of times
+proc summary {times} {
+    if {[llength $times] % 2 != 1} {
+        error "[llength $times] times have no single median"
+    }
+    set times [lsort -real $times]
+    list [lindex $times 0] [lindex $times [expr {[llength $times] / 2}]] [lindex $times end]
+}
+
+# the text with the lines between the markers replaced
+proc replace_block {text lines where} {
+    set first [string first "$::opening\n" $text]
+    if {$first < 0} {
+        error "$where has no line '$::opening'"
+    }
+    set after [expr {$first + [string length $::opening] + 1}]
+    set last [string first $::closing $text $after]
+    if {$last < 0} {
+        error "$where has no line '$::closing' after '$::opening'"
+    }
+    return "[string range $text 0 [expr {$after - 1}]][join $lines \n]\n[string range $text $last end]"
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc main {document} {
+    global root options repeats
+
+    # the document is checked before the runs
+    set text [read_text $document]
+    replace_block $text {} $document
+    set machine [machine]
+
+    # one core, where taskset is there to pin it
+    set pin {}
+    if {[auto_execok taskset] ne ""} {
+        set pin {taskset -c 0}
+    }
+
+    set times {}
+    for {set run 0} {$run < $repeats} {incr run} {
+        set begun [clock microseconds]
+        if {[catch {exec {*}$pin [info nameofexecutable] [file join $root bin coirra] linearity {*}$options} output]} {
+            error "coirra linearity $options failed: $output"
+        }
+        lappend times [expr {([clock microseconds] - $begun) / 1e6}]
+        set result [outcome $output]
+    }
+    lassign [summary $times] least median most
+
+    set lines [list "Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+        on $machine[expr {$pin eq "" ? ", not pinned to a core because taskset is not on PATH" : ", pinned to one core by `taskset -c 0`"}].\
+        The command ran $repeats times, and the times are of the whole command, the start of tclsh included." "" \
+        "| case | command | least (s) | median (s) | most (s) | result |" \
+        "|---|---|---|---|---|---|" \
+        "| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity $options` |\
+        [format %.3f $least] | [format %.3f $median] | [format %.3f $most] | $result |"]
+    set text [replace_block $text $lines $document]
+    set channel [open $document w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "bench-linearity: $document written"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set document [file join $root doc performance.md]
+    if {[llength $argv] == 1} {
+        set document [lindex $argv 0]
+    } elseif {[llength $argv] > 1} {
+        puts stderr "usage: tclsh tools/bench_linearity.tcl ?DOCUMENT?"
+        exit 1
+    }
+    if {[catch {main $document} message]} {
+        puts stderr "bench-linearity: $message"
+        exit 1
+    }
+}

@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make          # set-up, then every layout of the built-in design, under build/
     make test     # set-up, every layout, the unit tests (tests/all.tcl), then signoff run signoff/sar_adc.toml
 
-Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, patch, rsync) and checks the tools that are not Debian packages. `make test` runs signoff run whatever the unit tests gave, prints the exit code and time of each step, and exits non-zero if either failed. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure. A skipped test counts as failed. A test that is known to fail is listed in tests/misses (its name, two or more spaces, the reason), printed by name and not counted, and a listed test that passes must be removed from the list.
+Both commands first run tools/setup.sh, which installs the Debian packages that are missing (tcl, tcllib, make, patch, rsync, gnuplot-nox) and checks the tools that are not Debian packages. `make test` runs signoff run whatever the unit tests gave, prints the exit code and time of each step, and exits non-zero if either failed. The unit tests end with a line 'N passed, N failed' and exit non-zero on any failure. A skipped test counts as failed. A test that is known to fail is listed in tests/misses (its name, two or more spaces, the reason), printed by name and not counted, and a listed test that passes must be removed from the list.
 
 The weight engine computes the error budget of a weight set (doc/weight_engine.md), for example the weights of Table 4 of the reference paper at 55 mV:
 
@@ -22,13 +22,14 @@ It also finds the weights with the largest margin (`coirra search`), maps the sw
     tclsh bin/coirra search --vos-late 55m
     tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all
 
-Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. doc/reference_tables.md compares the engine with the tables of the reference paper.
+Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. `make bench-linearity` times one 10-bit `coirra linearity` run into doc/performance.md. `coirra linearity --plot FOLDER` draws the transfer curve, DNL and INL of the offset case with the largest DNL magnitude into PNG files in FOLDER with gnuplot, next to their data and gnuplot script. doc/reference_tables.md compares the engine with the tables of the reference paper.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcllib | the coirra tool, measurement scripts and unit tests (tcltest) |
+| gnuplot | the pictures of `coirra linearity --plot` |
 | ngspice | every simulation, with the kit's .spiceinit and PDK=ihp-sg13g2 |
 | Magic | layout generators and extraction |
 | netgen | LVS |

@@ -17,3 +17,15 @@ Written by `make bench-search` (tclsh tools/bench_search.tcl) on 2026-12-23, on 
 | map, both comparators in +-55 mV | `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all` | 0.473 | 0.478 | 0.540 | a set at s = 1, 2 |
 | map, conditions of section 5 of the reference paper | `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all` | 1.535 | 1.549 | 1.596 | a set at s = 1, 2, 3, 4, 5, 6 |
 <!-- end bench -->
+
+## Linearity
+
+One run of `coirra linearity` places every code edge of a 10-bit converter by bisection and gives the DNL and INL of one pair of comparator offsets. The weights are those that the search finds for one comparator at 55 mV.
+
+<!-- bench linearity -->
+Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on 2026-12-23, on AMD EPYC, 8 cores, tclsh 8.6.16, pinned to one core by `taskset -c 0`. The command ran 5 times, and the times are of the whole command, the start of tclsh included.
+
+| case | command | least (s) | median (s) | most (s) | result |
+|---|---|---|---|---|---|
+| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m` | 0.276 | 0.335 | 0.423 | DNL 0.1650 to -0.1650 LSB, INL 0.0550 to -0.1100 LSB, 0 missing codes |
+<!-- end bench -->
