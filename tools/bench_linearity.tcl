@@ -1,27 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools bench.tcl]
 
 set options {--weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m}
 set repeats 5
 set opening "<!-- bench linearity -->"
 set closing "<!-- end bench -->"
-
-proc machine {} {
-    set model ""
-    if {![catch {open /proc/cpuinfo r} channel]} {
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^model name\s*:\s*(.+)$} $line -> model]} {
-                break
-            }
-        }
-        close $channel
-    }
-    if {$model eq ""} {
-        error "cannot read the processor's model from /proc/cpuinfo"
-    }
-    # --all, so that a run under taskset still counts every core
-    set cores [string trim [exec nproc --all]]
-    return "$model, $cores cores, tclsh [info patchlevel]"
-}
 
 # the worst figures printed by one offset case
 proc outcome {output} {
@@ -55,29 +38,6 @@ proc summary {times} {
     }
     set times [lsort -real $times]
     list [lindex $times 0] [lindex $times [expr {[llength $times] / 2}]] [lindex $times end]
-}
-
-# the text with the lines between the markers replaced
-proc replace_block {text lines where} {
-    set first [string first "$::opening\n" $text]
-    if {$first < 0} {
-        error "$where has no line '$::opening'"
-    }
-    set after [expr {$first + [string length $::opening] + 1}]
-    set last [string first $::closing $text $after]
-    if {$last < 0} {
-        error "$where has no line '$::closing' after '$::opening'"
-    }
-    return "[string range $text 0 [expr {$after - 1}]][join $lines \n]\n[string range $text $last end]"
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc main {document} {
