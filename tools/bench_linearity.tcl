@@ -43,24 +43,11 @@ proc summary {times} {
 proc main {document} {
     global root options repeats
 
-    # the document is checked before the runs
-    set text [read_text $document]
-    replace_block $text {} $document
-    set machine [machine]
-
-    # one core, where taskset is there to pin it
-    set pin {}
-    if {[auto_execok taskset] ne ""} {
-        set pin {taskset -c 0}
-    }
-
+    lassign [prepare $document] text machine pin
     set times {}
     for {set run 0} {$run < $repeats} {incr run} {
-        set begun [clock microseconds]
-        if {[catch {exec {*}$pin [info nameofexecutable] [file join $root bin coirra] linearity {*}$options} output]} {
-            error "coirra linearity $options failed: $output"
-        }
-        lappend times [expr {([clock microseconds] - $begun) / 1e6}]
+        lassign [timed $pin linearity $options] seconds output
+        lappend times $seconds
         set result [outcome $output]
     }
     lassign [summary $times] least median most
@@ -73,22 +60,7 @@ proc main {document} {
         "| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity $options` |\
         [format %.3f $least] | [format %.3f $median] | [format %.3f $most] | $result |"]
     set text [replace_block $text $lines $document]
-    set channel [open $document w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "bench-linearity: $document written"
+    write_document $document $text bench-linearity
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set document [file join $root doc performance.md]
-    if {[llength $argv] == 1} {
-        set document [lindex $argv 0]
-    } elseif {[llength $argv] > 1} {
-        puts stderr "usage: tclsh tools/bench_linearity.tcl ?DOCUMENT?"
-        exit 1
-    }
-    if {[catch {main $document} message]} {
-        puts stderr "bench-linearity: $message"
-        exit 1
-    }
-}
+command_line bench-linearity [info script]

@@ -43,26 +43,13 @@ proc outcome {options output} {
 proc main {document} {
     global root cases repeats
 
-    # the document is checked before the runs
-    set text [read_text $document]
-    replace_block $text {} $document
-    set machine [machine]
-
-    # one core, where taskset is there to pin it
-    set pin {}
-    if {[auto_execok taskset] ne ""} {
-        set pin {taskset -c 0}
-    }
-
+    lassign [prepare $document] text machine pin
     set rows {}
     foreach {name options} $cases {
         set times {}
         for {set run 0} {$run < $repeats} {incr run} {
-            set begun [clock microseconds]
-            if {[catch {exec {*}$pin [info nameofexecutable] [file join $root bin coirra] search {*}$options} output]} {
-                error "coirra search $options failed: $output"
-            }
-            lappend times [expr {([clock microseconds] - $begun) / 1e6}]
+            lassign [timed $pin search $options] seconds output
+            lappend times $seconds
             set result [outcome $options $output]
         }
         set times [lsort -real $times]
@@ -80,22 +67,7 @@ proc main {document} {
         lappend lines "| [join $row { | }] |"
     }
     set text [replace_block $text $lines $document]
-    set channel [open $document w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "bench-search: $document written"
+    write_document $document $text bench-search
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set document [file join $root doc performance.md]
-    if {[llength $argv] == 1} {
-        set document [lindex $argv 0]
-    } elseif {[llength $argv] > 1} {
-        puts stderr "usage: tclsh tools/bench_search.tcl ?DOCUMENT?"
-        exit 1
-    }
-    if {[catch {main $document} message]} {
-        puts stderr "bench-search: $message"
-        exit 1
-    }
-}
+command_line bench-search [info script]

@@ -1,13 +1,3 @@
-package ifneeded coirra::decision 0.1 [list source [file join $dir decision.tcl]]
-package ifneeded coirra::config 0.1 [list source [file join $dir config.tcl]]
-package ifneeded coirra::results 0.1 [list source [file join $dir results.tcl]]
-package ifneeded coirra::integration 0.1 [list source [file join $dir integration.tcl]]
-package ifneeded coirra::slow 0.1 [list source [file join $dir slow.tcl]]
-package ifneeded coirra::matching 0.1 [list source [file join $dir matching.tcl]]
-package ifneeded coirra::budget 0.1 [list source [file join $dir budget.tcl]]
-package ifneeded coirra::paper 0.1 [list source [file join $dir paper.tcl]]
-package ifneeded coirra::reference 0.1 [list source [file join $dir reference.tcl]]
-package ifneeded coirra::ngspice 0.1 [list source [file join $dir ngspice.tcl]]
-package ifneeded coirra::search 0.1 [list source [file join $dir search.tcl]]
-package ifneeded coirra::convert 0.1 [list source [file join $dir convert.tcl]]
-package ifneeded coirra::plot 0.1 [list source [file join $dir plot.tcl]]
+foreach name {decision config results integration slow matching budget paper reference ngspice search convert plot} {
+    package ifneeded coirra::$name 0.1 [list source [file join $dir $name.tcl]]
+}
