@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require coirra::decision
 package require coirra::config
 package require coirra::ngspice
 package provide coirra::integration 0.1
@@ -14,12 +15,7 @@ namespace eval ::coirra::integration {
 # Instances of the cell whose gate is inp or inn, by side. Only the kit's
 # transistor subcircuits (x lines) are read, which is all the cell holds.
 proc ::coirra::integration::input_devices {path cell} {
-    if {![file readable $path]} {
-        error "no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::coirra::decision::text_of $path netlist]
     regsub -all {\n\+} $text " " text
 
     set inside 0
