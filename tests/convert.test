@@ -504,7 +504,8 @@ foreach {name arguments text} {
     offset-garbled {--vos-late 55q} {coirra: --vos-late '55q' is not a number}
     offset-reversed {--vos-late 55m:-55m} {coirra: --vos-late '55m:-55m' has its low end above its high end}
     offset-twice {--vos-late 55m --vos-late 5m} {coirra: option --vos-late is given twice}
-    noise {--noise-late 0.4m} {coirra: unknown option '--noise-late'}
+    noise {--noise-late 0.4m} {coirra: coirra linearity finds its code edges with noise off and the budget's design mode, so it takes no --noise-late; coirra ramp converts with noise}
+    mode {--mode table} {coirra: coirra linearity finds its code edges with noise off and the budget's design mode, so it takes no --mode; coirra ramp converts with noise}
     no-value {--seed} {coirra: option --seed needs a value}
 } {
     test linearity-option-$name "coirra linearity refuses $name" -body {

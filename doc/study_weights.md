@@ -14,7 +14,7 @@ Digital correction sums the decisions with the nominal integer weights, raw = 2 
 | `coirra linearity --weights W` | DNL, INL and the figures beside them, for every offset case, and their worst |
 | `coirra ramp --weights W --count N --seed S` | the largest difference from an ideal converter over N inputs spread over the full scale, with the comparators' noise |
 
-All three take the options of `coirra budget`, except that an offset option gives one offset (`--vos-late 55m`) or both ends of a range (`--vos-late -55m:55m`, which linearity runs as two cases). `--analog FILE` reads the capacitors in units (lines `cs P N`, `cp P N` and `weight K REF VSS` for each weight, REF precharged to vref and VSS to vss). `--mismatch SIGMA --seed N` draws every capacitor from the nominal ones, each unit varying by SIGMA (relative), so that a capacitor of n units varies by SIGMA x sqrt(n) units. Cp is not varied. Noise and mismatch are drawn from a seeded splitmix64 generator, so a seed gives the same figures on every machine.
+All three take the options of `coirra budget` except --mode, and linearity takes no noise options, since it finds its edges with noise off. An offset option gives one offset (`--vos-late 55m`) or, for linearity, both ends of a range (`--vos-late -55m:55m`, run as two cases). `--analog FILE` reads the capacitors in units (lines `cs P N`, `cp P N` and `weight K REF VSS` for each weight, REF precharged to vref and VSS to vss). `--mismatch SIGMA --seed N` draws every capacitor from the nominal ones, each unit varying by SIGMA (relative), so that a capacitor of n units varies by SIGMA x sqrt(n) units. Cp is not varied. Noise and mismatch are drawn from a seeded splitmix64 generator, so a seed gives the same figures on every machine.
 
 ## Linearity
 
