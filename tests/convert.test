@@ -252,9 +252,15 @@ test switchmap-zero-margin {a set that the budget accepts at a margin of 0 holds
     set weights {254 128 90 48 25 13 7 4 2 1}
     set result [::coirra::budget::evaluate $conditions $weights]
     set machine [::coirra::convert::machine $conditions $weights]
-    list [::coirra::budget::accepted $result] [format %.4f [dict get $result margin]] \
-        [outside_rows $machine {-0.005 0.005} {-0.055 0.055}]
-} -result {1 0.0000 {}}
+    set largest 0.0
+    foreach early {-0.005 0.005} {
+        foreach late {-0.055 0.055} {
+            set figures [::coirra::convert::linearity $machine $early $late]
+            set largest [expr {max($largest, [dict get $figures dnl_max], -[dict get $figures dnl_min])}]
+        }
+    }
+    list [::coirra::budget::accepted $result] [format %.4f [dict get $result margin]] [expr {$largest <= 0.5}]
+} -result {1 0.0000 1}
 
 test switchmap-zero-margin-width {at that set the widest code is 1.5 LSB, as the budget says, and the mean width below 1} -body {
     set conditions [conditions switch 3 vos_early {-0.005 0.005} vos_late {-0.055 0.055}]
