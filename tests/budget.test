@@ -392,10 +392,10 @@ foreach {name arguments expected} {
 
 test command-unknown {an unknown command fails} -body {
     coirra budgets --weights 1
-} -result {1 {} {coirra: unknown command 'budgets'; usage: coirra budget|search|rule OPTIONS}}
+} -result {1 {} {coirra: unknown command 'budgets'; usage: coirra budget|search|rule|convert|linearity OPTIONS}}
 
 test command-none {no command fails} -body {
     coirra
-} -result {1 {} {coirra: no command given; usage: coirra budget|search|rule OPTIONS}}
+} -result {1 {} {coirra: no command given; usage: coirra budget|search|rule|convert|linearity OPTIONS}}
 
 cleanupTests
