@@ -18,7 +18,7 @@ step = start=$$(date +%s); $(2); result=$$?; \
 	echo "step $(1): exit $$result after $$(( $$(date +%s) - start )) s"; \
 	[ $$result -eq 0 ] || status=1
 
-.PHONY: all setup layout test unit signoff integration results bench-search clean
+.PHONY: all setup layout test unit signoff integration study results bench-search clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -83,11 +83,36 @@ $(INTEGRATION_RECORD): $(INTEGRATION_INPUTS)
 	sha256sum build/integration/integration.tsv >> $@.part
 	mv $@.part $@
 
+# Unit and switch-over study of the behavioural converter, its seeds spread over
+# JOBS worker processes, with tables in build/study and the chosen unit in
+# cells/cdac_study.tsv. run.sha256 records its inputs and outputs and is written last.
+JOBS ?= $(shell nproc)
+STUDY_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+STUDY_INPUTS = tools/study.tcl lib/coirra/study.tcl lib/coirra/convert.tcl lib/coirra/search.tcl \
+	lib/coirra/budget.tcl lib/coirra/config.tcl signoff/sar_adc.toml signoff/sar_adc.limits.toml \
+	$(STUDY_KIT)/ngspice/models/cornerCAP.lib $(STUDY_KIT)/ngspice/models/capacitors_mod.lib \
+	$(STUDY_KIT)/ngspice/models/capacitors_mod_mismatch.lib \
+	$(STUDY_KIT)/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+STUDY_RECORD = build/study/run.sha256
+
+study:
+	rm -f $(STUDY_RECORD)
+	@$(MAKE) --no-print-directory $(STUDY_RECORD)
+
+$(STUDY_RECORD): $(STUDY_INPUTS)
+	mkdir -p build/study
+	rm -f $@ $@.part
+	sha256sum $(STUDY_INPUTS) > $@.part
+	tclsh tools/study.tcl --jobs $(JOBS)
+	sha256sum build/study/candidates.tsv build/study/seeds.tsv cells/cdac_study.tsv >> $@.part
+	mv $@.part $@
+
 # Tables of the documents, from the last signoff run, the integration study, the
-# weight engine and the reference tables. The study is run when its record is
-# missing or older than its inputs. The signoff run is never started from here.
-results: $(INTEGRATION_RECORD)
-	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md
+# unit study, the weight engine and the reference tables. A study is run when its
+# record is missing or older than its inputs. The signoff run is never started from here.
+results: $(INTEGRATION_RECORD) $(STUDY_RECORD)
+	tclsh tools/results.tcl doc/comparator_late.md doc/weight_engine.md doc/reference_tables.md \
+		doc/study_weights.md
 
 # benchmark of the weight search, written into doc/performance.md
 bench-search:

@@ -10,3 +10,4 @@ package ifneeded coirra::reference 0.1 [list source [file join $dir reference.tc
 package ifneeded coirra::ngspice 0.1 [list source [file join $dir ngspice.tcl]]
 package ifneeded coirra::search 0.1 [list source [file join $dir search.tcl]]
 package ifneeded coirra::convert 0.1 [list source [file join $dir convert.tcl]]
+package ifneeded coirra::study 0.1 [list source [file join $dir study.tcl]]

@@ -476,6 +476,72 @@ proc ::coirra::results::integration_run {root folder} {
     return "The study ended [time_text $record], on [and_list $committed] as committed in [dict get $found commit]."
 }
 
+# The candidates of `make study`, with the sentences of its pick.
+proc ::coirra::results::study_table {root folder} {
+    package require coirra::study
+    lassign [::coirra::study::table $folder [file join $root cells cdac_study.tsv] \
+        [file join $root signoff sar_adc.toml]] header rows sentences
+    set lines [list "Written by `tclsh tools/results.tcl` from the tables of `make study` (behavioural converter,\
+        cap_cmim figures of cap_typ)." ""]
+    concat $lines [markdown $header $rows] [list [join $sentences] ""]
+}
+
+# The sentence that names the run of `make study` from its record: the time
+# it ended, the commit of its committed inputs and outputs, and the kit files.
+proc ::coirra::results::study_run {root folder} {
+    set record [file join $folder run.sha256]
+    if {![file isfile $record]} {
+        error "no record $record, which `make study` writes"
+    }
+    set hashes [dict create]
+    set number 0
+    foreach line [split [string trimright [text_of $record] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64}) [ *](\S+)$} $line -> hash path]} {
+            error "$record:$number: cannot read '$line'"
+        }
+        dict set hashes $path $hash
+    }
+    set tables {}
+    foreach name {candidates.tsv seeds.tsv} {
+        lappend tables [string range [file normalize [file join $folder $name]] [string length [file normalize $root]]+1 end]
+    }
+    foreach path $tables {
+        if {![dict exists $hashes $path]} {
+            error "record $record has no sha256 of $path"
+        }
+    }
+    dict for {path hash} $hashes {
+        set file [file join $root $path]
+        if {![file isfile $file] || [sha256 $file] ne $hash} {
+            error "$path has changed since `make study` wrote $record"
+        }
+    }
+    set found [commit $root [dict keys $hashes]]
+    set products [dict get $found products]
+    set kit [lmap path $products {expr {[file pathtype $path] eq "absolute" ? $path : [continue]}}]
+    if {[lsort [lmap path $products {expr {$path in $kit ? [continue] : $path}}]] ne [lsort $tables]} {
+        error "record $record hashes build products other than [and_list $tables]"
+    }
+    set committed [lmap path [dict keys $hashes] {expr {$path in $products ? [continue] : $path}}]
+    set text "The study ended [time_text $record], and its record hashes [and_list $committed] as committed in [dict get $found commit]"
+    if {[llength $kit] > 0} {
+        # kit files by the folder they share
+        set common [file split [file dirname [lindex $kit 0]]]
+        foreach path $kit {
+            set parts [file split $path]
+            set length 0
+            while {$length < [llength $common] && [lindex $parts $length] eq [lindex $common $length]} {
+                incr length
+            }
+            set common [lrange $common 0 $length-1]
+        }
+        set names [lmap path $kit {file join {*}[lrange [file split $path] [llength $common] end]}]
+        append text " and the kit files [and_list $names] of [file join {*}$common]"
+    }
+    return "$text."
+}
+
 # The sentence that names the commit of the sources of a computed table.
 proc ::coirra::results::source_commit {root paths} {
     set found [commit $root $paths]
@@ -909,6 +975,11 @@ proc ::coirra::results::render {document root} {
                 implied {
                     set table [implied_table [file join $root [lindex $arguments 0]] [lindex $arguments 1]]
                     set sentence [source_commit $root [linsert $sources end [lindex $arguments 0]]]
+                }
+                study {
+                    set folder [file join $root build study]
+                    set table [study_table $root $folder]
+                    set sentence [study_run $root $folder]
                 }
                 budget - search - map - rule {
                     set table [${kind}_table $arguments]
