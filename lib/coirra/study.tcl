@@ -764,8 +764,8 @@ proc ::coirra::study::table {folder choice_path config} {
     }
     set header [list {plate (um)} {unit (fF)} {sigma (%)} s {Cp (units)} weights {total (units)} {margin (LSB)} \
         {DNL max (LSB)} {DNL min (LSB)} {INL max (LSB)} {INL min (LSB)} seeds \
-        "seeds within $unit_limit LSB" "seeds within [dict get $limits dnl] LSB" \
-        "seeds with abs(INL) within [dict get $limits inl] LSB" {energy (pJ)} {area (um2)} unit]
+        "seeds within $unit_limit LSB" "seeds within [format %g [dict get $limits dnl]] LSB" \
+        "seeds with abs(INL) within [format %g [dict get $limits inl]] LSB" {energy (pJ)} {area (um2)} {unit chosen}]
     set lines {}
     set none [dict create]
     set worsts [dict create]

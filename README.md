@@ -22,7 +22,7 @@ It also finds the weights with the largest margin (`coirra search`), maps the sw
     tclsh bin/coirra search --vos-late 55m
     tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all
 
-Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. doc/reference_tables.md compares the engine with the tables of the reference paper.
+Other targets: `make integration` runs the integration-gain study of the late comparator (tools/integration.tcl), `make study` runs the unit and switch-over study of the capacitor array (tools/study.tcl, its seeds spread over JOBS worker processes, by default one a core) and writes the chosen unit into cells/cdac_study.tsv, `make results` writes the tables of the documents, and `make bench-search` times the search into doc/performance.md. doc/reference_tables.md compares the engine with the tables of the reference paper.
 
 ## Tools
 
@@ -54,7 +54,7 @@ The cell list of the build and of sign-off is `[library] cells` in signoff/sar_a
 
 ## Results in the documents
 
-Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc, the integration-gain study in build/integration, the weight engine and the reference tables in tests/fixtures. `make results` needs a finished `make signoff` and starts none itself. It runs `make integration` first when the study's record (build/integration/run.sha256) is missing or older than its inputs.
+Tables of figures in doc/ are written between the lines `<!-- results ... -->` and `<!-- end results -->` by `make results` (tclsh tools/results.tcl), from the last `signoff run signoff/sar_adc.toml` in build/signoff/sar_adc, the integration-gain study in build/integration, the unit and switch-over study in build/study, the weight engine and the reference tables in tests/fixtures. `make results` needs a finished `make signoff` and starts none itself. It runs `make integration` or `make study` first when that study's record (build/integration/run.sha256, build/study/run.sha256) is missing or older than its inputs.
 
 Each table names the run that made it: the time the run ended, the signoff version and verdict, the commit at which the run's hashed inputs (the bench deck and the schematic) are committed, and the sha256 of the GDS. A commit is named only when every input that report.json hashes equals the file committed there. The scripts and libraries that a run calls are not hashed by signoff, so a table does not name them. The script refuses a report of another configuration, a report or values file without the figures of a row at every corner and common mode that the configuration asks for, and inputs that have changed since the run.
 
