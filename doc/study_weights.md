@@ -8,12 +8,12 @@ Three plates are studied (2.0, 2.3 and 3.0 um), each with every switch-over step
 
 The capacitor energy is taken at tt (vdd 1.2 V, input common mode 0.6 V, vref 1 V) with nominal capacitors and no offsets, averaged over 64 inputs at the centres of codes 0, 16, 32 and on to 1008. The vref share is the charge that restores the vref capacitor of every weight to vref from the final voltage of the node it joined. The vdd share is the net charge that each Cs bottom plate draws between sampling (bottom plate at the input of its side, top plate at vss) and the end of the conversion (bottom plate at vdd, top plate at the final node voltage). Switches, comparators and logic are not part of this figure. With nominal capacitors and no offsets, two weight sets of the same total convert a code centre to the same code and leave the same final node voltages, so the energy depends only on the plate and the total.
 
-The array area counts 2 x (Cs + total) units on a grid of ceil(sqrt(n)) columns and as many rows as the units need, with a ring of dummy units around it, at a pitch of the plate plus the MIM spacing. Switches and routing are not part of this figure, so the drawn array will be larger.
+The array area counts n = 2 x (Cs + total) units on a grid of ceil(sqrt(n)) columns and as many rows as the units need, with a ring of dummy units around it, at a pitch of the plate plus the MIM spacing. Switches and routing are not part of this figure, so the drawn array will be larger.
 
 The unit of a switch-over step is the smallest plate at which no seed's worst |DNL| exceeds 0.45 LSB, which leaves margin to the 0.5 LSB of the DNL rows. Of the steps that have a unit, the one of least capacitor energy is picked, and where energies lie within 1 % of each other the late comparator alone (s = 1) is kept. A step with no unit at any plate is not picked, and the study fails where no step has one.
 
 <!-- results study -->
-Written by `tclsh tools/results.tcl` from the tables of `make study` (behavioural converter, cap_cmim figures of cap_typ). The study ended 2026-12-23 23:12 UTC, and its record hashes tools/study.tcl, lib/coirra/study.tcl, lib/coirra/convert.tcl, lib/coirra/search.tcl, lib/coirra/budget.tcl, lib/coirra/config.tcl, signoff/sar_adc.toml, signoff/sar_adc.limits.toml and cells/cdac_study.tsv as committed in e855b6e9ff65 and the kit files ngspice/models/cornerCAP.lib, ngspice/models/capacitors_mod.lib, ngspice/models/capacitors_mod_mismatch.lib and klayout/tech/drc/rule_decks/sg13g2_tech_default.json of /opt/pdk/ihp-sg13g2/libs.tech.
+Written by `tclsh tools/results.tcl` from the tables of `make study` (behavioural converter, cap_cmim figures of cap_typ). The study ended 2026-12-23 23:12 UTC, and its record hashes tools/study.tcl, lib/coirra/study.tcl, lib/coirra/convert.tcl, lib/coirra/search.tcl, lib/coirra/budget.tcl, lib/coirra/config.tcl, signoff/sar_adc.toml, signoff/sar_adc.limits.toml and cells/cdac_study.tsv as committed in 2b424c17c479 and the kit files ngspice/models/cornerCAP.lib, ngspice/models/capacitors_mod.lib, ngspice/models/capacitors_mod_mismatch.lib and klayout/tech/drc/rule_decks/sg13g2_tech_default.json of /opt/pdk/ihp-sg13g2/libs.tech.
 
 | plate (um) | unit (fF) | sigma (%) | s | Cp (units) | weights | total (units) | margin (LSB) | DNL max (LSB) | DNL min (LSB) | INL max (LSB) | INL min (LSB) | seeds | seeds within 0.45 LSB | seeds within 0.5 LSB | seeds with abs(INL) within 1 LSB | energy (pJ) | area (um2) | unit chosen |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
