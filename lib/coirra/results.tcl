@@ -438,15 +438,9 @@ proc ::coirra::results::signoff_inputs {root build config} {
     return "Its inputs were [lindex $parts 0]."
 }
 
-# The sentence that names the run of `make integration`, from the sha256 of its
-# inputs and its table that the Makefile records in run.sha256. The unit tests of
-# the study write the table too, so the study is dated by its record.
-proc ::coirra::results::integration_run {root folder} {
-    set record [file join $folder run.sha256]
-    set table [file join $folder integration.tsv]
-    if {![file isfile $record]} {
-        error "no record $record, which `make integration` writes"
-    }
+# The sha256 of every file that the record of `make TARGET` names, each of
+# which must still have it.
+proc ::coirra::results::recorded {root record target} {
     set hashes [dict create]
     set number 0
     foreach line [split [string trimright [text_of $record] \n] \n] {
@@ -456,15 +450,28 @@ proc ::coirra::results::integration_run {root folder} {
         }
         dict set hashes $path $hash
     }
-    set written [string range [file normalize $table] [string length [file normalize $root]]+1 end]
-    if {![dict exists $hashes $written]} {
-        error "record $record has no sha256 of $written"
-    }
     dict for {path hash} $hashes {
         set file [file join $root $path]
         if {![file isfile $file] || [sha256 $file] ne $hash} {
-            error "$path has changed since `make integration` wrote $record"
+            error "$path has changed since `make $target` wrote $record"
         }
+    }
+    return $hashes
+}
+
+# The sentence that names the run of `make integration`, from the sha256 of its
+# inputs and its table that the Makefile records in run.sha256. The unit tests of
+# the study write the table too, so the study is dated by its record.
+proc ::coirra::results::integration_run {root folder} {
+    set record [file join $folder run.sha256]
+    set table [file join $folder integration.tsv]
+    if {![file isfile $record]} {
+        error "no record $record, which `make integration` writes"
+    }
+    set hashes [recorded $root $record integration]
+    set written [string range [file normalize $table] [string length [file normalize $root]]+1 end]
+    if {![dict exists $hashes $written]} {
+        error "record $record has no sha256 of $written"
     }
     set found [commit $root [dict keys $hashes]]
     set committed [lmap path [dict keys $hashes] {
@@ -493,15 +500,7 @@ proc ::coirra::results::study_run {root folder} {
     if {![file isfile $record]} {
         error "no record $record, which `make study` writes"
     }
-    set hashes [dict create]
-    set number 0
-    foreach line [split [string trimright [text_of $record] \n] \n] {
-        incr number
-        if {![regexp {^([0-9a-f]{64}) [ *](\S+)$} $line -> hash path]} {
-            error "$record:$number: cannot read '$line'"
-        }
-        dict set hashes $path $hash
-    }
+    set hashes [recorded $root $record study]
     set tables {}
     foreach name {candidates.tsv seeds.tsv} {
         lappend tables [string range [file normalize [file join $folder $name]] [string length [file normalize $root]]+1 end]
@@ -509,12 +508,6 @@ proc ::coirra::results::study_run {root folder} {
     foreach path $tables {
         if {![dict exists $hashes $path]} {
             error "record $record has no sha256 of $path"
-        }
-    }
-    dict for {path hash} $hashes {
-        set file [file join $root $path]
-        if {![file isfile $file] || [sha256 $file] ne $hash} {
-            error "$path has changed since `make study` wrote $record"
         }
     }
     set found [commit $root [dict keys $hashes]]
