@@ -27,5 +27,5 @@ Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on 2026-12-2
 
 | case | command | least (s) | median (s) | most (s) | result |
 |---|---|---|---|---|---|
-| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m` | 0.276 | 0.335 | 0.423 | DNL 0.1650 to -0.1650 LSB, INL 0.0550 to -0.1100 LSB, 0 missing codes |
+| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m` | 0.480 | 0.511 | 0.528 | DNL 0.1650 to -0.1650 LSB, INL 0.0550 to -0.1100 LSB, 0 missing codes |
 <!-- end bench -->
