@@ -18,7 +18,7 @@ All three take the options of `coirra budget` except --mode, and linearity takes
 
 ## Linearity
 
-Code edges are found by bisection on the input with noise off. Every interval between two inputs of different output codes is halved until it is 2^-30 of the full scale wide (about 1e-6 LSB at 10 bits), and the edge of each code is the first input at which the output reaches it. DNL is taken over the codes whose both edges lie inside +-fs/2, as each code's width over the mean width of those codes, less one. A code of zero width is missing and has a DNL of -1. INL is the running sum of DNL, so it ends at zero (end-point line).
+Code edges are found by bisection on the input with noise off. Every interval between two inputs of different output codes is halved until it is 2^-30 of the full scale wide (about 1e-6 LSB at 10 bits), and the edge of each code is the first input at which the output reaches it. An interval whose ends give the same code is not halved further, so a code that appears and vanishes again between two inputs of equal code would not be found. DNL is taken over the codes whose both edges lie inside +-fs/2, as each code's width over the mean width of those codes, less one. A code of zero width is missing and has a DNL of -1. INL is the running sum of DNL, so it ends at zero (end-point line).
 
 | figure | meaning |
 |---|---|
