@@ -286,7 +286,7 @@ test study-gather-faults {a missing file, case or number, a repeated case and a 
 } -result {no table FILE
 no worker file holds plate 3.0, switch 1, seed 1 at vos_early unused and vos_late 0.055
 FILE: plate 3.0, switch 1, seed 1 at unused and -0.055 a second time
-FILE:3: dnl_max 'nan' is not a number
+table FILE, line 3: dnl_max 'nan' is not a number
 the worker files hold plate 3.0, switch 1, seed 2, which the plan does not ask for}
 
 # the committed choice

@@ -3,6 +3,7 @@ package require coirra::budget
 package require coirra::search
 package require coirra::convert
 package require coirra::config
+package require coirra::results
 package provide coirra::study 0.1
 
 namespace eval ::coirra::study {
@@ -348,32 +349,14 @@ proc ::coirra::study::write_tsv {path columns rows} {
 # rows of a tab-separated file with exactly the given columns, as dicts;
 # numbers names the columns that must hold finite numbers
 proc ::coirra::study::read_tsv {path columns numbers} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "no table $path"
-    }
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[lindex $lines 0] ne [join $columns \t]} {
-        error "$path: the header is not '[join $columns { }]'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: [llength $fields] fields for [llength $columns] columns"
-        }
+    lassign [::coirra::results::read_tsv $path $columns $numbers] names rows
+    lmap fields $rows {
         set row [dict create]
-        foreach column $columns field $fields {
-            if {$column in $numbers && (![string is double -strict $field] || [string match -nocase *n* $field])} {
-                error "$path:$number: $column '$field' is not a number"
-            }
-            dict set row $column $field
+        foreach name $names field $fields {
+            dict set row $name $field
         }
-        lappend rows $row
+        set row
     }
-    return $rows
 }
 
 proc ::coirra::study::write_plan {path plan} {
@@ -726,13 +709,6 @@ proc ::coirra::study::main {root arguments} {
 
 # document
 
-proc ::coirra::study::and_list {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
 # Ranges of consecutive integers as text: 3 to 11, 1, 4 and 6 to 8.
 proc ::coirra::study::ranges {numbers} {
     set parts {}
@@ -747,7 +723,7 @@ proc ::coirra::study::ranges {numbers} {
         }
         lappend parts [expr {$first == $last ? $first : "$first to $last"}]
     }
-    and_list $parts
+    ::coirra::results::and_list $parts
 }
 
 # The candidates of a finished study as {header rows sentences}. The units and
@@ -842,9 +818,9 @@ proc ::coirra::study::table {folder choice_path config} {
         }
         set parts {}
         dict for {text plates} $groups {
-            lappend parts "at s = $text with the [and_list $plates] [expr {[llength $plates] > 1 ? "plates" : "plate"}]"
+            lappend parts "at s = $text with the [::coirra::results::and_list $plates] [expr {[llength $plates] > 1 ? "plates" : "plate"}]"
         }
-        lappend sentences "The search finds no weight set [and_list $parts]."
+        lappend sentences "The search finds no weight set [::coirra::results::and_list $parts]."
     }
     if {$switch == 1} {
         set who "the late comparator makes every decision"
@@ -867,7 +843,7 @@ proc ::coirra::study::table {folder choice_path config} {
         if {[llength $meeting] == 0} {
             set others "No plate of the study meets it at this switch-over."
         } else {
-            set others "At this switch-over only the [and_list $meeting] [expr {[llength $meeting] > 1 ? "plates meet" : "plate meets"}] it,\
+            set others "At this switch-over only the [::coirra::results::and_list $meeting] [expr {[llength $meeting] > 1 ? "plates meet" : "plate meets"}] it,\
                 and [expr {[llength $meeting] > 1 ? "they do" : "it does"}] not keep every seed within $unit_limit LSB of DNL."
         }
         lappend sentences "Its array takes $area_um2 um2 with its ring of dummies, against at most $limit um2 in the array area row (stretch),\
