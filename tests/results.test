@@ -196,6 +196,15 @@ test results-row-not-judged {a report whose check spec does not judge a row fail
     signoff_table [run_copy not_judged {{"name": "late_decision_time"} {"name": "late_speed"}}] late_decision_time
 } -returnCodes error -match glob -result {report *report.json does not judge row late_decision_time}
 
+test results-row-judged-badly {a report that judges a row twice or without a status fails} -body {
+    set item {{"name": "late_decision_time", "status": "pass", "text": "0.7765 ns, at most 17"},}
+    lmap changed [list "$item\n    $item" [string map {{"status": "pass", } {}} $item]] {
+        set directory [run_copy judged_badly [list $item $changed]]
+        catch {signoff_table $directory late_decision_time} message
+        string range $message [string first "does not" $message] end
+    }
+} -result {{does not judge row late_decision_time} {does not judge row late_decision_time}}
+
 test results-other-figure {a report figure that is not the worst of the values fails} -body {
     signoff_table [run_copy other_figure {{"spec.late_decision_time": 0.7765} {"spec.late_decision_time": 0.7012}}] late_decision_time
 } -returnCodes error -match glob -result {report *report.json gives row late_decision_time the figure 0.7012, which is not the worst of *values.csv (0.7765), so the two are not of one run}
@@ -203,6 +212,19 @@ test results-other-figure {a report figure that is not the worst of the values f
 test results-other-least {a report figure that is not the least of the values of a min row fails} -body {
     signoff_table [run_copy other_least {{"spec.late_outputs_at_ready": 0.9512} {"spec.late_outputs_at_ready": 0.9748}}] late_outputs_at_ready
 } -returnCodes error -match glob -result {*gives row late_outputs_at_ready the figure 0.9748, which is not the worst of *values.csv (0.9512)*}
+
+# A row with both limits has no worst figure, so the report's figure must be one of its values.
+test results-window-figure {the figure of a row with both limits is taken when it is the first or the last value and fails when it is none} -body {
+    lmap figure {0.5275 0.3321 0.6} {
+        set directory [run_copy window [list {"name": "sar_adc"} {"name": "results_window"} 0.7765, $figure,]]
+        if {[catch {::coirra::results::signoff_table $directory [file join $cases results_window.toml] late_decision_time} result]} {
+            string range $result [string first "the figure" $result] end
+        } else {
+            lindex $result 4
+        }
+    }
+} -result [list {| limit |  | at least 0.2 ns, at most 17 ns |} {| limit |  | at least 0.2 ns, at most 17 ns |} \
+    "the figure 0.6, which is not the worst of [file join $scratch window spec values.csv] (0.5275, 0.4811, 0.7765, 0.7012, 0.3604, 0.3321), so the two are not of one run"]
 
 test results-worst-orders {the worst of unequal values in both orders, largest for a max and least for a min} -body {
     list [::coirra::results::worst {max 17} {0.7765 0.5275}] [::coirra::results::worst {max 17} {0.5275 0.7765}] \
