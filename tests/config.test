@@ -155,6 +155,10 @@ test config-unknown-key {an unknown key of a corner fails with its line} -body {
     ::coirra::config::corners [case config_unknown_key.toml] $root
 } -returnCodes error -result "[case config_unknown_key.toml]:15: rc is not a key of \[\[corner\]\], which takes cap, hbt, lib, name, params, process, res, temp and vdd"
 
+test config-two-keys {an unknown key of [[rebuilt]] fails with its two keys joined by and} -body {
+    ::coirra::config::read_file [case config_unknown_rebuilt_key.toml]
+} -returnCodes error -result "[case config_unknown_rebuilt_key.toml]:5: source is not a key of \[\[rebuilt\]\], which takes built and committed"
+
 test config-unknown-top-key {an unknown key before the first table fails with its line} -body {
     ::coirra::config::read_file [case config_unknown_top_key.toml]
 } -returnCodes error -result "[case config_unknown_top_key.toml]:3: corner is not a key before the first table, where an analog configuration takes include, kind, kit, name and patience"
