@@ -79,6 +79,11 @@ test ready-high-supply {at 1.32 V ready must pass 0.66 V} -body {
     measure vdd 1.32 ready 0.8 top 0.49
 } -returnCodes error -result {rdy does not rise through 0.660 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.647 V}
 
+# ready crosses vdd / 2 at 70.15 ns, 0.1 ns after the clock falls
+test ready-after-fall {ready that rises only after the clock falls fails with its highest level before the fall} -body {
+    measure ready 20.1
+} -returnCodes error -result {rdy does not rise through 0.600 V (vdd / 2) in the second evaluation from 50.050 ns to 70.050 ns, where its highest level is 0.000 V}
+
 test between-levels {outputs that end at 0.6 V fail} -body {
     measure outp_end 0.5 outn_end 0.5
 } -returnCodes error -result {outputs end between levels: outp 0.600 V and outn 0.600 V at 69.650 ns, just before the clock falls (full levels are over 1.080 V and under 0.120 V)}
