@@ -310,10 +310,8 @@ test study-choice-garbled {a garbled choice fails on its line} -body {
     set messages {}
     foreach {name text} {
         first "switch\t1\n"
-        weights "# written by tools/study.tcl, make study\nswitch\t1\nweights\t268,14.4\n"
         twice "# written by tools/study.tcl, make study\nswitch\t1\nswitch\t2\n"
         missing "# written by tools/study.tcl, make study\nswitch\t1\n"
-        value "# written by tools/study.tcl, make study\ncp_units\tfive\n"
     } {
         set path [file join $::scratch choice_$name.tsv]
         write $path $text
@@ -322,10 +320,82 @@ test study-choice-garbled {a garbled choice fails on its line} -body {
     }
     join $messages \n
 } -result {FILE:1: not the line that names tools/study.tcl as its writer
-FILE:3: the weight '14.4' is not a positive integer
 FILE:3: switch a second time
-FILE has no plate_um
-FILE:2: cp_units 'five' is not a number of at least 0}
+FILE has no plate_um}
+
+test study-choice-real {the committed choice is read} -body {
+    ::coirra::study::read_choice [file join $root cells cdac_study.tsv]
+} -result {switch 1 plate_um 3.0 unit_ff 13.980000 sigma 0.00333333 cp_units 5.722461 cs_units 512 weights {268 144 76 40 21 11 6 3 2 1}}
+
+set choice_text "# written by tools/study.tcl, make study\nswitch\t1\nplate_um\t3.0\nunit_ff\t13.980000\nsigma\t0.00333333\ncp_units\t5.722461\ncs_units\t512\nweights\t268,144,76,40,21,11,6,3,2,1\n"
+
+# The choice of the study's own test, with the values of the pairs of names and
+# values in place of its own. Returns the choice or the error.
+proc choice_with {pairs} {
+    set lines [split [string trimright $::choice_text \n] \n]
+    foreach {name value} $pairs {
+        set lines [lmap line $lines {
+            expr {[string match "$name\t*" $line] ? "$name\t$value" : $line}
+        }]
+    }
+    set path [file join $::scratch choice_with.tsv]
+    write $path "[join $lines \n]\n"
+    catch {::coirra::study::read_choice $path} result
+    string map [list $path FILE] $result
+}
+
+test study-choice-ranges {each value out of its form or range fails on its line with the range} -body {
+    set messages {}
+    foreach {name value} {switch 0 switch 12 switch 1.5 switch 18446744073709551616 plate_um 0 plate_um 1000
+            plate_um 3e0 unit_ff 0 unit_ff 13.9799994 unit_ff 13.9800006 sigma 0.003333327 sigma 0.003333339
+            cp_units 1e999 cp_units 0x10 cp_units 1000000000.1 cp_units Inf cs_units 0 cs_units 1000000001
+            cs_units 512.0 weights 268,144,76 weights 268,144,76,40,21,11,6,3,2,1,1 weights 268,144,76,40,21,11,6,3,2,0
+            weights 1000000001,144,76,40,21,11,6,3,2,1} {
+        lappend messages [choice_with [list $name $value]]
+    }
+    join $messages \n
+} -result {FILE:2: switch '0' is not a whole number from 1 to 11
+FILE:2: switch '12' is not a whole number from 1 to 11
+FILE:2: switch '1.5' is not a whole number from 1 to 11
+FILE:2: switch '18446744073709551616' is not a whole number from 1 to 11
+FILE:3: plate_um '0' is not a decimal number above 0 and below 1000 um
+FILE:3: plate_um '1000' is not a decimal number above 0 and below 1000 um
+FILE:3: plate_um '3e0' is not a decimal number above 0 and below 1000 um
+FILE:4: unit_ff '0' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:4: unit_ff '13.9799994' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:4: unit_ff '13.9800006' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:5: sigma '0.003333327' is not a decimal number from 0.003333328 to 0.003333338, the relative sigma of the 3.0 um plate in the kit
+FILE:5: sigma '0.003333339' is not a decimal number from 0.003333328 to 0.003333338, the relative sigma of the 3.0 um plate in the kit
+FILE:6: cp_units '1e999' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units '0x10' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units '1000000000.1' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units 'Inf' is not a decimal number from 0 to 1e9 units
+FILE:7: cs_units '0' is not a whole number from 1 to 1e9 units
+FILE:7: cs_units '1000000001' is not a whole number from 1 to 1e9 units
+FILE:7: cs_units '512.0' is not a whole number from 1 to 1e9 units
+FILE:8: 3 weights, where 11 steps take exactly 10
+FILE:8: 11 weights, where 11 steps take exactly 10
+FILE:8: the weight '0' is not a whole number from 1 to 1e9 units
+FILE:8: the weight '1000000001' is not a whole number from 1 to 1e9 units}
+
+# The kit gives 1.5 x 0.0001 + 0.04 x 0.04 = 0.00175 fF and sigma 1 % / 0.01 at
+# the 0.01 um plate, and 1.5 x 999980.0001 + 0.04 x 3999.96 = 1500129.99855 fF
+# at 999.99 um.
+test study-choice-edges {the values at the ends of each range are taken} -body {
+    set pairs [list {switch 11 cp_units 0 cs_units 1 weights 1000000000,144,76,40,21,11,6,3,2,1} \
+        {switch 1 cp_units 1000000000 cs_units 1000000000} {unit_ff 13.9799996 sigma 0.003333329} \
+        {unit_ff 13.9800004 sigma 0.003333337} {plate_um 0.01 unit_ff 0.001750 sigma 1.00000000} \
+        {plate_um 999.99 unit_ff 1500129.998550 sigma 0.00001000}]
+    lmap pair $pairs {
+        set choice [choice_with $pair]
+        lmap {name value} $pair {
+            if {$name eq "weights"} {
+                set value [split $value ,]
+            }
+            expr {[dict get $choice $name] eq $value}
+        }
+    }
+} -result {{1 1 1 1} {1 1 1} {1 1} {1 1} {1 1 1} {1 1 1}}
 
 # the whole study on a small case
 
@@ -344,7 +414,15 @@ test study-main {two seeds of one plate over two workers, with its tables and ch
 test study-options {an unknown option and a plate that is not a size fail} -body {
     list [catch {::coirra::study::option_values {--seed 2}} first] $first \
         [catch {::coirra::study::option_values {--plates 3um}} second] $second
-} -result {1 {usage: tclsh tools/study.tcl ?--jobs N? ?--seeds N? ?--plates P,P? ?--switches S,S? ?--folder F? ?--choice FILE? ?--config FILE?} 1 {--plates has the plate '3um', which is not a size in um}}
+} -result {1 {usage: tclsh tools/study.tcl ?--jobs N? ?--seeds N? ?--plates P,P? ?--switches S,S? ?--folder F? ?--choice FILE? ?--config FILE?} 1 {--plates has the plate '3um', which is not a decimal number above 0 and below 1000 um}}
+
+test study-options-plates {plates of 0.01 and 999.99 um are taken, 0, 1000, 0x10 and 3e0 fail} -body {
+    set taken [dict get [::coirra::study::option_values {--plates 0.01,999.99}] --plates]
+    list $taken {*}[lmap plate {0 1000 0x10 3e0} {
+        catch {::coirra::study::option_values [list --plates 2.0,$plate]} message
+        set message
+    }]
+} -result {{0.01 999.99} {--plates has the plate '0', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '1000', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '0x10', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '3e0', which is not a decimal number above 0 and below 1000 um}}
 
 # the results block
 
@@ -359,7 +437,6 @@ set candidate_rows {
     {3.0 13.980 0.333 2 5.7225 215,169,89,47,25,13,7,4,2,1 572 0.1150 0.5497 -0.4750 0.5313 -0.5313 150 133 147 150 4.599 31117 no}
     {3.0 13.980 0.333 3 5.7225 none - - - - - - - - - - - - -}
 }
-set choice_text "# written by tools/study.tcl, make study\nswitch\t1\nplate_um\t3.0\nunit_ff\t13.980000\nsigma\t0.00333333\ncp_units\t5.722461\ncs_units\t512\nweights\t268,144,76,40,21,11,6,3,2,1\n"
 
 proc study_folder {name {rows ""} {choice ""}} {
     set folder [file join $::scratch $name]

@@ -23,6 +23,8 @@ namespace eval ::coirra::study {
     # inputs of the energy figure at the centre of every 16th code
     variable stride 16
     variable number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    # numbers of the choice and the plates: no sign, exponent or hex
+    variable decimal {^[0-9]+(?:\.[0-9]+)?$}
     variable candidate_columns {plate_um unit_ff sigma_percent switch cp_units weights total margin_lsb
         dnl_max dnl_min inl_max inl_min seeds seeds_unit_rule seeds_dnl_row seeds_inl_row
         energy_pj area_um2 unit_chosen}
@@ -30,6 +32,8 @@ namespace eval ::coirra::study {
         missing ends}
     variable case_columns {plate_um switch seed vos_early vos_late dnl_max dnl_min inl_max inl_min missing ends}
     variable choice_names {switch plate_um unit_ff sigma cp_units cs_units weights}
+    # plates in um, ends not taken
+    variable plate_range {0 1000}
 }
 
 # kit figures
@@ -416,9 +420,12 @@ proc ::coirra::study::gather {plan paths seeds offsets} {
     return $figures
 }
 
-# The chosen switch-over and unit as written by the study, held to its form.
-proc ::coirra::study::read_choice {path} {
+# The chosen switch-over and unit as written by the study, each value held to
+# its range. unit_ff and sigma must be those of plate_um in the kit, which is
+# read from PDK_ROOT where none is given.
+proc ::coirra::study::read_choice {path {kit ""}} {
     variable choice_names
+    variable plate_range
     if {![file isfile $path] || [catch {open $path r} channel]} {
         error "no study choice $path, which `make study` writes"
     }
@@ -428,6 +435,7 @@ proc ::coirra::study::read_choice {path} {
         error "$path:1: not the line that names tools/study.tcl as its writer"
     }
     set choice [dict create]
+    set numbers [dict create]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -440,24 +448,70 @@ proc ::coirra::study::read_choice {path} {
         if {[dict exists $choice $name]} {
             error "$path:$number: $name a second time"
         }
-        if {$name eq "weights"} {
-            set value [split $value ,]
-            foreach weight $value {
-                if {![regexp {^[1-9][0-9]*$} $weight]} {
-                    error "$path:$number: the weight '$weight' is not a positive integer"
-                }
-            }
-        } elseif {![string is double -strict $value] || [string match -nocase *n* $value] || $value < 0} {
-            error "$path:$number: $name '$value' is not a number of at least 0"
-        }
         dict set choice $name $value
+        dict set numbers $name $number
     }
     foreach name $choice_names {
         if {![dict exists $choice $name]} {
             error "$path has no $name"
         }
     }
+
+    # ranges of the budget and of the study's plates
+    set steps [dict get [::coirra::budget::defaults] steps]
+    lassign [dict get $::coirra::budget::ranges cs] - cs_high cs_unit
+    lassign [dict get $::coirra::budget::ranges cp] cp_low cp_high cp_unit
+    lassign [dict get $::coirra::budget::ranges weight] weight_low weight_high weight_unit
+    lassign $plate_range plate_low plate_high
+    set weights [split [dict get $choice weights] ,]
+    set checks {}
+    foreach {name form low high unit} [list switch whole 1 $steps "" plate_um size $plate_low $plate_high " um" \
+            cp_units decimal $cp_low $cp_high " $cp_unit" cs_units whole 1 $cs_high " $cs_unit"] {
+        lappend checks $name [dict get $choice $name] $form $low $high $unit
+    }
+    foreach weight $weights {
+        lappend checks weights $weight whole $weight_low $weight_high " $weight_unit"
+    }
+    foreach {name value form low high unit} $checks {
+        check $path [dict get $numbers $name] $name $value $form $low $high $unit
+    }
+    if {[llength $weights] != $steps - 1} {
+        error "$path:[dict get $numbers weights]: [llength $weights] weights, where $steps steps take exactly [expr {$steps - 1}]"
+    }
+    dict set choice weights $weights
+
+    # unit and sigma of the plate, to the digits the study writes
+    if {$kit eq ""} {
+        set kit [kit]
+    }
+    set plate [dict get $choice plate_um]
+    foreach {name expected digits unit what} [list unit_ff [unit_capacitance $kit $plate] 6 " fF" unit \
+            sigma [unit_sigma $kit $plate] 8 "" "relative sigma"] {
+        set half [expr {0.5 * 10.0 ** -$digits}]
+        set low [format %.[expr {$digits + 1}]f [expr {$expected - $half}]]
+        set high [format %.[expr {$digits + 1}]f [expr {$expected + $half}]]
+        check $path [dict get $numbers $name] $name [dict get $choice $name] decimal $low $high \
+            "$unit, the $what of the $plate um plate in the kit"
+    }
     return $choice
+}
+
+# A value of the choice in its form and range, or an error on its line: whole
+# numbers and decimals from low to high, sizes above low and below high.
+proc ::coirra::study::check {path number name value form low high unit} {
+    variable decimal
+    set pattern [expr {$form eq "whole" ? {^[1-9][0-9]*$} : $decimal}]
+    if {$form eq "size"} {
+        set within [expr {[regexp $pattern $value] && $value > $low && $value < $high}]
+        set range "a decimal number above $low and below $high$unit"
+    } else {
+        set within [expr {[regexp $pattern $value] && $value >= $low && $value <= $high}]
+        set range "a [expr {$form eq "whole" ? "whole" : "decimal"}] number from $low to $high$unit"
+    }
+    if {!$within} {
+        set what [expr {$name eq "weights" ? "the weight" : $name}]
+        error "$path:$number: $what '$value' is not $range"
+    }
 }
 
 proc ::coirra::study::write_choice {path choice} {
@@ -545,6 +599,8 @@ proc ::coirra::study::candidates {kit plates switches offsets} {
 proc ::coirra::study::option_values {arguments} {
     variable plates
     variable seeds
+    variable plate_range
+    variable decimal
     set values [dict create --jobs 1 --seeds $seeds --plates [join $plates ,] --switches "" \
         --folder build/study --choice cells/cdac_study.tsv --config signoff/sar_adc.toml]
     foreach {option value} $arguments {
@@ -558,10 +614,11 @@ proc ::coirra::study::option_values {arguments} {
             error "$option '[dict get $values $option]' is not a positive integer"
         }
     }
+    lassign $plate_range low high
     set list {}
     foreach plate [split [dict get $values --plates] ,] {
-        if {![string is double -strict $plate] || !($plate > 0 && $plate < 1000)} {
-            error "--plates has the plate '$plate', which is not a size in um"
+        if {![regexp $decimal $plate] || !($plate > $low && $plate < $high)} {
+            error "--plates has the plate '$plate', which is not a decimal number above $low and below $high um"
         }
         lappend list $plate
     }
