@@ -96,16 +96,17 @@ STUDY_INPUTS = tools/study.tcl lib/coirra/study.tcl lib/coirra/convert.tcl lib/c
 STUDY_RECORD = build/study/run.sha256
 
 study:
-	rm -f $(STUDY_RECORD)
-	@$(MAKE) --no-print-directory $(STUDY_RECORD)
+	@$(MAKE) --no-print-directory --always-make $(STUDY_RECORD)
 
+# JOBS is checked before the record is touched, and a failed step removes the .part.
 $(STUDY_RECORD): $(STUDY_INPUTS)
+	@case '$(JOBS)' in ''|0*|*[!0-9]*) echo "JOBS '$(JOBS)' is not a whole number from 1" >&2; exit 1;; esac
 	mkdir -p build/study
 	rm -f $@ $@.part
-	sha256sum $(STUDY_INPUTS) > $@.part
-	tclsh tools/study.tcl --jobs $(JOBS)
-	sha256sum build/study/candidates.tsv build/study/seeds.tsv cells/cdac_study.tsv >> $@.part
-	mv $@.part $@
+	sha256sum $(STUDY_INPUTS) > $@.part && \
+	tclsh tools/study.tcl --jobs $(JOBS) && \
+	sha256sum build/study/candidates.tsv build/study/seeds.tsv cells/cdac_study.tsv >> $@.part && \
+	mv $@.part $@ || { rm -f $@.part; exit 1; }
 
 # Tables of the documents, from the last signoff run, the integration study, the
 # unit study, the weight engine and the reference tables. A study is run when its

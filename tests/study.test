@@ -552,5 +552,80 @@ record DIR/build/study/run.sha256 has no sha256 of build/study/seeds.tsv
 DIR/build/study/run.sha256:7: cannot read 'not a hash'
 record DIR/build/study/run.sha256 hashes build products other than build/study/candidates.tsv and build/study/seeds.tsv}
 
+# make study
+
+# A copy of the Makefile with every input of the study in place, a kit beside
+# it, an old record and a study that takes --jobs as tools/study.tcl does,
+# notes each run in runs and fails where the file fail is found.
+proc make_project {name} {
+    set directory [file join $::scratch $name]
+    file delete -force $directory ${directory}_kit
+    file mkdir $directory
+    file copy [file join $::root Makefile] $directory
+    write [file join $directory tools study.tcl] {if {![regexp {^[1-9][0-9]*$} [lindex $argv 1]]} {
+    puts stderr "study: --jobs '[lindex $argv 1]' is not a positive integer"
+    exit 1
+}
+set channel [open runs a]
+puts $channel $argv
+close $channel
+if {[file exists fail]} {
+    exit 1
+}
+foreach path {build/study/candidates.tsv build/study/seeds.tsv cells/cdac_study.tsv} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $path
+    close $channel
+}
+}
+    foreach path {lib/coirra/study.tcl lib/coirra/convert.tcl lib/coirra/search.tcl lib/coirra/budget.tcl
+            lib/coirra/config.tcl signoff/sar_adc.toml signoff/sar_adc.limits.toml} {
+        write [file join $directory $path] "$path\n"
+    }
+    foreach path {ngspice/models/cornerCAP.lib ngspice/models/capacitors_mod.lib
+            ngspice/models/capacitors_mod_mismatch.lib klayout/tech/drc/rule_decks/sg13g2_tech_default.json} {
+        write [file join ${directory}_kit ihp-sg13g2 libs.tech $path] "$path\n"
+    }
+    write [file join $directory build study run.sha256] "the old record\n"
+    file mtime [file join $directory build study run.sha256] [expr {[clock seconds] - 100}]
+    return $directory
+}
+
+# exit code of make in a project, and what it left: the record, a .part and the runs
+proc make_in {directory args} {
+    set code [catch {exec env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $directory \
+        PDK_ROOT=${directory}_kit {*}$args 2>@1} output]
+    set record [file join $directory build study run.sha256]
+    list $code [expr {[file exists $record] ? [text_of $record] : "none"}] [file exists $record.part] \
+        [expr {[file exists [file join $directory runs]] ? [string trim [text_of [file join $directory runs]]] : "none"}] $output
+}
+
+test study-make-jobs {a JOBS that is not a whole number from 1 stops make before the record is touched} -body {
+    set outcomes {}
+    foreach target {study build/study/run.sha256} {
+        foreach jobs {0 abc {} 012 2.5 -1} {
+            lappend outcomes [lrange [make_in [make_project jobs] $target JOBS=$jobs] 0 3]
+        }
+    }
+    set output [lindex [make_in [make_project jobs] study JOBS=abc] 4]
+    list [llength $outcomes] [lsort -unique $outcomes] [lsearch -inline -glob [split $output \n] JOBS*]
+} -result {12 {{1 {the old record
+} 0 none}} {JOBS 'abc' is not a whole number from 1}}
+
+test study-make-failed {a study that fails leaves neither a record nor its .part} -body {
+    set directory [make_project failed]
+    write [file join $directory fail] "\n"
+    lrange [make_in $directory study JOBS=2] 0 3
+} -result {1 none 0 {--jobs 2}}
+
+test study-make-record {a JOBS of 2 runs the study once and writes the record of its 12 inputs and 3 outputs} -body {
+    set directory [make_project record]
+    lassign [make_in $directory study JOBS=2] code record part runs
+    set lines [split [string trim $record] \n]
+    list $code [llength $lines] [expr {[lindex $lines end] eq "[sha256 [file join $directory cells cdac_study.tsv]]  cells/cdac_study.tsv"}] \
+        $part $runs
+} -result {0 15 1 0 {--jobs 2}}
+
 file delete -force $scratch
 cleanupTests
