@@ -101,6 +101,14 @@ test study-kit-scale {a mismatch that is not over the square root of the area fa
     ::coirra::study::kit $directory
 } -returnCodes error -match glob -result {*: not every cmim_core of cap_cmim is scaled by (1+(cap_carea_mm-1)/sqrt(l*w*1e12)), so the sigma is not over the square root of the area in um2}
 
+test study-kit-zero {a kit figure of 0 fails, since every figure must be above 0} -body {
+    set directory [kit_copy zero]
+    set path [file join $directory ihp-sg13g2 libs.tech ngspice models cornerCAP.lib]
+    write $path [string map {".param cap_carea = 2.0E-15" ".param cap_carea = 0.0E-15"} [text_of $path]]
+    catch {::coirra::study::kit $directory} message
+    string range $message [string first ": " $message]+2 end
+} -result {0.0E-15 in '.param cap_carea = NUMBER' in section cap_typ is not above 0}
+
 # By hand with the kit: 1.5 x 9 + 0.04 x 12 = 13.98 fF at 3 um, 1.5 x 4 + 0.04 x 8
 # = 6.32 fF at 2 um; sigma 1 % / 3; 80 fF / 13.98 fF = 5.7225 units.
 test study-unit-figures {unit capacitance, sigma and Cp of the kit's plates} -body {
@@ -129,12 +137,18 @@ test study-energy-hand {capacitor energy of a tiny converter worked by hand} -bo
     lmap name {vref_pj vdd_pj total_pj inputs} {format %.6g [dict get $energy $name]}
 } -result {0.0107 0.00768 0.01838 2}
 
-test study-energy-stride {a stride outside the codes fails} -body {
+test study-energy-stride {strides of 1 and 4 take 4 inputs and 1, strides of 0 and 5 fail} -body {
     set conditions [::coirra::budget::defaults]
     dict set conditions bits 2
     dict set conditions steps 3
-    ::coirra::study::energy $conditions {1 1} 10.0 5
-} -returnCodes error -result {the energy takes every code of a stride from 1 to 4, not '5'}
+    lmap stride {1 4 0 5} {
+        if {[catch {::coirra::study::energy $conditions {1 1} 10.0 $stride} energy]} {
+            set energy
+        } else {
+            dict get $energy inputs
+        }
+    }
+} -result {4 1 {the energy takes every code of a stride from 1 to 4, not '0'} {the energy takes every code of a stride from 1 to 4, not '5'}}
 
 # area
 
@@ -146,12 +160,13 @@ test study-area-hand {the array of 2168 units of 3 um worked by hand} -body {
     list [dict get $area columns] [dict get $area rows] [dict get $area cells] [format %.2f [dict get $area area]]
 } -result {47 47 2401 31116.96}
 
-test study-area-edges {16 units fill a square of 4, 17 take 5 columns and 4 rows} -body {
-    lmap count {16 17} {
+test study-area-edges {1 unit takes one cell in its ring, 16 fill a square of 4, 17 take 5 columns and 4 rows, 0 fail} -body {
+    set sizes [lmap count {1 16 17} {
         set area [::coirra::study::area $count 2.0 1.0]
         list [dict get $area columns] [dict get $area rows] [format %.1f [dict get $area area]]
-    }
-} -result {{4 4 324.0} {5 4 378.0}}
+    }]
+    list $sizes [catch {::coirra::study::area 0 2.0 1.0} message] $message
+} -result {{{1 1 81.0} {4 4 324.0} {5 4 378.0}} 1 {an array of '0' units}}
 
 # unit rule
 
@@ -248,6 +263,18 @@ test study-seeds-command {the cases of one seed agree with coirra linearity} -bo
 } -result {4 1 1 1}
 
 # gathering
+
+test study-seeds-of {a candidate takes the seeds of its own plate and switch-over only} -body {
+    set figures {}
+    foreach {plate switch seed} {3.0 1 1 3.0 2 1 2.0 1 1 3.0 1 2 3.0 2 2} {
+        lappend figures [dict create plate_um $plate switch $switch seed $seed]
+    }
+    lmap candidate {{3.0 1} {3.0 2} {2.0 1} {2.0 2}} {
+        lmap seed [::coirra::study::seeds_of $figures {*}$candidate] {
+            join [dict values $seed] /
+        }
+    }
+} -result {{3.0/1/1 3.0/1/2} {3.0/2/1 3.0/2/2} 2.0/1/1 {}}
 
 set case_header [join {plate_um switch seed vos_early vos_late dnl_max dnl_min inl_max inl_min missing ends} \t]
 set plan_one [list [dict create plate_um 3.0 switch 1]]
@@ -482,6 +509,19 @@ test study-table-faults {a unit column against the rule, a choice other than the
 } -result {FOLDER/candidates.tsv: the unit column of switch 1 does not follow the rule of 0.45 LSB
 FOLDER/choice.tsv gives switch 2, but the pick of FOLDER/candidates.tsv is 1
 FOLDER/candidates.tsv:6: energy_pj '4.6pJ' is not a number}
+
+test study-table-seed-count {151 seeds within any one limit of 150 run fails} -body {
+    set messages {}
+    foreach column {13 14 15} {
+        set rows [lreplace $::candidate_rows 0 0 [lreplace [lindex $::candidate_rows 0] $column $column 151]]
+        set folder [study_folder count_$column $rows]
+        catch {study_table $folder} message
+        lappend messages [string map [list $folder FOLDER] $message]
+    }
+    join $messages \n
+} -result {FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run
+FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run
+FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run}
 
 proc git_in {directory args} {
     exec git -C $directory -c user.name=tests -c user.email=tests@localhost {*}$args 2>@1

@@ -8,7 +8,7 @@ package provide coirra::study 0.1
 
 namespace eval ::coirra::study {
     namespace export kit unit_capacitance unit_sigma node_units energy area unit pick \
-        seed_figures summary run_seeds gather read_choice main
+        seed_figures summary run_seeds gather seeds_of read_choice main
     variable kit_name ihp-sg13g2
     # unit rule: no seed's worst |DNL| above this
     variable unit_limit 0.45
@@ -196,11 +196,8 @@ proc ::coirra::study::area {count plate spacing} {
     if {![string is entier -strict $count] || $count < 1} {
         error "an array of '$count' units"
     }
-    set columns [expr {int(ceil(sqrt($count)))}]
-    while {$columns > 1 && ($columns - 1) ** 2 >= $count} {
-        incr columns -1
-    }
-    while {$columns ** 2 < $count} {
+    set columns [expr {isqrt($count)}]
+    if {$columns ** 2 < $count} {
         incr columns
     }
     set rows [expr {($count + $columns - 1) / $columns}]
@@ -596,6 +593,13 @@ proc ::coirra::study::candidates {kit plates switches offsets} {
     return $candidates
 }
 
+# the seed figures of one plate and switch-over
+proc ::coirra::study::seeds_of {figures plate switch} {
+    lmap seed $figures {
+        expr {[dict get $seed plate_um] == $plate && [dict get $seed switch] == $switch ? $seed : [continue]}
+    }
+}
+
 proc ::coirra::study::option_values {arguments} {
     variable plates
     variable seeds
@@ -700,9 +704,7 @@ proc ::coirra::study::main {root arguments} {
             dict set row $column -
         }
         if {$weights ne ""} {
-            set seeds [lmap seed $figures {
-                expr {[dict get $seed plate_um] == $plate_um && [dict get $seed switch] == $switch ? $seed : [continue]}
-            }]
+            set seeds [seeds_of $figures $plate_um $switch]
             set summary [summary $seeds $unit_limit [dict get $limits dnl] [dict get $limits inl]]
             set conditions [conditions $switch $cp $offsets]
             set energy [dict get [energy $conditions $weights $unit $stride [dict get $limits vdd] $vcm] total_pj]
