@@ -101,6 +101,14 @@ test study-kit-scale {a mismatch that is not over the square root of the area fa
     ::coirra::study::kit $directory
 } -returnCodes error -match glob -result {*: not every cmim_core of cap_cmim is scaled by (1+(cap_carea_mm-1)/sqrt(l*w*1e12)), so the sigma is not over the square root of the area in um2}
 
+test study-kit-zero {a kit figure of 0 fails, since every figure must be above 0} -body {
+    set directory [kit_copy zero]
+    set path [file join $directory ihp-sg13g2 libs.tech ngspice models cornerCAP.lib]
+    write $path [string map {".param cap_carea = 2.0E-15" ".param cap_carea = 0.0E-15"} [text_of $path]]
+    catch {::coirra::study::kit $directory} message
+    string range $message [string first ": " $message]+2 end
+} -result {0.0E-15 in '.param cap_carea = NUMBER' in section cap_typ is not above 0}
+
 # By hand with the kit: 1.5 x 9 + 0.04 x 12 = 13.98 fF at 3 um, 1.5 x 4 + 0.04 x 8
 # = 6.32 fF at 2 um; sigma 1 % / 3; 80 fF / 13.98 fF = 5.7225 units.
 test study-unit-figures {unit capacitance, sigma and Cp of the kit's plates} -body {
@@ -129,12 +137,18 @@ test study-energy-hand {capacitor energy of a tiny converter worked by hand} -bo
     lmap name {vref_pj vdd_pj total_pj inputs} {format %.6g [dict get $energy $name]}
 } -result {0.0107 0.00768 0.01838 2}
 
-test study-energy-stride {a stride outside the codes fails} -body {
+test study-energy-stride {strides of 1 and 4 take 4 inputs and 1, strides of 0 and 5 fail} -body {
     set conditions [::coirra::budget::defaults]
     dict set conditions bits 2
     dict set conditions steps 3
-    ::coirra::study::energy $conditions {1 1} 10.0 5
-} -returnCodes error -result {the energy takes every code of a stride from 1 to 4, not '5'}
+    lmap stride {1 4 0 5} {
+        if {[catch {::coirra::study::energy $conditions {1 1} 10.0 $stride} energy]} {
+            set energy
+        } else {
+            dict get $energy inputs
+        }
+    }
+} -result {4 1 {the energy takes every code of a stride from 1 to 4, not '0'} {the energy takes every code of a stride from 1 to 4, not '5'}}
 
 # area
 
@@ -146,12 +160,13 @@ test study-area-hand {the array of 2168 units of 3 um worked by hand} -body {
     list [dict get $area columns] [dict get $area rows] [dict get $area cells] [format %.2f [dict get $area area]]
 } -result {47 47 2401 31116.96}
 
-test study-area-edges {16 units fill a square of 4, 17 take 5 columns and 4 rows} -body {
-    lmap count {16 17} {
+test study-area-edges {1 unit takes one cell in its ring, 16 fill a square of 4, 17 take 5 columns and 4 rows, 0 fail} -body {
+    set sizes [lmap count {1 16 17} {
         set area [::coirra::study::area $count 2.0 1.0]
         list [dict get $area columns] [dict get $area rows] [format %.1f [dict get $area area]]
-    }
-} -result {{4 4 324.0} {5 4 378.0}}
+    }]
+    list $sizes [catch {::coirra::study::area 0 2.0 1.0} message] $message
+} -result {{{1 1 81.0} {4 4 324.0} {5 4 378.0}} 1 {an array of '0' units}}
 
 # unit rule
 
@@ -249,6 +264,18 @@ test study-seeds-command {the cases of one seed agree with coirra linearity} -bo
 
 # gathering
 
+test study-seeds-of {a candidate takes the seeds of its own plate and switch-over only} -body {
+    set figures {}
+    foreach {plate switch seed} {3.0 1 1 3.0 2 1 2.0 1 1 3.0 1 2 3.0 2 2} {
+        lappend figures [dict create plate_um $plate switch $switch seed $seed]
+    }
+    lmap candidate {{3.0 1} {3.0 2} {2.0 1} {2.0 2}} {
+        lmap seed [::coirra::study::seeds_of $figures {*}$candidate] {
+            join [dict values $seed] /
+        }
+    }
+} -result {{3.0/1/1 3.0/1/2} {3.0/2/1 3.0/2/2} 2.0/1/1 {}}
+
 set case_header [join {plate_um switch seed vos_early vos_late dnl_max dnl_min inl_max inl_min missing ends} \t]
 set plan_one [list [dict create plate_um 3.0 switch 1]]
 
@@ -310,10 +337,8 @@ test study-choice-garbled {a garbled choice fails on its line} -body {
     set messages {}
     foreach {name text} {
         first "switch\t1\n"
-        weights "# written by tools/study.tcl, make study\nswitch\t1\nweights\t268,14.4\n"
         twice "# written by tools/study.tcl, make study\nswitch\t1\nswitch\t2\n"
         missing "# written by tools/study.tcl, make study\nswitch\t1\n"
-        value "# written by tools/study.tcl, make study\ncp_units\tfive\n"
     } {
         set path [file join $::scratch choice_$name.tsv]
         write $path $text
@@ -322,10 +347,82 @@ test study-choice-garbled {a garbled choice fails on its line} -body {
     }
     join $messages \n
 } -result {FILE:1: not the line that names tools/study.tcl as its writer
-FILE:3: the weight '14.4' is not a positive integer
 FILE:3: switch a second time
-FILE has no plate_um
-FILE:2: cp_units 'five' is not a number of at least 0}
+FILE has no plate_um}
+
+test study-choice-real {the committed choice is read} -body {
+    ::coirra::study::read_choice [file join $root cells cdac_study.tsv]
+} -result {switch 1 plate_um 3.0 unit_ff 13.980000 sigma 0.00333333 cp_units 5.722461 cs_units 512 weights {268 144 76 40 21 11 6 3 2 1}}
+
+set choice_text "# written by tools/study.tcl, make study\nswitch\t1\nplate_um\t3.0\nunit_ff\t13.980000\nsigma\t0.00333333\ncp_units\t5.722461\ncs_units\t512\nweights\t268,144,76,40,21,11,6,3,2,1\n"
+
+# The choice of the study's own test, with the values of the pairs of names and
+# values in place of its own. Returns the choice or the error.
+proc choice_with {pairs} {
+    set lines [split [string trimright $::choice_text \n] \n]
+    foreach {name value} $pairs {
+        set lines [lmap line $lines {
+            expr {[string match "$name\t*" $line] ? "$name\t$value" : $line}
+        }]
+    }
+    set path [file join $::scratch choice_with.tsv]
+    write $path "[join $lines \n]\n"
+    catch {::coirra::study::read_choice $path} result
+    string map [list $path FILE] $result
+}
+
+test study-choice-ranges {each value out of its form or range fails on its line with the range} -body {
+    set messages {}
+    foreach {name value} {switch 0 switch 12 switch 1.5 switch 18446744073709551616 plate_um 0 plate_um 1000
+            plate_um 3e0 unit_ff 0 unit_ff 13.9799994 unit_ff 13.9800006 sigma 0.003333327 sigma 0.003333339
+            cp_units 1e999 cp_units 0x10 cp_units 1000000000.1 cp_units Inf cs_units 0 cs_units 1000000001
+            cs_units 512.0 weights 268,144,76 weights 268,144,76,40,21,11,6,3,2,1,1 weights 268,144,76,40,21,11,6,3,2,0
+            weights 1000000001,144,76,40,21,11,6,3,2,1} {
+        lappend messages [choice_with [list $name $value]]
+    }
+    join $messages \n
+} -result {FILE:2: switch '0' is not a whole number from 1 to 11
+FILE:2: switch '12' is not a whole number from 1 to 11
+FILE:2: switch '1.5' is not a whole number from 1 to 11
+FILE:2: switch '18446744073709551616' is not a whole number from 1 to 11
+FILE:3: plate_um '0' is not a decimal number above 0 and below 1000 um
+FILE:3: plate_um '1000' is not a decimal number above 0 and below 1000 um
+FILE:3: plate_um '3e0' is not a decimal number above 0 and below 1000 um
+FILE:4: unit_ff '0' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:4: unit_ff '13.9799994' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:4: unit_ff '13.9800006' is not a decimal number from 13.9799995 to 13.9800005 fF, the unit of the 3.0 um plate in the kit
+FILE:5: sigma '0.003333327' is not a decimal number from 0.003333328 to 0.003333338, the relative sigma of the 3.0 um plate in the kit
+FILE:5: sigma '0.003333339' is not a decimal number from 0.003333328 to 0.003333338, the relative sigma of the 3.0 um plate in the kit
+FILE:6: cp_units '1e999' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units '0x10' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units '1000000000.1' is not a decimal number from 0 to 1e9 units
+FILE:6: cp_units 'Inf' is not a decimal number from 0 to 1e9 units
+FILE:7: cs_units '0' is not a whole number from 1 to 1e9 units
+FILE:7: cs_units '1000000001' is not a whole number from 1 to 1e9 units
+FILE:7: cs_units '512.0' is not a whole number from 1 to 1e9 units
+FILE:8: 3 weights, where 11 steps take exactly 10
+FILE:8: 11 weights, where 11 steps take exactly 10
+FILE:8: the weight '0' is not a whole number from 1 to 1e9 units
+FILE:8: the weight '1000000001' is not a whole number from 1 to 1e9 units}
+
+# The kit gives 1.5 x 0.0001 + 0.04 x 0.04 = 0.00175 fF and sigma 1 % / 0.01 at
+# the 0.01 um plate, and 1.5 x 999980.0001 + 0.04 x 3999.96 = 1500129.99855 fF
+# at 999.99 um.
+test study-choice-edges {the values at the ends of each range are taken} -body {
+    set pairs [list {switch 11 cp_units 0 cs_units 1 weights 1000000000,144,76,40,21,11,6,3,2,1} \
+        {switch 1 cp_units 1000000000 cs_units 1000000000} {unit_ff 13.9799996 sigma 0.003333329} \
+        {unit_ff 13.9800004 sigma 0.003333337} {plate_um 0.01 unit_ff 0.001750 sigma 1.00000000} \
+        {plate_um 999.99 unit_ff 1500129.998550 sigma 0.00001000}]
+    lmap pair $pairs {
+        set choice [choice_with $pair]
+        lmap {name value} $pair {
+            if {$name eq "weights"} {
+                set value [split $value ,]
+            }
+            expr {[dict get $choice $name] eq $value}
+        }
+    }
+} -result {{1 1 1 1} {1 1 1} {1 1} {1 1} {1 1 1} {1 1 1}}
 
 # the whole study on a small case
 
@@ -344,7 +441,15 @@ test study-main {two seeds of one plate over two workers, with its tables and ch
 test study-options {an unknown option and a plate that is not a size fail} -body {
     list [catch {::coirra::study::option_values {--seed 2}} first] $first \
         [catch {::coirra::study::option_values {--plates 3um}} second] $second
-} -result {1 {usage: tclsh tools/study.tcl ?--jobs N? ?--seeds N? ?--plates P,P? ?--switches S,S? ?--folder F? ?--choice FILE? ?--config FILE?} 1 {--plates has the plate '3um', which is not a size in um}}
+} -result {1 {usage: tclsh tools/study.tcl ?--jobs N? ?--seeds N? ?--plates P,P? ?--switches S,S? ?--folder F? ?--choice FILE? ?--config FILE?} 1 {--plates has the plate '3um', which is not a decimal number above 0 and below 1000 um}}
+
+test study-options-plates {plates of 0.01 and 999.99 um are taken, 0, 1000, 0x10 and 3e0 fail} -body {
+    set taken [dict get [::coirra::study::option_values {--plates 0.01,999.99}] --plates]
+    list $taken {*}[lmap plate {0 1000 0x10 3e0} {
+        catch {::coirra::study::option_values [list --plates 2.0,$plate]} message
+        set message
+    }]
+} -result {{0.01 999.99} {--plates has the plate '0', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '1000', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '0x10', which is not a decimal number above 0 and below 1000 um} {--plates has the plate '3e0', which is not a decimal number above 0 and below 1000 um}}
 
 # the results block
 
@@ -359,7 +464,6 @@ set candidate_rows {
     {3.0 13.980 0.333 2 5.7225 215,169,89,47,25,13,7,4,2,1 572 0.1150 0.5497 -0.4750 0.5313 -0.5313 150 133 147 150 4.599 31117 no}
     {3.0 13.980 0.333 3 5.7225 none - - - - - - - - - - - - -}
 }
-set choice_text "# written by tools/study.tcl, make study\nswitch\t1\nplate_um\t3.0\nunit_ff\t13.980000\nsigma\t0.00333333\ncp_units\t5.722461\ncs_units\t512\nweights\t268,144,76,40,21,11,6,3,2,1\n"
 
 proc study_folder {name {rows ""} {choice ""}} {
     set folder [file join $::scratch $name]
@@ -405,6 +509,19 @@ test study-table-faults {a unit column against the rule, a choice other than the
 } -result {FOLDER/candidates.tsv: the unit column of switch 1 does not follow the rule of 0.45 LSB
 FOLDER/choice.tsv gives switch 2, but the pick of FOLDER/candidates.tsv is 1
 FOLDER/candidates.tsv:6: energy_pj '4.6pJ' is not a number}
+
+test study-table-seed-count {151 seeds within any one limit of 150 run fails} -body {
+    set messages {}
+    foreach column {13 14 15} {
+        set rows [lreplace $::candidate_rows 0 0 [lreplace [lindex $::candidate_rows 0] $column $column 151]]
+        set folder [study_folder count_$column $rows]
+        catch {study_table $folder} message
+        lappend messages [string map [list $folder FOLDER] $message]
+    }
+    join $messages \n
+} -result {FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run
+FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run
+FOLDER/candidates.tsv:2: more seeds within a limit than the 150 run}
 
 proc git_in {directory args} {
     exec git -C $directory -c user.name=tests -c user.email=tests@localhost {*}$args 2>@1
@@ -474,6 +591,81 @@ DIR_kit/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib has changed since `mak
 record DIR/build/study/run.sha256 has no sha256 of build/study/seeds.tsv
 DIR/build/study/run.sha256:7: cannot read 'not a hash'
 record DIR/build/study/run.sha256 hashes build products other than build/study/candidates.tsv and build/study/seeds.tsv}
+
+# make study
+
+# A copy of the Makefile with every input of the study in place, a kit beside
+# it, an old record and a study that takes --jobs as tools/study.tcl does,
+# notes each run in runs and fails where the file fail is found.
+proc make_project {name} {
+    set directory [file join $::scratch $name]
+    file delete -force $directory ${directory}_kit
+    file mkdir $directory
+    file copy [file join $::root Makefile] $directory
+    write [file join $directory tools study.tcl] {if {![regexp {^[1-9][0-9]*$} [lindex $argv 1]]} {
+    puts stderr "study: --jobs '[lindex $argv 1]' is not a positive integer"
+    exit 1
+}
+set channel [open runs a]
+puts $channel $argv
+close $channel
+if {[file exists fail]} {
+    exit 1
+}
+foreach path {build/study/candidates.tsv build/study/seeds.tsv cells/cdac_study.tsv} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $path
+    close $channel
+}
+}
+    foreach path {lib/coirra/study.tcl lib/coirra/convert.tcl lib/coirra/search.tcl lib/coirra/budget.tcl
+            lib/coirra/config.tcl signoff/sar_adc.toml signoff/sar_adc.limits.toml} {
+        write [file join $directory $path] "$path\n"
+    }
+    foreach path {ngspice/models/cornerCAP.lib ngspice/models/capacitors_mod.lib
+            ngspice/models/capacitors_mod_mismatch.lib klayout/tech/drc/rule_decks/sg13g2_tech_default.json} {
+        write [file join ${directory}_kit ihp-sg13g2 libs.tech $path] "$path\n"
+    }
+    write [file join $directory build study run.sha256] "the old record\n"
+    file mtime [file join $directory build study run.sha256] [expr {[clock seconds] - 100}]
+    return $directory
+}
+
+# exit code of make in a project, and what it left: the record, a .part and the runs
+proc make_in {directory args} {
+    set code [catch {exec env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $directory \
+        PDK_ROOT=${directory}_kit {*}$args 2>@1} output]
+    set record [file join $directory build study run.sha256]
+    list $code [expr {[file exists $record] ? [text_of $record] : "none"}] [file exists $record.part] \
+        [expr {[file exists [file join $directory runs]] ? [string trim [text_of [file join $directory runs]]] : "none"}] $output
+}
+
+test study-make-jobs {a JOBS that is not a whole number from 1 stops make before the record is touched} -body {
+    set outcomes {}
+    foreach target {study build/study/run.sha256} {
+        foreach jobs {0 abc {} 012 2.5 -1} {
+            lappend outcomes [lrange [make_in [make_project jobs] $target JOBS=$jobs] 0 3]
+        }
+    }
+    set output [lindex [make_in [make_project jobs] study JOBS=abc] 4]
+    list [llength $outcomes] [lsort -unique $outcomes] [lsearch -inline -glob [split $output \n] JOBS*]
+} -result {12 {{1 {the old record
+} 0 none}} {JOBS 'abc' is not a whole number from 1}}
+
+test study-make-failed {a study that fails leaves neither a record nor its .part} -body {
+    set directory [make_project failed]
+    write [file join $directory fail] "\n"
+    lrange [make_in $directory study JOBS=2] 0 3
+} -result {1 none 0 {--jobs 2}}
+
+test study-make-record {a JOBS of 2 runs the study once and writes the record of its 12 inputs and 3 outputs} -body {
+    set directory [make_project record]
+    lassign [make_in $directory study JOBS=2] code record part runs
+    set lines [split [string trim $record] \n]
+    list $code [llength $lines] [expr {[lindex $lines end] eq "[sha256 [file join $directory cells cdac_study.tsv]]  cells/cdac_study.tsv"}] \
+        $part $runs
+} -result {0 15 1 0 {--jobs 2}}
 
 file delete -force $scratch
 cleanupTests
