@@ -133,6 +133,32 @@ proc ::coirra::plot::folder {path} {
     file normalize $path
 }
 
+# gnuplot and the folder, made where it is not there, with every file of a plot
+# writable: a list of the gnuplot command and the folder
+proc ::coirra::plot::ready {path} {
+    variable pictures
+    variable script
+    set gnuplot [auto_execok gnuplot]
+    if {$gnuplot eq ""} {
+        error "gnuplot is not on PATH (Debian package gnuplot-nox, installed by tools/setup.sh)"
+    }
+    set folder [folder $path]
+    foreach name [list transfer.dat dnl.dat inl.dat $script {*}$pictures] {
+        set file [file join $folder $name]
+        if {[file exists $file] && (![file isfile $file] || ![file writable $file])} {
+            error "cannot write $file: it is not a file that can be written"
+        }
+    }
+    # a file made and removed, since permissions do not show a read-only file system
+    if {[catch {
+        close [file tempfile trial [file join $folder trial]]
+        file delete $trial
+    } message]} {
+        error "cannot write in the folder $folder: $message"
+    }
+    list $gnuplot $folder
+}
+
 proc ::coirra::plot::save {path text} {
     if {[catch {open $path w} channel]} {
         error "cannot write $path: $channel"
@@ -227,11 +253,7 @@ proc ::coirra::plot::linearity {result path early late lsb} {
     variable script
     check $result $early $late $lsb
     set points [steps $result $lsb]
-    set gnuplot [auto_execok gnuplot]
-    if {$gnuplot eq ""} {
-        error "gnuplot is not on PATH (Debian package gnuplot-nox, installed by tools/setup.sh)"
-    }
-    set folder [folder $path]
+    lassign [ready $path] gnuplot folder
 
     set case "vos_early [millivolts $early], vos_late [millivolts $late]"
     set rows {}
