@@ -303,8 +303,8 @@ test ramp-table6 {the weights of Table 6 with both comparators' noise stay withi
 foreach {name arguments text} {
     no-count {--seed 1} {coirra: option --count is missing}
     no-seed {--count 10} {coirra: option --seed is missing}
-    count-garbled {--count ten --seed 1} {coirra: count 'ten' of inputs is not an integer from 1 to 1000000}
-    count-zero {--count 0 --seed 1} {coirra: count '0' of inputs is not an integer from 1 to 1000000}
+    count-garbled {--count ten --seed 1} {coirra: --count 'ten' is not an integer from 1 to 1000000}
+    count-zero {--count 0 --seed 1} {coirra: --count '0' is not an integer from 1 to 1000000}
 } {
     test ramp-option-$name "coirra ramp refuses $name" -body {
         lassign [coirra ramp --weights [join $redundant ,] {*}$arguments] code output errors
@@ -506,7 +506,7 @@ foreach {name arguments text} {
     seed-alone {--seed 3} {coirra: --seed draws the capacitors of --mismatch, which is not given}
     mismatch-large {--mismatch 0.2 --seed 1} {coirra: --mismatch 0.2 is outside 0 to 0.1, the relative sigma of one unit}
     mismatch-garbled {--mismatch half --seed 1} {coirra: --mismatch 'half' is not a number}
-    seed-garbled {--mismatch 0.005 --seed x} {coirra: --seed x: seed 'x' is not an integer from 0 to 2^63 - 1}
+    seed-garbled {--mismatch 0.005 --seed x} {coirra: --seed 'x' is not an integer from 0 to 2^63 - 1}
     offset-garbled {--vos-late 55q} {coirra: --vos-late '55q' is not a number}
     offset-reversed {--vos-late 55m:-55m} {coirra: --vos-late '55m:-55m' has its low end above its high end}
     offset-twice {--vos-late 55m --vos-late 5m} {coirra: option --vos-late is given twice}
@@ -537,8 +537,8 @@ test linearity-no-weights {coirra linearity needs the nominal weights} -body {
 } -result {1 {} {coirra: option --weights is missing}}
 
 test linearity-analog-file {coirra linearity reads --analog and names a file it cannot read} -body {
-    lassign [coirra linearity --bits 3 --steps 3 --cs 4 --weights 2,1 --analog [file join $cases analog_small.txt]] code output
-    lassign [coirra linearity --bits 3 --steps 3 --cs 4 --weights 2,1 --analog [file join $cases no_such_file.txt]] code2 output2 errors2
+    lassign [coirra linearity --bits 3 --steps 3 --weights 2,1 --analog [file join $cases analog_small.txt]] code output
+    lassign [coirra linearity --bits 3 --steps 3 --weights 2,1 --analog [file join $cases no_such_file.txt]] code2 output2 errors2
     list $code [dict get [figures $output] dnl_max_lsb] $code2 [string match "coirra: --analog */no_such_file.txt cannot be read" $errors2]
 } -result {0 0.2857 1 1}
 

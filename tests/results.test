@@ -561,13 +561,13 @@ test results-implied-missing {an implied block for a table that is not in the fi
 
 # behavioural converter
 test results-linearity-table {a linearity block gives the offset cases and the worst figures of coirra linearity} -body {
-    set lines [::coirra::results::command_table $root linearity [list --bits 3 --steps 3 --cs 4 --weights 2,1 \
+    set lines [::coirra::results::command_table $root linearity [list --bits 3 --steps 3 --weights 2,1 \
         --analog tests/cases/analog_small.txt]]
     list [lindex $lines 2] [lindex $lines 4] [lindex $lines 8] [lindex $lines end-1]
 } -result {{| early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |} {| 0.0 | 0.0 | 0.0000 | 0.2857 | -0.5714 | 0.5714 | -0.5714 | 0 | 2 | -1.1429 | 6 |} {| dnl_max_lsb | 0.2857 |} {| codes_spanned | 6 |}}
 
 test results-ramp-table {a ramp block gives the figures of coirra ramp} -body {
-    set lines [::coirra::results::command_table $root ramp [list --bits 3 --steps 3 --cs 4 --weights 2,1 \
+    set lines [::coirra::results::command_table $root ramp [list --bits 3 --steps 3 --weights 2,1 \
         --analog tests/cases/analog_small.txt --seed 1 --count 8]]
     lrange $lines 2 end-1
 } -result {{| figure | value |} |---|---| {| inputs | 8 |} {| offset_correction | 0 |} {| largest_error_lsb | 1 |} {| errors_above_1_lsb | 0 |}}

@@ -8,14 +8,16 @@ namespace eval ::coirra::convert {
     variable halvings 30
     # halvings for the mid-scale crossing of the offset estimate
     variable offset_halvings 48
+    # relative, of 2^N x vref against Cs x fs
+    variable step_tolerance 1e-9
 }
 
 # seeded generator (splitmix64), so that a seed gives the same draws on every machine
-proc ::coirra::convert::random {seed} {
-    if {![string is entier -strict $seed] || $seed < 0 || $seed >= 2 ** 63} {
-        error "seed '$seed' is not an integer from 0 to 2^63 - 1"
+proc ::coirra::convert::random {seed {name seed}} {
+    if {![regexp {^0*([0-9]+)$} $seed -> digits] || $digits >= 2 ** 63} {
+        error "$name '$seed' is not an integer from 0 to 2^63 - 1"
     }
-    dict create state $seed spare ""
+    dict create state $digits spare ""
 }
 
 proc ::coirra::convert::uniform {generatorName} {
@@ -141,10 +143,25 @@ proc ::coirra::convert::analog {path steps} {
     dict create cs [dict get $found cs] cp [dict get $found cp] ref $ref vss $vss
 }
 
+# The correction counts one LSB for each unit of weight. That holds only where
+# a unit at vref moves the node as far as one LSB at the input, 2^N x vref = Cs x fs.
+proc ::coirra::convert::step {conditions} {
+    variable step_tolerance
+    dict with conditions {}
+    set levels [expr {2.0 ** $bits * $vref}]
+    set sampled [expr {$cs * $fs}]
+    if {abs($levels - $sampled) > $step_tolerance * max($levels, $sampled)} {
+        error [format "2^N x vref (2^%d x %.10g V = %.10g) differs from Cs x fs (%.10g units x %.10g V = %.10g),\
+            and the digital correction, which counts one LSB for each unit of weight, holds only where the two are equal" \
+            $bits $vref $levels $cs $fs $sampled]
+    }
+}
+
 # Everything one conversion needs. The input common mode and vdd set where the
 # nodes start, which matters only where the two sides differ.
 proc ::coirra::convert::machine {conditions weights {capacitors ""} {vdd 1.2} {vcm 0.6}} {
     ::coirra::budget::check $conditions $weights
+    step $conditions
     if {$capacitors eq ""} {
         set capacitors [nominal $conditions $weights]
     }
@@ -375,12 +392,18 @@ proc ::coirra::convert::linearity {machine early late} {
 # Offsets of a comparator as typed: V for that one offset, LO:HI for both ends.
 proc ::coirra::convert::offsets {text name} {
     set parts [split $text :]
-    if {[llength $parts] > 2} {
+    if {[llength $parts] < 1 || [llength $parts] > 2} {
         error "$name '$text' is neither an offset nor a range LO:HI"
     }
     set values {}
     foreach part $parts {
-        lappend values [::coirra::budget::number $part $name]
+        if {[catch {::coirra::budget::number $part} value]} {
+            if {[llength $parts] == 1} {
+                error "$name '$text' is not a number"
+            }
+            error "$name '$text' has the end '$part', which is not a number"
+        }
+        lappend values $value
     }
     if {[llength $values] == 2} {
         lassign $values low high
@@ -431,15 +454,20 @@ proc ::coirra::convert::worst {results} {
     return $figures
 }
 
+proc ::coirra::convert::count {text {name count}} {
+    if {![regexp {^0*([0-9]+)$} $text -> digits] || $digits < 1 || $digits > 1000000} {
+        error "$name '$text' is not an integer from 1 to 1000000"
+    }
+    return $digits
+}
+
 # Conversions of count inputs spread evenly over -fs/2 to +fs/2, with the
 # comparators' noise drawn from seed, against the code of an ideal converter.
 # The offset is subtracted as estimated with noise off.
 proc ::coirra::convert::ramp {machine offsets sigmas seed count} {
-    if {![string is entier -strict $count] || $count < 1 || $count > 1000000} {
-        error "count '$count' of inputs is not an integer from 1 to 1000000"
-    }
-    set correction [expr {round([offset $machine $offsets])}]
+    set count [count $count]
     set generator [random $seed]
+    set correction [expr {round([offset $machine $offsets])}]
     set fs [dict get $machine conditions fs]
     set lsb [dict get $machine lsb_volts]
     set middle [expr {2 ** ([dict get $machine bits] - 1)}]
