@@ -102,13 +102,12 @@ test options-step-study {the study's energy goes through the machine and refuses
     list [catch {::coirra::study::energy [conditions fs 1.0] {28 120 61 31 16 8 4 2 1 1} 1.0} message] $message
 } -result [list 1 $rule]
 
-test options-step-analog {with --analog the Cs of the file is held to the rule and the message names the file} -body {
+test options-step-analog {with --analog the design's Cs is 2^N x vref / fs; at fs 1 V the file's Cs of 4 units is half of it, so a unit moves 2 LSB of 0.125 V, and the codes inside +-0.5 V (the thresholds at -0.5, 0 and 0.5 units of the three-bit hand case) are 3, 1 and 1 LSB wide, a gain error of 8 / (5/3) - 8} -body {
     set path [file join $cases analog_small.txt]
     lassign [coirra "" linearity --bits 3 --steps 3 --weights 2,1 --analog $path] code output
     lassign [coirra "" linearity --bits 3 --steps 3 --weights 2,1 --analog $path --fs 1] code2 output2 errors2
-    list $code [dict get [figures $output] dnl_max_lsb] $code2 $output2 \
-        [expr {$errors2 eq "coirra: --analog $path: 2^N x vref (2^3 x 1 V = 8) differs from Cs x fs (4 units x 1 V = 4), and the digital correction, which counts one LSB for each unit of weight, holds only where the two are equal"}]
-} -result {0 0.2857 1 {} 1}
+    list $code [dict get [figures $output] dnl_max_lsb] $code2 [dict get [figures $output2] gain_error_lsb] $errors2
+} -result {0 0.2857 0 -3.2000 {}}
 
 # garbled and empty values, one line each
 

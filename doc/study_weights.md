@@ -16,7 +16,7 @@ Digital correction sums the decisions with the nominal integer weights, raw = 2 
 
 All three take the options of `coirra budget` except --mode, and linearity takes no noise options, since it finds its edges with noise off. An offset option gives one offset (`--vos-late 55m`) or, for linearity, both ends of a range (`--vos-late -55m:55m`, run as two cases). `--analog FILE` reads the capacitors in units (lines `cs P N`, `cp P N` and `weight K REF VSS` for each weight, REF precharged to vref and VSS to vss). `--mismatch SIGMA --seed N` draws every capacitor from the nominal ones, each unit varying by SIGMA (relative), so that a capacitor of n units varies by SIGMA x sqrt(n) units. Cp is not varied. Noise and mismatch are drawn from a seeded splitmix64 generator, so a seed gives the same figures on every machine.
 
-Digital correction counts one LSB for each unit of weight, which holds only where 2^N x vref equals Cs x fs (2^10 x 1 V = 512 units x 2 V by default). The three commands refuse other conditions, to a relative tolerance of 1e-9, while the budget and the search still take them. With `--analog` the mean Cs and Cp of the two sides of the file stand for the nominal ones, so the file's Cs must meet the same rule, and --cs, --cp and --mismatch cannot be given with it. A seed is a decimal integer from 0 to 2^63 - 1, and a ramp takes 1 to 1000000 inputs. Every option is checked before the first conversion, and linearity runs every offset case and writes the --plot pictures before it prints, so a command that fails prints nothing on standard output.
+Digital correction counts one LSB for each unit of weight, which holds only where 2^N x vref equals Cs x fs (2^10 x 1 V = 512 units x 2 V by default). The three commands refuse other conditions, to a relative tolerance of 1e-9, while the budget and the search still take them. With `--analog` the design's Cs is taken as 2^N x vref / fs, so that the rule holds, and a file whose Cs differs from it (a measured array) converts with a gain error. --cs, --cp and --mismatch cannot be given with `--analog`. A seed is a decimal integer from 0 to 2^63 - 1, and a ramp takes 1 to 1000000 inputs. Every option is checked before the first conversion, and linearity runs every offset case and writes the --plot pictures before it prints, so a command that fails prints nothing on standard output.
 
 ## Linearity
 
