@@ -163,9 +163,109 @@ test edges-resolution {an edge is placed within 1e-5 LSB of the threshold worked
     # last comparison, which flips at X = Csum(4) x 0.3 LSB = 8 x 0.3 / 4 = 0.6 LSB
     set machine [::coirra::convert::machine [small] {2 1 1}]
     lassign [::coirra::convert::comparators $machine 0.0 0.075] offsets
-    set edges [::coirra::convert::edges $machine $offsets 0]
+    set edges [::coirra::convert::edges [::coirra::convert::transfer $machine $offsets 0] 7]
     expr {abs([dict get $edges 4] - 0.6) < 1e-5}
 } -result 1
+
+# A transfer that folds back, worked by hand in X, the input in LSB (one unit
+# of charge). Comparison 1 turns at X = -0.25 (early offset -62.5 mV on Cs of
+# 4 units), the late ones at 0, with 2.75 units moved by weight 1 and 0.75 by
+# weights 2 and 3. The raw code is 0 1 2 3 4 from -4 with changes at -3.5 -2.75
+# -2 -1.25, then 3 from -0.25, 4 from 1.25, 5 6 7 from 2 2.75 3.5. It first
+# reaches mid-scale at 1.25, so 1 is added: codes 2 to 6 lie inside, code 4 on
+# -2 to -1.25 and -0.25 to 1.25 (2.25 LSB), code 5 on -1.25 to -0.25 and 1.25
+# to 2 (1.75 LSB), the others 0.75 LSB each, a mean of 1.25.
+proc fold {} {
+    set capacitors [::coirra::convert::analog [file join $::cases analog_fold.txt] 4]
+    set machine [::coirra::convert::machine [small switch 2] {2 1 1} $capacitors]
+    ::coirra::convert::linearity $machine -0.0625 0.0
+}
+
+test fold-transfer-hand {the output of a folding transfer changes where worked by hand} -body {
+    set transfer {}
+    foreach {place code} [dict get [fold] transfer] {
+        lappend transfer [format %.4f $place] $code
+    }
+    return $transfer
+} -result {-4.0000 1 -3.5000 2 -2.7500 3 -2.0000 4 -1.2500 5 -0.2500 4 1.2500 5 2.0000 6 2.7500 7}
+
+test fold-widths-hand {each code is as wide as the inputs that give it, as a code-density test sees it} -body {
+    set result [fold]
+    list [dict get $result codes] [rounded [dict get $result widths] 4] [rounded [dict get $result dnl] 4] \
+        [rounded [dict get $result inl] 4] [format %.4f [dict get $result dnl_max]] [dict get $result missing]
+} -result {{2 3 4 5 6} {0.7500 0.7500 2.2500 1.7500 0.7500} {-0.4000 -0.4000 0.8000 0.4000 -0.4000} {-0.4000 -0.8000 0.0000 0.4000 0.0000} 0.8000 0}
+
+test fold-edges-first {an edge is the first input at which the output reaches its code} -body {
+    set edges [dict get [fold] edges]
+    list [dict get $edges 1] [rounded [lmap c {2 3 4 5 6 7} {dict get $edges $c}] 4]
+} -result {below {-3.5000 -2.7500 -2.0000 -1.2500 2.0000 2.7500}}
+
+test fold-non-monotone {the output steps down into one code, 4; a monotone transfer steps down into none} -body {
+    set monotone [::coirra::convert::linearity [::coirra::convert::machine [small] {2 1 1}] 0.0 0.075]
+    list [dict get [fold] non_monotone] [dict get $monotone non_monotone]
+} -result {1 0}
+
+# The case of the fourth review, whose output reads 493 492 493 around -36 mV.
+# Its widths near the fold are counted again on a grid of 1e-3 LSB.
+set review {--bits 10 --steps 11 --cp 18.0705 --weights 215,136,99,51,27,14,7,4,2,1 --switch 3
+    --mismatch 0.00800824 --seed 934464 --vos-early -0.0350654 --vos-late -0.0402964}
+
+test fold-review-density {near the fold every code is as wide as a count on a fine grid gives, within 2e-3 LSB} -body {
+    lassign [::coirra::budget::options [lrange $review 0 9] {}] conditions weights
+    set capacitors [::coirra::convert::perturb [::coirra::convert::nominal $conditions $weights] 0.00800824 934464]
+    set machine [::coirra::convert::machine $conditions $weights $capacitors]
+    set result [::coirra::convert::linearity $machine -0.0350654 -0.0402964]
+    lassign [::coirra::convert::comparators $machine -0.0350654 -0.0402964] offsets
+    set lsb [dict get $machine lsb_volts]
+    set counts [dict create]
+    set step 1e-3
+    for {set index 0} {$index < 8000} {incr index} {
+        set input [expr {(-24.0 + ($index + 0.5) * $step) * $lsb}]
+        dict incr counts [::coirra::convert::output $machine [::coirra::convert::code $machine $input $offsets] \
+            [dict get $result correction]]
+    }
+    set far {}
+    foreach c {490 491 492 493} {
+        set width [lindex [dict get $result widths] [lsearch [dict get $result codes] $c]]
+        if {abs($width - [dict get $counts $c] * $step) > 2e-3} {
+            lappend far $c $width [expr {[dict get $counts $c] * $step}]
+        }
+    }
+    list $far [format %.4f [dict get $result dnl_max]] [dict get $result non_monotone]
+} -result {{} 0.4742 1}
+
+test fold-review-edge {code 493 is first reached at -18.8141 LSB, before the output steps back to 492 and up again at -18.2521} -body {
+    lassign [::coirra::budget::options [lrange $review 0 9] {}] conditions weights
+    set capacitors [::coirra::convert::perturb [::coirra::convert::nominal $conditions $weights] 0.00800824 934464]
+    set machine [::coirra::convert::machine $conditions $weights $capacitors]
+    set result [::coirra::convert::linearity $machine -0.0350654 -0.0402964]
+    set changes {}
+    foreach {place code} [dict get $result transfer] {
+        if {$code in {492 493} && $place > -19.5 && $place < -18} {
+            lappend changes [format %.4f $place] $code
+        }
+    }
+    list [format %.4f [dict get $result edges 493]] $changes
+} -result {-18.8141 {-18.8141 493 -18.5844 492 -18.2521 493}}
+
+test fold-review-command {coirra linearity prints the code-density DNL and non_monotone_codes of that case} -body {
+    lassign [coirra linearity {*}$review] code output errors
+    list $code [lsearch -inline [split $output \n] {dnl_max_lsb = *}] \
+        [lsearch -inline [split $output \n] {non_monotone_codes = *}] $errors
+} -result {0 {dnl_max_lsb = 0.4742} {non_monotone_codes = 1} {}}
+
+# work limit
+
+test work-limit-cases {67 offset cases of 10 bits in 11 comparisons are taken, 68 are not} -body {
+    set machine [::coirra::convert::machine [conditions] {268 144 76 40 21 11 6 3 2 1}]
+    ::coirra::convert::affordable $machine 67
+    ::coirra::convert::affordable $machine 68
+} -returnCodes error -result {the code search would make about 16850944 comparisons (10 bits, 11 comparisons a conversion, 68 offset cases), more than the 16777216 it takes}
+
+test work-limit-command {coirra linearity at 24 bits in 24 comparisons is refused at once} -body {
+    lassign [coirra linearity --bits 24 --steps 24 --weights [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {expr {2 ** (23 - $k)}}] ,]] code output errors
+    list $code $output $errors
+} -match glob -result {1 {} {coirra: * more than the 16777216 it takes}}
 
 # offset estimate and subtraction
 
@@ -449,16 +549,16 @@ test mismatch-command {coirra linearity with --mismatch and --seed repeats and m
 
 # the worst over offset cases
 
-proc case {dnl_max dnl_min inl_max inl_min missing ends gain spanned} {
+proc case {dnl_max dnl_min inl_max inl_min missing non_monotone ends gain spanned} {
     dict create dnl_max $dnl_max dnl_min $dnl_min inl_max $inl_max inl_min $inl_min \
-        missing $missing ends $ends gain_error $gain spanned $spanned
+        missing $missing non_monotone $non_monotone ends $ends gain_error $gain spanned $spanned
 }
 
 test worst-both-orders {each figure takes its worst over the cases, whatever their order} -body {
-    set first [case 0.30 -0.10 0.50 -0.20 0 2 -3.0 1020]
-    set second [case 0.20 -0.40 0.60 -0.70 2 1 1.0 1022]
+    set first [case 0.30 -0.10 0.50 -0.20 0 3 2 -3.0 1020]
+    set second [case 0.20 -0.40 0.60 -0.70 2 1 1 1.0 1022]
     list [::coirra::convert::worst [list $first $second]] [::coirra::convert::worst [list $second $first]]
-} -result [lrepeat 2 {dnl_max_lsb 0.3000 dnl_min_lsb -0.4000 inl_max_lsb 0.6000 inl_min_lsb -0.7000 missing_codes 2 end_codes_reached 1 gain_error_lsb -3.0000 codes_spanned 1020}]
+} -result [lrepeat 2 {dnl_max_lsb 0.3000 dnl_min_lsb -0.4000 inl_max_lsb 0.6000 inl_min_lsb -0.7000 missing_codes 2 non_monotone_codes 3 end_codes_reached 1 gain_error_lsb -3.0000 codes_spanned 1020}]
 
 test worst-none {no cases give no worst} -body {
     ::coirra::convert::worst {}
@@ -474,7 +574,7 @@ test linearity-offset-cases {a range of each offset runs every corner and prints
 test linearity-late-only {at a switch of 1 the early offset is not used and one early case runs} -body {
     lassign [coirra linearity --weights [join $redundant ,] --vos-early -55m:55m --vos-late -55m:55m] code output
     list $code [llength [split $output \n]]
-} -result {0 11}
+} -result {0 12}
 
 # analog capacitors from a file
 

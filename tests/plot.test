@@ -260,23 +260,35 @@ test plot-result-garbled-value {a DNL value that is not a number fails} -body {
     plot $result
 } -returnCodes error -result {the result's dnl value 'x' is not a number}
 
-test plot-result-edge {an edge that is neither a number nor below or above fails} -body {
+test plot-result-transfer-input {a transfer input that is not a number fails} -body {
     set result [result 0.0 0.1]
-    dict set result edges 4 somewhere
+    dict set result transfer [lreplace [dict get $result transfer] 4 4 somewhere]
     plot $result
-} -returnCodes error -result {the edge of code 4 is 'somewhere', neither a number nor below or above}
+} -returnCodes error -result {the transfer's input 'somewhere' is not a number}
 
-test plot-result-edge-order {an edge below that of the code before fails} -body {
+test plot-result-transfer-order {a transfer input below the one before fails} -body {
     set result [result 0.0 0.1]
-    dict set result edges 4 -3.0
+    dict set result transfer [lreplace [dict get $result transfer] 4 4 -3.5]
     plot $result
-} -returnCodes error -result {the edge of code 4 lies below that of code 3}
+} -returnCodes error -match glob -result {the transfer's input -3.5 does not lie between -*.* and 4.0 LSB}
 
-test plot-result-edge-count {edges missing a code fail} -body {
+test plot-result-transfer-outside {a transfer input past +fs/2 fails} -body {
     set result [result 0.0 0.1]
-    dict unset result edges 7
+    dict set result transfer [concat [dict get $result transfer] 4.5 7]
     plot $result
-} -returnCodes error -result {the result has 6 edges for the codes 1 to 7}
+} -returnCodes error -match glob -result {the transfer's input 4.5 does not lie between *.* and 4.0 LSB}
+
+test plot-result-transfer-code {a transfer code past the top code fails} -body {
+    set result [result 0.0 0.1]
+    dict set result transfer [lreplace [dict get $result transfer] end end 8]
+    plot $result
+} -returnCodes error -result {the transfer's code '8' is not one of 0 to 7}
+
+test plot-result-transfer-odd {a transfer input without its code fails} -body {
+    set result [result 0.0 0.1]
+    dict set result transfer [lrange [dict get $result transfer] 0 end-1]
+    plot $result
+} -returnCodes error -result {the transfer has 15 values, not pairs of input and code}
 
 test plot-result-offset {an offset that is not a number fails} -body {
     ::coirra::plot::linearity [result 0.0 0.1] [file join $::work garbled_out] 0.0 55m 0.25

@@ -4,8 +4,12 @@ package provide coirra::convert 0.1
 
 namespace eval ::coirra::convert {
     namespace export machine analog perturb convert code offset linearity energy random gauss
-    # halvings of the full scale before an edge is placed, about 1e-6 LSB at 10 bits
+    # halvings of the full scale before a change of output is placed, about 1e-6 LSB at 10 bits
     variable halvings 30
+    # grid inputs a code, as a power of 2: a quarter LSB
+    variable grid 2
+    # most comparisons of one code search
+    variable comparisons 16777216
     # halvings for the mid-scale crossing of the offset estimate
     variable offset_halvings 48
 }
@@ -268,44 +272,64 @@ proc ::coirra::convert::output {machine code correction} {
     clip $machine [expr {$code + $correction}]
 }
 
-# The first input of every code edge in -fs/2 to +fs/2, by bisection of every
-# interval whose ends give different codes, noise off. edges holds, for each
-# code from 1 to 2^N - 1, the input in LSB at which the output first reaches
-# it, below for edges under -fs/2 and above for those over +fs/2.
-proc ::coirra::convert::edges {machine offsets correction} {
+# The output over -fs/2 to +fs/2, noise off, as input in LSB and the code from
+# there on, first at -fs/2. Every interval of a quarter-LSB grid whose ends give
+# different codes is bisected until each change lies within the finest step. A
+# code that comes and goes inside one grid interval of equal end codes is not seen.
+proc ::coirra::convert::transfer {machine offsets correction} {
     variable halvings
+    variable grid
     set bits [dict get $machine bits]
-    set top [expr {2 ** $bits - 1}]
     set half [expr {0.5 * [dict get $machine conditions fs]}]
     set lsb [dict get $machine lsb_volts]
-    set finest [expr {2.0 * $half / 2.0 ** $halvings}]
+    set count [expr {2 ** ($bits + $grid)}]
+    set step [expr {2.0 * $half / $count}]
+    set finest [expr {2.0 * $half / 2.0 ** max($halvings, $bits + $grid)}]
 
-    set first [output $machine [code $machine [expr {-$half}] $offsets] $correction]
-    set last [output $machine [code $machine $half $offsets] $correction]
+    set low [expr {-$half}]
+    set low_code [output $machine [code $machine $low $offsets] $correction]
+    set transfer [list [expr {$low / $lsb}] $low_code]
+    for {set index 1} {$index <= $count} {incr index} {
+        set high [expr {$low + $step}]
+        if {$index == $count} {
+            set high $half
+        }
+        set high_code [output $machine [code $machine $high $offsets] $correction]
+        set stack [list [list $low $low_code $high $high_code]]
+        while {[llength $stack] > 0} {
+            lassign [lindex $stack end] left left_code right right_code
+            set stack [lreplace $stack end end]
+            if {$left_code == $right_code} {
+                continue
+            }
+            if {$right - $left <= $finest} {
+                lappend transfer [expr {0.5 * ($left + $right) / $lsb}] $right_code
+                continue
+            }
+            set between [expr {0.5 * ($left + $right)}]
+            set between_code [output $machine [code $machine $between $offsets] $correction]
+            # the upper half waits below the lower one, so changes come in order of input
+            lappend stack [list $between $between_code $right $right_code] [list $left $left_code $between $between_code]
+        }
+        set low $high
+        set low_code $high_code
+    }
+    return $transfer
+}
+
+# For each code from 1 to 2^N - 1 the input in LSB at which the output first
+# reaches it, below where the output at -fs/2 already has, above where it never does.
+proc ::coirra::convert::edges {transfer top} {
+    set transfer [lassign $transfer start reached]
     set edges [dict create]
-    for {set c 1} {$c <= $first} {incr c} {
+    for {set c 1} {$c <= $reached} {incr c} {
         dict set edges $c below
     }
-    set reached $first
-    set stack [list [list [expr {-$half}] $first $half $last]]
-    while {[llength $stack] > 0} {
-        lassign [lindex $stack end] low low_code high high_code
-        set stack [lreplace $stack end end]
-        if {$high_code == $low_code || $high_code <= $reached} {
-            continue
+    foreach {place code} $transfer {
+        for {set c [expr {$reached + 1}]} {$c <= $code} {incr c} {
+            dict set edges $c $place
         }
-        if {$high - $low <= $finest} {
-            set place [expr {0.5 * ($low + $high) / $lsb}]
-            for {set c [expr {$reached + 1}]} {$c <= $high_code} {incr c} {
-                dict set edges $c $place
-            }
-            set reached $high_code
-            continue
-        }
-        set between [expr {0.5 * ($low + $high)}]
-        set between_code [output $machine [code $machine $between $offsets] $correction]
-        # the upper half waits below the lower one, so edges come in order of input
-        lappend stack [list $between $between_code $high $high_code] [list $low $low_code $between $between_code]
+        set reached [expr {max($reached, $code)}]
     }
     for {set c [expr {$reached + 1}]} {$c <= $top} {incr c} {
         dict set edges $c above
@@ -313,28 +337,71 @@ proc ::coirra::convert::edges {machine offsets correction} {
     return $edges
 }
 
-# DNL, INL and the figures beside them for one pair of comparator offsets.
+# The measure in LSB of the inputs inside +-fs/2 that give each code, as a
+# code-density test sees it, and the codes that the output steps down into.
+proc ::coirra::convert::density {transfer half} {
+    set widths [dict create]
+    set entered [dict create]
+    set previous ""
+    foreach {place code} $transfer {next_place next_code} [lrange $transfer 2 end] {
+        if {$next_place eq ""} {
+            set next_place $half
+        }
+        if {![dict exists $widths $code]} {
+            dict set widths $code 0.0
+        }
+        dict set widths $code [expr {[dict get $widths $code] + $next_place - $place}]
+        if {$previous ne "" && $code < $previous} {
+            dict set entered $code 1
+        }
+        set previous $code
+    }
+    list $widths [dict keys $entered]
+}
+
+# the conversions one offset case costs, about: the grid and the bisection of each code
+proc ::coirra::convert::work {machine} {
+    variable halvings
+    variable grid
+    set bits [dict get $machine bits]
+    set codes [expr {2 ** $bits}]
+    expr {($codes * 2 ** $grid + $codes * max(0, $halvings - $bits - $grid)) * [dict get $machine steps]}
+}
+
+# refuses cases offset cases of a machine past the comparisons the loop takes
+proc ::coirra::convert::affordable {machine cases} {
+    variable comparisons
+    set work [expr {$cases * [work $machine]}]
+    if {$work > $comparisons} {
+        error "the code search would make about $work comparisons\
+            ([dict get $machine bits] bits, [dict get $machine steps] comparisons a conversion, $cases offset cases),\
+            more than the $comparisons it takes"
+    }
+}
+
+# DNL, INL and the figures beside them for one pair of comparator offsets. The
+# width of a code is the measure of the inputs that give it, so a transfer that
+# is not monotone is judged as a code-density test would judge it.
 proc ::coirra::convert::linearity {machine early late} {
+    affordable $machine 1
     lassign [comparators $machine $early $late] offsets
     set estimate [offset $machine $offsets]
     set correction [expr {round($estimate)}]
-    set edges [edges $machine $offsets $correction]
+    set transfer [transfer $machine $offsets $correction]
     set top [expr {2 ** [dict get $machine bits] - 1}]
     set half [expr {0.5 * [dict get $machine conditions fs] / [dict get $machine lsb_volts]}]
+    set edges [edges $transfer $top]
+    lassign [density $transfer $half] measure entered
 
-    # codes with both edges inside +-fs/2
+    # codes between those at -fs/2 and +fs/2, whose inputs all lie inside
     set widths {}
     set codes {}
-    for {set c 1} {$c < $top} {incr c} {
-        set lower [dict get $edges $c]
-        set upper [dict get $edges [expr {$c + 1}]]
-        if {[string is double -strict $lower] && [string is double -strict $upper]} {
-            lappend codes $c
-            lappend widths [expr {$upper - $lower}]
-        }
+    for {set c [expr {[lindex $transfer 1] + 1}]} {$c < [lindex $transfer end]} {incr c} {
+        lappend codes $c
+        lappend widths [expr {[dict exists $measure $c] ? [dict get $measure $c] : 0.0}]
     }
     if {[llength $codes] < 2} {
-        error "fewer than two codes have both edges inside +-fs/2"
+        error "fewer than two codes lie between the codes at -fs/2 and +fs/2"
     }
     set mean [expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}]
     set dnl {}
@@ -363,11 +430,11 @@ proc ::coirra::convert::linearity {machine early late} {
     set nearest_low [lindex $inside 0]
     set nearest_high [lindex $inside end-1]
 
-    dict create estimate $estimate correction $correction edges $edges codes $codes \
-        dnl $dnl inl $inl \
+    dict create estimate $estimate correction $correction transfer $transfer edges $edges codes $codes \
+        widths $widths dnl $dnl inl $inl \
         dnl_max [tcl::mathfunc::max {*}$dnl] dnl_min [tcl::mathfunc::min {*}$dnl] \
         inl_max [tcl::mathfunc::max {*}$inl] inl_min [tcl::mathfunc::min {*}$inl] \
-        missing $missing ends $ends \
+        missing $missing non_monotone [llength $entered] ends $ends \
         gain_error [expr {2.0 ** [dict get $machine bits] / $mean - 2.0 ** [dict get $machine bits]}] \
         spanned [expr {$nearest_high - $nearest_low}] half $half
 }
@@ -396,7 +463,7 @@ proc ::coirra::convert::offsets {text name} {
 
 # The worst of each figure over the results of several offset cases, as name
 # and printed value: the largest DNL and INL, the smallest, the most missing
-# codes, the fewest end codes reached, the gain error of largest magnitude and
+# codes and codes stepped down into, the fewest end codes reached, the gain error of largest magnitude and
 # the fewest codes spanned.
 proc ::coirra::convert::worst {results} {
     if {[llength $results] == 0} {
@@ -408,6 +475,7 @@ proc ::coirra::convert::worst {results} {
         inl_max_lsb inl_max max
         inl_min_lsb inl_min min
         missing_codes missing max
+        non_monotone_codes non_monotone max
         end_codes_reached ends min
         gain_error_lsb gain_error magnitude
         codes_spanned spanned min
@@ -422,7 +490,7 @@ proc ::coirra::convert::worst {results} {
                 set chosen $value
             }
         }
-        if {$name in {missing ends spanned}} {
+        if {$name in {missing non_monotone ends spanned}} {
             lappend figures $figure $chosen
         } else {
             lappend figures $figure [format %.4f $chosen]

@@ -39,46 +39,27 @@ proc ::coirra::plot::millivolts {volts} {
 # the step points of the transfer curve, input in V and output code
 proc ::coirra::plot::steps {result lsb} {
     set half [dict get $result half]
-    set edges [dict get $result edges]
     set top [expr {2 * round($half) - 1}]
-    if {[dict size $edges] != $top} {
-        error "the result has [dict size $edges] edges for the codes 1 to $top"
+    set transfer [dict get $result transfer]
+    if {[llength $transfer] < 2 || [llength $transfer] % 2 != 0} {
+        error "the transfer has [llength $transfer] values, not pairs of input and code"
     }
-    set start 0
     set points {}
     set last ""
-    set state below
-    for {set c 1} {$c <= $top} {incr c} {
-        if {![dict exists $edges $c]} {
-            error "the result's edges have no code $c"
+    foreach {place code} $transfer {
+        if {![string is double -strict $place]} {
+            error "the transfer's input '$place' is not a number"
         }
-        set place [dict get $edges $c]
-        if {$place eq "below"} {
-            if {$state ne "below"} {
-                error "the edge of code $c is below -fs/2, after a code whose edge is not"
-            }
-            set start $c
-        } elseif {$place eq "above"} {
-            set state above
-        } elseif {[string is double -strict $place]} {
-            if {$state eq "above"} {
-                error "the edge of code $c is inside +-fs/2, after a code whose edge is above"
-            }
-            if {$last ne "" && $place < $last} {
-                error "the edge of code $c lies below that of code [expr {$c - 1}]"
-            }
-            set state inside
-            set last $place
-            lappend points [expr {$place * $lsb}] $c
-        } else {
-            error "the edge of code $c is '$place', neither a number nor below or above"
+        if {![string is entier -strict $code] || $code < 0 || $code > $top} {
+            error "the transfer's code '$code' is not one of 0 to $top"
         }
+        if {$place < -$half || $place > $half || ($last ne "" && $place <= $last)} {
+            error "the transfer's input $place does not lie between [expr {$last eq "" ? -$half : $last}] and $half LSB"
+        }
+        set last $place
+        lappend points [expr {$place * $lsb}] $code
     }
-    set end $start
-    if {[llength $points] > 0} {
-        set end [lindex $points end]
-    }
-    concat [list [expr {-$half * $lsb}] $start] $points [list [expr {$half * $lsb}] $end]
+    lappend points [expr {$half * $lsb}] [lindex $transfer end]
 }
 
 proc ::coirra::plot::check {result early late lsb} {
@@ -90,7 +71,7 @@ proc ::coirra::plot::check {result early late lsb} {
     if {![string is double -strict $lsb] || $lsb <= 0} {
         error "the LSB '$lsb' is not a voltage above 0"
     }
-    foreach name {edges codes dnl inl half} {
+    foreach name {transfer codes dnl inl half} {
         if {![dict exists $result $name]} {
             error "the linearity result has no $name"
         }

@@ -18,18 +18,23 @@ All three take the options of `coirra budget` except --mode, and linearity takes
 
 ## Linearity
 
-Code edges are found by bisection on the input with noise off. Every interval between two inputs of different output codes is halved until it is 2^-30 of the full scale wide (about 1e-6 LSB at 10 bits), and the edge of each code is the first input at which the output reaches it. An interval whose ends give the same code is not halved further, so a code that appears and vanishes again between two inputs of equal code would not be found. DNL is taken over the codes whose both edges lie inside +-fs/2, as each code's width over the mean width of those codes, less one. A code of zero width is missing and has a DNL of -1. INL is the running sum of DNL, so it ends at zero (end-point line).
+The transfer is found with noise off. A grid of four inputs an LSB is converted over +-fs/2, and every grid interval whose ends give different codes is halved until it is 2^-30 of the full scale wide (about 1e-6 LSB at 10 bits), so that every change of the output is placed. A grid interval whose ends give the same code is not halved, so a code that appears and vanishes again within a quarter LSB would not be found.
+
+Offsets and mismatch can make the transfer fold back, so that the output steps down to a code it has already given and up again. DNL is therefore defined as a code-density test sees it. The width of a code is the measure of all the inputs inside +-fs/2 that give it, however many intervals they form. DNL is taken over the codes between the code at -fs/2 and the code at +fs/2, as each code's width over the mean width of those codes, less one. A code of zero width is missing and has a DNL of -1. INL is the running sum of DNL, so it ends at zero (end-point line). For a transfer that does not fold, these widths are the distances between the first inputs at which the output reaches each code and the next. The edge of a code, used for the end codes and the codes spanned, is the first input at which the output reaches it.
 
 | figure | meaning |
 |---|---|
 | dnl_max_lsb, dnl_min_lsb | largest and smallest DNL |
 | inl_max_lsb, inl_min_lsb | largest and smallest INL |
-| missing_codes | codes of zero width among those with both edges inside +-fs/2 |
+| missing_codes | codes of zero width between the codes at -fs/2 and +fs/2 |
+| non_monotone_codes | codes that the output steps down into from a higher code, 0 for a transfer that does not fold |
 | end_codes_reached | how many of the codes 0 and 2^N - 1 an input inside +-fs/2 reaches |
 | gain_error_lsb | 2^N over the mean code width, less 2^N |
 | codes_spanned | the codes between the edges nearest -fs/2 and +fs/2, 2^N - 2 for an ideal converter |
 
-With several offset cases, each figure takes its worst: the largest maximum, the smallest minimum, the most missing codes, the fewest end codes, the gain error of largest magnitude and the fewest codes spanned. DNL and INL are normalised to the mean code width and cannot see a gain error, so codes_spanned and gain_error_lsb are reported beside them.
+One run of the code search makes about (2^(N+2) + 2^N (28 - N)) M comparisons for an offset case, and `coirra linearity` refuses a run of more than 16,777,216 comparisons over all its offset cases (at N = 10 and M = 11, 67 cases).
+
+With several offset cases, each figure takes its worst: the largest maximum, the smallest minimum, the most missing codes, the most codes stepped down into, the fewest end codes, the gain error of largest magnitude and the fewest codes spanned. DNL and INL are normalised to the mean code width and cannot see a gain error, so codes_spanned and gain_error_lsb are reported beside them.
 
 ## Binary against redundant weights at 55 mV
 
