@@ -22,7 +22,7 @@ It also finds the weights with the largest margin (`coirra search`), maps the sw
     tclsh bin/coirra search --vos-late 55m
     tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all
 
-The behavioural converter (doc/study_weights.md) converts one input with its decisions (`coirra convert`), finds DNL, INL, missing and end codes, gain error and codes spanned from every code edge (`coirra linearity`, with analog capacitors from a file or drawn with capacitor mismatch), and converts a ramp with comparator noise against an ideal converter (`coirra ramp`):
+The behavioural converter (doc/study_weights.md) converts one input with its decisions (`coirra convert`), finds DNL, INL, missing and end codes, codes the output steps down into, gain error and codes spanned from every change of the output (`coirra linearity`, with analog capacitors from a file or drawn with capacitor mismatch), and converts a ramp with comparator noise against an ideal converter (`coirra ramp`):
 
     tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late -55m:55m
 

@@ -20,7 +20,7 @@ Written by `make bench-search` (tclsh tools/bench_search.tcl) on 2026-12-23, on 
 
 ## Linearity
 
-One run of `coirra linearity` places every code edge of a 10-bit converter by bisection and gives the DNL and INL of one pair of comparator offsets. The weights are those that the search finds for one comparator at 55 mV.
+One run of `coirra linearity` places every change of the output of a 10-bit converter by bisection and gives the DNL and INL of one pair of comparator offsets. The weights are those that the search finds for one comparator at 55 mV.
 
 <!-- bench linearity -->
 Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on 2026-12-23, on AMD EPYC, 8 cores, tclsh 8.6.16, pinned to one core by `taskset -c 0`. The command ran 5 times, and the times are of the whole command, the start of tclsh included.
