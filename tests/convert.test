@@ -263,7 +263,7 @@ test work-limit-cases {67 offset cases of 10 bits in 11 comparisons are taken, 6
 } -returnCodes error -result {the code search would make about 16850944 comparisons (10 bits, 11 comparisons a conversion, 68 offset cases), more than the 16777216 it takes}
 
 test work-limit-command {coirra linearity at 24 bits in 24 comparisons is refused at once} -body {
-    lassign [coirra linearity --bits 24 --steps 24 --weights [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {expr {2 ** (23 - $k)}}] ,]] code output errors
+    lassign [coirra linearity --bits 24 --steps 24 --cs 8388608 --weights [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {expr {2 ** (23 - $k)}}] ,]] code output errors
     list $code $output $errors
 } -match glob -result {1 {} {coirra: * more than the 16777216 it takes}}
 

@@ -385,13 +385,14 @@ proc ::coirra::convert::work {machine} {
     expr {($codes * 2 ** $grid + $codes * max(0, $halvings - $bits - $grid)) * [dict get $machine steps]}
 }
 
-# refuses cases offset cases of a machine past the comparisons the loop takes
+# refuses offset cases of a machine past the comparisons a code search takes
 proc ::coirra::convert::affordable {machine cases} {
     variable comparisons
     set work [expr {$cases * [work $machine]}]
     if {$work > $comparisons} {
         error "the code search would make about $work comparisons\
-            ([dict get $machine bits] bits, [dict get $machine steps] comparisons a conversion, $cases offset cases),\
+            ([dict get $machine bits] bits, [dict get $machine steps] comparisons a conversion,\
+            $cases offset [expr {$cases == 1 ? "case" : "cases"}]),\
             more than the $comparisons it takes"
     }
 }
