@@ -254,6 +254,10 @@ test fold-review-command {coirra linearity prints the code-density DNL and non_m
         [lsearch -inline [split $output \n] {non_monotone_codes = *}] $errors
 } -result {0 {dnl_max_lsb = 0.4742} {non_monotone_codes = 1} {}}
 
+test linearity-all-missing {a first weight of 1e9 units jumps from code 0 to 1023, which leaves no width to normalise, and fails with a message} -body {
+    coirra linearity --weights 1000000000,1,1,1,1,1,1,1,1,1
+} -result {1 {} {coirra: at vos_early 0.0 V and vos_late 0.0 V: every code between the codes at -fs/2 and +fs/2 is missing, so no code width can be normalised}}
+
 # work limit
 
 test work-limit-cases {67 offset cases of 10 bits in 11 comparisons are taken, 68 are not} -body {

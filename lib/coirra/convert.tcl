@@ -422,6 +422,9 @@ proc ::coirra::convert::linearity {machine early late} {
         error "fewer than two codes lie between the codes at -fs/2 and +fs/2"
     }
     set mean [expr {[tcl::mathop::+ {*}$widths] / double([llength $widths])}]
+    if {$mean == 0} {
+        error "every code between the codes at -fs/2 and +fs/2 is missing, so no code width can be normalised"
+    }
     set dnl {}
     set inl {}
     set sum 0.0
