@@ -181,7 +181,7 @@ test options-linearity-output {the output of cases that pass is as before, table
     [join {0.0 0.0 0.0000 0.0000 0.0000 0.0000 0.0000 0 2 0.0000 6} \t] \
     [join {0.0 0.2 1.6000 0.2500 -0.1667 0.1667 -0.1667 0 1 0.3333 5} \t] \
     {dnl_max_lsb = 0.2500} {dnl_min_lsb = -0.1667} {inl_max_lsb = 0.1667} {inl_min_lsb = -0.1667} \
-    {missing_codes = 0} {end_codes_reached = 1} {gain_error_lsb = 0.3333} {codes_spanned = 5}] {}]
+    {missing_codes = 0} {non_monotone_codes = 0} {end_codes_reached = 1} {gain_error_lsb = 0.3333} {codes_spanned = 5}] {}]
 
 # --analog with --cs or --cp
 

@@ -141,6 +141,7 @@ test study-energy-stride {strides of 1 and 4 take 4 inputs and 1, strides of 0 a
     set conditions [::coirra::budget::defaults]
     dict set conditions bits 2
     dict set conditions steps 3
+    dict set conditions cs 2.0
     lmap stride {1 4 0 5} {
         if {[catch {::coirra::study::energy $conditions {1 1} 10.0 $stride} energy]} {
             set energy
