@@ -122,6 +122,35 @@ test asymmetric-range-orders {a late range of -30 to +55 mV and of -55 to +30 mV
     lsort -unique $sets
 } -result 268,144,76,40,21,11,6,3,2,1
 
+# sets of equal margin
+test no-offset-falling {no offsets: with R(10) = 1 and R(k) <= 2 R(k+1) + 1, R(3) <= 255, so Cu(2) <= Cu(1) needs Cu(1) >= (512 - 255) / 2, and 129, 128 leave 255 to the binary weights} -body {
+    lassign [coirra search] code output
+    list $code [printed $output weights] [printed $output margin]
+} -result {0 129,128,128,64,32,16,8,4,2,1 0.5000}
+
+test falling-before-smallest {section 5 conditions, switch at 1: 140,189,... rises and reaches the same margin, and the search takes the set that does not rise} -body {
+    lassign [coirra search {*}$section5] code output
+    lassign [coirra budget --weights 140,189,95,48,24,12,6,3,2,1 {*}$section5] code rising
+    list $code [printed $output weights] [printed $output margin] [printed $rising margin]
+} -result {0 165,164,95,48,24,12,6,3,2,1 0.4790 0.4790}
+
+# A unit is 0.5 LSB and er(1) = 2 units x 2 V = 2 LSB, so k = 1 gives
+# 2 - (R(2) - Cu(1) + 1) / 2. At 4 units 1,1,2 and 1,2,1 give 0.5 LSB there and
+# 2,1,1 gives 1.5 LSB. At 5 units 2,2,1 gives 1 LSB and 3,1,1 gives 2 LSB. At
+# 6 units 2,2,2 gives 0.5 LSB.
+test falling-before-total {the set that does not rise is taken over a smaller total that rises} -body {
+    set conditions [conditions bits 1 steps 4 cs 2 switch 2 vos_early {-2 2}]
+    set rising [::coirra::budget::evaluate $conditions {1 1 2}]
+    set found [::coirra::search::best $conditions]
+    list [dict get $found weights] [dict get $found total] [format %.4f [dict get $found excess]] \
+        [format %.4f [expr {0.5 - [dict get $rising margin]}]]
+} -result {{2 2 2} 6 0.5000 0.5000}
+
+test rising-kept {where every set of the best margin rises, the least total and smallest weights are taken, here a rise from 29 to 31 at comparison 5} -body {
+    lassign [coirra search --vos-early -30m:-10m --vos-late -10m:5m --switch 5] code output
+    list $code [printed $output weights] [printed $output margin]
+} -result {0 248,124,60,29,31,16,8,4,2,1 0.1900}
+
 # infeasible budgets
 test infeasible-binary-steps {ten comparisons at 55 mV: exit 1, no table, the least worst excess at the least total} -body {
     coirra search --vos-late 55m --steps 10
@@ -129,7 +158,7 @@ test infeasible-binary-steps {ten comparisons at 55 mV: exit 1, no table, the le
 
 test infeasible-late-switch {both comparators in +-55 mV with the switch at 3: exit 1 with the least worst excess over the totals the budget allows} -body {
     coirra search --vos-late 55m --vos-early 55m --switch 3
-} -result {1 {} {coirra: no weight set meets the budget; the least worst excess of a set whose levels suffice is 1.1100 LSB (weights 55,214,144,76,40,21,11,6,3,2) over the totals of 572 to 1023 units}}
+} -result {1 {} {coirra: no weight set meets the budget; the least worst excess of a set whose levels suffice is 1.1100 LSB (weights 138,138,137,76,40,21,11,6,3,2) over the totals of 572 to 1023 units}}
 
 test infeasible-no-levels {a late offset of 1 V against a 1 V reference adds as much Dos as levels, so no total provides them} -body {
     coirra search --vos-late 1
@@ -177,6 +206,25 @@ test step-from {suffix sums below from are not weighed} -body {
 test step-table-offset {a table that starts at 2 is read at its own sums (read from 0 it would give 1.0)} -body {
     ::coirra::search::step {2 {0.3 0.2}} {0.0 0.0} 4 5 1.0 Inf
 } -result {4 {0.2 0.2}}
+
+# next: least first weight after R' = 0 to 3; errors for R = 4 and 5
+test falling-largest-follower {R' = 1 and 2 can follow R = 4 (R' + weight <= 4), and the larger gives the smaller weight} -body {
+    ::coirra::search::falling {0 {{} 1 1 2}} {0.0 0.0} 4 5 1.0 Inf
+} -result {4 {2 2}}
+
+test falling-order {weights 3 and 1 after R' = 2 and 3, and in the other order: an R' whose weight is 3 follows only an R at least 3 above it} -body {
+    list [::coirra::search::falling {0 {{} {} 3 1}} {0.0 0.0} 4 5 1.0 Inf] \
+        [::coirra::search::falling {0 {{} {} 1 3}} {0.0 0.0} 4 5 1.0 Inf]
+} -result {{4 {1 2}} {4 {2 3}}}
+
+test falling-bound {an excess exactly at the bound is kept and one just past it leaves R without a set} -body {
+    list [::coirra::search::falling {0 {{} {} 1}} {1.25} 4 4 1.0 0.25] \
+        [::coirra::search::falling {0 {{} {} 1}} {1.25} 4 4 1.0 0.2499]
+} -result {{4 2} {4 {{}}}}
+
+test falling-none {no set after any R' leaves every R without one} -body {
+    ::coirra::search::falling {0 {{} {} {}}} {0.0} 3 3 1.0 Inf
+} -result {3 {{}}}
 
 test search-count-limit {a search whose suffix sums would pass 1048576 at a comparison fails before it starts} -body {
     coirra search --bits 10 --steps 30

@@ -18,7 +18,8 @@ proc conditions {args} {
 # the first comparison, and judged by the budget itself. A branch is left
 # only where -q(k), below er(k) - q(k) because er(k) is never negative,
 # passes the limit or the least worst excess found so far. The first set of
-# least worst excess is then the one of least total and smallest weights.
+# least worst excess is then the one of least total and smallest weights,
+# and the first of those whose weights never rise is kept beside it.
 namespace eval enumeration {
     # worst excesses closer than this are one worst excess
     variable tie 1e-9
@@ -82,6 +83,7 @@ proc enumeration::reach {conditions limit count high} {
 
 proc enumeration::best {conditions {limit 0.5} {low ""} {high ""}} {
     variable state
+    variable tie
     set steps [dict get $conditions steps]
     if {$low eq ""} {
         set low [expr {$steps - 1}]
@@ -89,14 +91,27 @@ proc enumeration::best {conditions {limit 0.5} {low ""} {high ""}} {
     if {$high eq ""} {
         set high [lindex [reach $conditions $limit [expr {$steps - 1}] Inf] end]
     }
-    set state [dict create conditions $conditions limit $limit unit [unit $conditions] found "" \
+    set state [dict create conditions $conditions limit $limit unit [unit $conditions] found "" falling "" \
         reach [reach $conditions $limit [expr {$steps - 1}] $high]]
     for {set total $low} {$total <= $high} {incr total} {
         if {[provides $conditions $total] >= 0} {
             visit {} $total [expr {$steps - 1}]
         }
     }
-    dict get $state found
+    dict with state {}
+    if {$falling ne "" && [dict get $falling excess] <= [dict get $found excess] + $tie} {
+        return $falling
+    }
+    return $found
+}
+
+proc enumeration::rises {weights} {
+    foreach earlier [lrange $weights 0 end-1] later [lrange $weights 1 end] {
+        if {$later > $earlier} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc enumeration::visit {weights remaining count} {
@@ -111,8 +126,12 @@ proc enumeration::visit {weights remaining count} {
         }
         lappend weights $remaining
         set worst [worst [::coirra::budget::evaluate $conditions $weights]]
+        set candidate [dict create weights $weights excess $worst total [tcl::mathop::+ {*}$weights]]
         if {$worst <= $limit && ($found eq "" || $worst < [dict get $found excess] - $tie)} {
-            dict set state found [dict create weights $weights excess $worst total [tcl::mathop::+ {*}$weights]]
+            dict set state found $candidate
+        }
+        if {$worst <= $limit && ![rises $weights] && ($falling eq "" || $worst < [dict get $falling excess] - $tie)} {
+            dict set state falling $candidate
         }
         return
     }
@@ -135,9 +154,13 @@ proc outcome {found} {
 }
 
 # the enumeration against hand calculations
-test enumeration-hand-tie {3 bits, 4 steps, no offset: 2,1,1 and 1,2,1 both reach 0 LSB, the smaller first weight is taken} -body {
+test enumeration-hand-tie {3 bits, 4 steps, no offset: 2,1,1 and 1,2,1 both reach 0 LSB, and 2,1,1 is taken because it does not rise} -body {
     outcome [enumeration::best [conditions bits 3 steps 4 cs 4]]
-} -result {weights 1,2,1 excess 0.000000 total 4}
+} -result {weights 2,1,1 excess 0.000000 total 4}
+
+test enumeration-hand-total {1 bit, 4 steps, early +-2 V at k = 1: 1,1,2 at 4 units and 2,2,2 at 6 units both reach 0.5 LSB, no set of 4 or 5 units that does not rise does, and 2,2,2 is taken} -body {
+    outcome [enumeration::best [conditions bits 1 steps 4 cs 2 switch 2 vos_early {-2 2}]]
+} -result {weights 2,2,2 excess 0.500000 total 6}
 
 test enumeration-hand-levels {4 bits, 4 steps, 50 mV late: the last two weights sum to 3 at most within 0.5 LSB, the levels need 9} -body {
     outcome [enumeration::best [conditions bits 4 steps 4 cs 8 vos_late {-0.05 0.05}]]
@@ -175,7 +198,7 @@ set cases {
         {bits 4 steps 6 cs 8 switch 3 vos_early {-0.2 0.05} vos_late {-0.02 0.03}}
     early-high-larger {early range -50 to +200 mV, s = 3} 0.5
         {bits 4 steps 6 cs 8 switch 3 vos_early {-0.05 0.2} vos_late {-0.03 0.02}}
-    early-negative {early range -200 to -50 mV, s = 4} 0.5
+    early-negative {early range -200 to -50 mV, s = 4, every set of the best margin rises} 0.5
         {bits 4 steps 6 cs 8 switch 4 vos_early {-0.2 -0.05} vos_late {-0.03 0.02}}
     early-fixed-noise {early offset +120 mV with 10 mV noise, s = 3} 0.5
         {bits 4 steps 6 cs 8 switch 3 vos_early {0.12 0.12} noise_early 0.01 vos_late {-0.02 0.02}}
@@ -203,7 +226,7 @@ set cases {
         {bits 2 steps 6 cs 2 vos_late {-0.05 0.05}}
     bits-1 {1 bit in 3 steps, s = 2} 0.5
         {bits 1 steps 3 cs 1 switch 2 vos_early {-0.2 0.2} vos_late {-0.05 0.05}}
-    tie-first-worst {the worst excess at k = 1, later comparisons with room: 1,1,2 before 1,2,1} 0.5
+    tie-first-worst {the worst excess at k = 1, later comparisons with room: 1,1,2 before 1,2,1, and 2,2,2 of a larger total before both} 0.5
         {bits 1 steps 4 cs 2 switch 2 vos_early {-2 2}}
     tie-first-worst-limit {the same within 1 LSB at 3 bits} 1
         {bits 3 steps 4 cs 4 switch 2 vos_early {-1 1}}

@@ -134,6 +134,45 @@ proc ::coirra::search::step {next errors low high unit limit {from 0}} {
     list $low $values
 }
 
+# One comparison of the backward pass over sets whose weights do not rise.
+# next holds, for every suffix sum R' of the later comparisons, the least
+# first weight of a set after them that does not rise and keeps every excess
+# within bound ("" where none does). R' can follow R where R - R' is at least
+# that weight, and the excess here falls as R' grows, so the largest R' that
+# can follow gives the least weight here. Returns the table of R = low to high.
+proc ::coirra::search::falling {next errors low high unit bound} {
+    lassign $next next_low next_values
+
+    # R + weight, the least R that each R' can follow
+    set starts {}
+    set later $next_low
+    foreach weight $next_values {
+        if {$weight ne ""} {
+            lappend starts [list [expr {$later + $weight}] $later]
+        }
+        incr later
+    }
+    set starts [lsort -integer -index 0 $starts]
+
+    set count [llength $starts]
+    set index 0
+    set largest -1
+    set values {}
+    for {set sum $low} {$sum <= $high} {incr sum} {
+        while {$index < $count && [lindex $starts $index 0] <= $sum} {
+            set largest [expr {max($largest, [lindex $starts $index 1])}]
+            incr index
+        }
+        # er - q as the budget forms it, as in the read-out
+        if {$largest >= 0 && [lindex $errors $sum-$low] - $unit * (2 * $largest - $sum + 1) <= $bound} {
+            lappend values [expr {$sum - $largest}]
+        } else {
+            lappend values {}
+        }
+    }
+    list $low $values
+}
+
 proc ::coirra::search::late_error {prepared sum} {
     expr {$sum * [dict get $prepared magnitude] * [dict get $prepared lsb]}
 }
@@ -193,10 +232,13 @@ proc ::coirra::search::floor_after {sum unit limit} {
 }
 
 # The weight set of least worst excess er(k) - q(k) among the sets whose
-# levels suffice, with every excess at most limit. Of equal sets the one of
-# least total is taken, and then at each comparison from the first the
-# smallest weight. Returns a dict of weights, excess and total, or "" where
-# no set is within the limit. cap, where given, bounds the total.
+# levels suffice, with every excess at most limit. Of sets whose worst excess
+# is the same to within tie, those whose weights never rise from one
+# comparison to the next are taken first. Among them, or among all where none
+# of them has that worst excess, the one of least total is taken, and then at
+# each comparison from the first the smallest weight. Returns a dict of
+# weights, excess and total, or "" where no set is within the limit. cap,
+# where given, bounds the total.
 proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     variable floor
     variable tie
@@ -211,6 +253,7 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     # late comparisons, whose er does not depend on the total
     set next [list 0 [list $floor]]
     set tables [dict create]
+    set late_errors [dict create]
     set bottom [expr {max($switch, 2)}]
     for {set k [expr {$steps - 1}]} {$k >= $bottom} {incr k -1} {
         set low [expr {$steps - $k}]
@@ -224,6 +267,7 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
         }
         set next [step $next $errors $low $high $unit $limit]
         dict set tables $k $next
+        dict set late_errors $k $errors
         if {[largest $next] eq ""} {
             return ""
         }
@@ -244,15 +288,15 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
 
     if {$switch <= 2} {
         # the first comparison for every total at once
-        set errors {}
+        set first_errors {}
         for {set total $least} {$total <= $top} {incr total} {
             if {$switch == 1} {
-                lappend errors [late_error $prepared $total]
+                lappend first_errors [late_error $prepared $total]
             } else {
-                lappend errors {*}[early_errors $prepared $total $total $total]
+                lappend first_errors {*}[early_errors $prepared $total $total $total]
             }
         }
-        set values [step $late_values $errors $least $top $unit $limit]
+        set values [step $late_values $first_errors $least $top $unit $limit]
         dict set tables 1 $values
         set found ""
         for {set total $least} {$total <= $top} {incr total} {
@@ -266,12 +310,15 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     } else {
         # Early comparisons depend on the total, so each total is searched on
         # its own, over the suffix sums that the comparisons before can use.
+        # The bound stays a tie above the least found, so that every total
+        # within a tie of it keeps its worst excess.
         set found ""
+        set reached_values [dict create]
         for {set total $least} {$total <= $top} {incr total} {
             if {![provides $prepared $total]} {
                 continue
             }
-            set bound [expr {$found eq "" ? $limit : min($limit, $found)}]
+            set bound [expr {$found eq "" ? $limit : min($limit, $found + $tie)}]
             set lowest [dict create 1 $total]
             for {set k 2} {$k <= $switch} {incr k} {
                 dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
@@ -302,6 +349,7 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
                 continue
             }
             set value [entry $next $total]
+            dict set reached_values $total $value
             if {[better $value $found]} {
                 set found $value
                 set best_total $total
@@ -312,11 +360,73 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
     if {$found eq ""} {
         return ""
     }
+    set bound [expr {min($found + $tie, $limit)}]
+
+    # sets within the bound whose weights do not rise, late comparisons
+    set settled [list 0 [list 0]]
+    set falls [dict create]
+    for {set k [expr {$steps - 1}]} {$k >= $bottom} {incr k -1} {
+        set errors [dict get $late_errors $k]
+        set low [lindex [dict get $tables $k] 0]
+        set settled [falling $settled $errors $low [expr {$low + [llength $errors] - 1}] $unit $bound]
+        dict set falls $k $settled
+    }
+
+    # the least total that has one
+    set falling_total ""
+    if {$switch <= 2} {
+        set first [falling $settled $first_errors $least $top $unit $bound]
+        for {set total $least} {$total <= $top} {incr total} {
+            if {[entry $first $total] ne "" && [provides $prepared $total]} {
+                set falling_total $total
+                dict set falls 1 $first
+                break
+            }
+        }
+    } elseif {[largest $settled] ne ""} {
+        dict for {total value} $reached_values {
+            if {$value > $bound} {
+                continue
+            }
+            set lowest [dict create 1 $total]
+            for {set k 2} {$k < $switch} {incr k} {
+                dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
+            }
+            set next $settled
+            set trial $falls
+            for {set k [expr {$switch - 1}]} {$k >= 1} {incr k -1} {
+                set low [dict get $lowest $k]
+                if {$k == 1} {
+                    set high $total
+                } else {
+                    set high [reach [largest $next] $unit $bound [expr {$total - ($k - 1)}]]
+                }
+                if {$high < $low} {
+                    break
+                }
+                set next [falling $next [early_errors $prepared $low $high $total] $low $high $unit $bound]
+                dict set trial $k $next
+                if {[largest $next] eq ""} {
+                    break
+                }
+            }
+            if {$k == 0} {
+                set falling_total $total
+                set falls $trial
+                break
+            }
+        }
+    }
 
     # Weights from the first comparison on, at each the smallest whose excess
-    # and least worst excess later stay within the one found. The best weight
-    # of each comparison on its own can be larger where an earlier comparison
-    # sets the worst excess.
+    # stays within the bound and after which the later comparisons can stay
+    # within it too. Where some set within the bound does not rise, only such
+    # sets are read, at the least total that has one. The best weight of each
+    # comparison on its own can be larger where an earlier comparison sets the
+    # worst excess.
+    if {$falling_total ne ""} {
+        set best_total $falling_total
+    }
     set weights {}
     set worst $floor
     set sum $best_total
@@ -326,14 +436,25 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
         } else {
             set error [late_error $prepared $sum]
         }
-        set after [list 0 [list $floor]]
-        if {$k < $steps - 1} {
-            set after [dict get $best_tables [expr {$k + 1}]]
+        if {$falling_total ne ""} {
+            set after [list 0 [list 0]]
+            if {$k < $steps - 1} {
+                set after [dict get $falls [expr {$k + 1}]]
+            }
+        } else {
+            set after [list 0 [list $floor]]
+            if {$k < $steps - 1} {
+                set after [dict get $best_tables [expr {$k + 1}]]
+            }
         }
         for {set later [expr {$sum - 1}]} {$later >= 0} {incr later -1} {
             set value [entry $after $later]
             set excess [expr {$error - $unit * (2 * $later - $sum + 1)}]
-            if {$value ne "" && max($excess, $value) <= min($found + $tie, $limit)} {
+            if {$value eq "" || $excess > $bound} {
+                continue
+            }
+            # value is the least later worst excess, or without a rise the least next weight
+            if {$falling_total eq "" ? $value <= $bound : $value <= $sum - $later} {
                 break
             }
         }
