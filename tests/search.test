@@ -207,6 +207,16 @@ test step-table-offset {a table that starts at 2 is read at its own sums (read f
     ::coirra::search::step {2 {0.3 0.2}} {0.0 0.0} 4 5 1.0 Inf
 } -result {4 {0.2 0.2}}
 
+# At R = 4 both R' = 1 and 2 give an excess below their later one, so the
+# least later one is taken unless the two count as equal.
+test step-tie-larger-suffix {a later worst excess less than 1e-12 below that of a larger R' counts as equal, and the larger R' is kept} -body {
+    ::coirra::search::step {0 {{} 0.3 0.3000000000005}} {-5.0} 4 4 1.0 Inf
+} -result {4 0.3000000000005}
+
+test step-tie-past {a later worst excess 2e-12 below that of a larger R' is taken} -body {
+    ::coirra::search::step {0 {{} 0.3 0.300000000002}} {-5.0} 4 4 1.0 Inf
+} -result {4 0.3}
+
 # next: least first weight after R' = 0 to 3; errors for R = 4 and 5
 test falling-largest-follower {R' = 1 and 2 can follow R = 4 (R' + weight <= 4), and the larger gives the smaller weight} -body {
     ::coirra::search::falling {0 {{} 1 1 2}} {0.0 0.0} 4 5 1.0 Inf
