@@ -60,7 +60,7 @@ Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (5
 The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted. The Reference tables document gives the weights behind the printed errors.
 
 <!-- results budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237
 The weights of Table 6 with both comparators independent in the ranges of section 5 (+-8 mV with 1 mV of 3 sigma noise early, +-7 mV late) and 0.4 mV of late noise. The late noise leaves every er(k) as it is and appears as transition noise.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 The same set in table mode puts 3 x 0.4 mV x Csum(k) into every late er(k), which fails at every late comparison. This is the case that keeps the late noise out of the design budget.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -147,14 +147,16 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 
 The search takes the options of `coirra budget` except --weights and --mode, and works in design mode. It finds the integer weights with the largest margin (the least worst excess er(k) - q(k)) among the sets whose levels suffice and whose every excess is at most 0.5 LSB. It prints a line `weights` with the weights, comma-separated, followed by the table and summary lines of `coirra budget` for that set.
 
-The search is exact. With R(k) = Cu(k) + ... + Cu(M-1), the weight still to come at comparison k, the tolerance is q(k) = 2 R(k+1) - R(k) + 1 units, and er(k) depends only on R(k) and on the total R(1). Going from the last comparison backwards, the search keeps for every suffix sum the least worst excess of the comparisons after it, so every feasible suffix sum is weighed for every candidate total. The excess of comparison k falls as R(k+1) grows, which lets each comparison pick its best R(k+1) by bisection among the suffix sums whose later worst excess is lower than that of every larger one. A late er(k) does not depend on the total, so the late comparisons are searched once for all totals. An early er(k) does, so for a switch at comparison 3 or later the early comparisons are searched again for every candidate total, over the suffix sums that the comparisons before them can still use (a comparison at R(k) needs R(k+1) of at least (R(k) - 1 - 0.5 LSB / unit) / 2). The candidates run from the least total that provides the levels to the largest at which every excess can still be within 0.5 LSB (each comparison can at most take R(k) to 2 R(k+1) + 1 + 0.5 LSB / unit). The search weighs at most 1,048,576 suffix sums or totals at one comparison and refuses a larger search with one line on stderr, as for 30 comparisons at 10 bits. Of sets with equal margin the search takes the least total, and then at each comparison from the first the smallest weight. The search forms er(k), q(k) and Dos in the order of the budget's own sums, so that a set exactly at 0.5 LSB is judged alike by both wherever Cs + Cp is a whole number of units; where it is not, the early er(k) of the two can differ in the last bits, because the budget adds the weights to Cs + Cp one by one. tests/search_exhaustive.test compares the search with an enumeration of every weight set, each judged by the budget itself, in 34 small cases, and the least worst excess of an infeasible budget in 6 more.
+The search is exact. With R(k) = Cu(k) + ... + Cu(M-1), the weight still to come at comparison k, the tolerance is q(k) = 2 R(k+1) - R(k) + 1 units, and er(k) depends only on R(k) and on the total R(1). Going from the last comparison backwards, the search keeps for every suffix sum the least worst excess of the comparisons after it, so every feasible suffix sum is weighed for every candidate total. The excess of comparison k falls as R(k+1) grows, which lets each comparison pick its best R(k+1) by bisection among the suffix sums whose later worst excess is lower than that of every larger one. A late er(k) does not depend on the total, so the late comparisons are searched once for all totals. An early er(k) does, so for a switch at comparison 3 or later the early comparisons are searched again for every candidate total, over the suffix sums that the comparisons before them can still use (a comparison at R(k) needs R(k+1) of at least (R(k) - 1 - 0.5 LSB / unit) / 2). The candidates run from the least total that provides the levels to the largest at which every excess can still be within 0.5 LSB (each comparison can at most take R(k) to 2 R(k+1) + 1 + 0.5 LSB / unit). The search weighs at most 1,048,576 suffix sums or totals at one comparison and refuses a larger search with one line on stderr, as for 30 comparisons at 10 bits. The search forms er(k), q(k) and Dos in the order of the budget's own sums, so that a set exactly at 0.5 LSB is judged alike by both wherever Cs + Cp is a whole number of units; where it is not, the early er(k) of the two can differ in the last bits, because the budget adds the weights to Cs + Cp one by one. tests/search_exhaustive.test compares the search with an enumeration of every weight set, each judged by the budget itself and chosen in the same order of preference, in 34 small cases, and the least worst excess of an infeasible budget in 6 more.
 
-Where no set meets the budget, the command prints one line on stderr and exits 1. The line gives the least worst excess of any set whose levels suffice, over the same candidate totals (or at the least total that provides the levels, where that lies above them), and the weights that reach it. A larger total cannot meet the budget, but its worst excess is not searched.
+Of sets whose margins are equal to within 1e-12 LSB, the search takes one whose weights never rise from one comparison to the next (Cu(k+1) at most Cu(k) at every k), even where a set that rises has a smaller total. Among those, or among all sets of that margin where every one of them rises, it takes the least total, and then at each comparison from the first the smallest weight. Without offsets, for example, 1, 256, 128, 64, 32, 16, 8, 4, 2, 1 and 129, 128, 128, 64, 32, 16, 8, 4, 2, 1 both keep every excess at 0 or below, and the search gives the second. This choice is exact as well. After the search, a second backward pass over the sets whose every excess stays within the worst excess found keeps, for every comparison and suffix sum, the least first weight of the later weights that do not rise, and the weights are read from it. A weight R(k) - R(k+1) can precede those later weights when it is at least that first weight.
+
+Where no set meets the budget, the command prints one line on stderr and exits 1. The line gives the least worst excess of any set whose levels suffice, over the same candidate totals (or at the least total that provides the levels, where that lies above them), and the weights that reach it, chosen in the same order. A larger total cannot meet the budget, but its worst excess is not searched.
 
 One comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, as in the printed Table 4 set, and 572 units give the levels that 2 Dos needs.
 
 <!-- results search --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units). Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units). Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -186,7 +188,7 @@ With Cp = 30 units the margin stays 0.335 LSB and the total rises to 574 units (
 `coirra search --switch all` prints the map of switch-over steps instead of one set: a header line `s margin total weights` and one line for each s from 1 to M with the best margin, its total and its weights, or `none` where no set meets the budget. With both comparators independent in +-55 mV the early comparator can take at most the first decision.
 
 <!-- results map --vos-early 55m --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all`. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all`. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | s | margin (LSB) | total (units) | weights |
 |---|---|---|---|
@@ -207,13 +209,13 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 5
 At the conditions of section 5 of the reference paper (early +8 mV with 1 mV of 3 sigma noise, late -7 mV with 0.2 mV of 3 sigma noise) the early comparator can take up to five decisions. The margin falls from s = 6, where the early error must be absorbed by a weight repeated in the middle of the array.
 
 <!-- results map --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all`. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all`. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | s | margin (LSB) | total (units) | weights |
 |---|---|---|---|
-| 1 | 0.4790 | 520 | 140, 189, 95, 48, 24, 12, 6, 3, 2, 1 |
-| 2 | 0.4790 | 520 | 140, 189, 95, 48, 24, 12, 6, 3, 2, 1 |
-| 3 | 0.4790 | 520 | 151, 178, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 1 | 0.4790 | 520 | 165, 164, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 2 | 0.4790 | 520 | 165, 164, 95, 48, 24, 12, 6, 3, 2, 1 |
+| 3 | 0.4790 | 520 | 165, 164, 95, 48, 24, 12, 6, 3, 2, 1 |
 | 4 | 0.4790 | 520 | 177, 165, 82, 48, 24, 12, 6, 3, 2, 1 |
 | 5 | 0.4790 | 520 | 239, 134, 66, 33, 24, 12, 6, 3, 2, 1 |
 | 6 | 0.2830 | 520 | 245, 131, 65, 32, 16, 16, 8, 4, 2, 1 |
@@ -234,7 +236,7 @@ The rule is the second generator, after section 3.2 of the reference paper. It s
 The conditions of section 5 give the weights of Table 6 and the switch at comparison 6. A repeated 8 leaves an excess of 8.29 LSB at k = 6 (tests/search.test, hand-rule-tolerance), and a repeated 32 also meets the budget (rule-least-repeat).
 
 <!-- results rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6. Its sources are those of commit bcf036d8edfd (2026-12-23).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6. Its sources are those of commit eb4559d2988e (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -259,4 +261,4 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:
 
 <!-- end results -->
 
-The smallest-weight rule for ties can leave Cu(1) below Cu(2) where the first comparison has tolerance to spare, as at s = 1 to 4 in the second map. In that map, the search at the same conditions with the switch at 6 reaches the margin of the rule, 0.283 LSB, with 520 units of weight against the 527 of the rule's set, and with the switch at 5 or earlier it reaches 0.479 LSB.
+Where the first comparison has tolerance to spare, sets of equal margin differ in how the first weights share it. At s = 1 to 3 in the second map the smallest first weight would give 140, 189, 95, ... and 151, 178, 95, ..., which rise from Cu(1) to Cu(2) at the same margin, so the search gives 165, 164, 95, ... instead. Where every set of the best margin rises, the least total and the smallest weights decide, as with an early range of -30 to -10 mV, a late range of -10 to +5 mV and the switch at 5, where the search gives 248, 124, 60, 29, 31, 16, 8, 4, 2, 1 (tests/search.test, rising-kept). In the second map, the search at the same conditions with the switch at 6 reaches the margin of the rule, 0.283 LSB, with 520 units of weight against the 527 of the rule's set, and with the switch at 5 or earlier it reaches 0.479 LSB.
