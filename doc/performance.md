@@ -23,9 +23,9 @@ Written by `make bench-search` (tclsh tools/bench_search.tcl) on 2026-12-24, on 
 One run of `coirra linearity` places every change of the output of a 10-bit converter by bisection and gives the DNL and INL of one pair of comparator offsets. The weights are those that the search finds for one comparator at 55 mV.
 
 <!-- bench linearity -->
-Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on 2026-12-23, on AMD EPYC, 8 cores, tclsh 8.6.16, pinned to one core by `taskset -c 0`. The command ran 5 times, and the times are of the whole command, the start of tclsh included.
+Written by `make bench-linearity` (tclsh tools/bench_linearity.tcl) on 2026-12-24, on AMD EPYC, 8 cores, tclsh 8.6.16, pinned to one core by `taskset -c 0`. The command ran 5 times, and the times are of the whole command, the start of tclsh included.
 
 | case | command | least (s) | median (s) | most (s) | result |
 |---|---|---|---|---|---|
-| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m` | 0.480 | 0.511 | 0.528 | DNL 0.1650 to -0.1650 LSB, INL 0.0550 to -0.1100 LSB, 0 missing codes |
+| N = 10, M = 11, weights of the search at 55 mV, late comparator at 55 mV | `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late 55m` | 0.581 | 0.604 | 0.630 | DNL 0.1650 to -0.1650 LSB, INL 0.0550 to -0.1100 LSB, 0 missing codes |
 <!-- end bench -->
