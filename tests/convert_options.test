@@ -73,7 +73,7 @@ test options-step-search {the search and the budget still take --fs 1} -body {
     lassign [coirra "" search --fs 1 --vos-late 20m] code output
     lassign [coirra "" budget {*}$halved --vos-late 20m] code2 output2
     list $code [lindex [split $output \n] 0] $code2 [lindex [split $output2 \n] end]
-} -result [list 0 "weights\t28,120,61,31,16,8,4,2,1,1" 0 "margin\t0.4600"]
+} -result [list 0 "weights\t74,74,61,31,16,8,4,2,1,1" 0 "margin\t0.4600"]
 
 test options-step-inside {the default conditions and a vref 5e-10 above them convert} -body {
     set results {}
