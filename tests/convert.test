@@ -266,6 +266,12 @@ test work-limit-cases {67 offset cases of 10 bits in 11 comparisons are taken, 6
     ::coirra::convert::affordable $machine 68
 } -returnCodes error -result {the code search would make about 16850944 comparisons (10 bits, 11 comparisons a conversion, 68 offset cases), more than the 16777216 it takes}
 
+test work-limit-exact {16 bits in 16 comparisons make (2^18 + 2^16 x 12) x 16 = 2^24 comparisons, exactly the limit, which is taken} -body {
+    set weights [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {2 ** (15 - $k)}}]
+    set machine [::coirra::convert::machine [conditions bits 16 steps 16 cs 32768.0] $weights]
+    list [::coirra::convert::work $machine] [::coirra::convert::affordable $machine 1]
+} -result {16777216 {}}
+
 test work-limit-command {coirra linearity at 24 bits in 24 comparisons is refused at once} -body {
     lassign [coirra linearity --bits 24 --steps 24 --cs 8388608 --weights [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {expr {2 ** (23 - $k)}}] ,]] code output errors
     list $code $output $errors
