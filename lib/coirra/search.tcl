@@ -231,6 +231,40 @@ proc ::coirra::search::floor_after {sum unit limit} {
     expr {max(0, ($sum - 1 - [units $unit $limit] + 1) / 2)}
 }
 
+# The early comparisons of one total, from the tables of the late ones, each
+# made by pass: step (least worst excess) or falling (sets that do not rise).
+# Returns the tables with those of comparisons 1 to s - 1 added, or "" where
+# a comparison has no entry within bound.
+proc ::coirra::search::early_tables {prepared total next tables bound pass} {
+    dict with prepared {}
+    set lowest [dict create 1 $total]
+    for {set k 2} {$k <= $switch} {incr k} {
+        dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
+    }
+    for {set k [expr {$switch - 1}]} {$k >= 1} {incr k -1} {
+        set low [dict get $lowest $k]
+        if {$k == 1} {
+            set high $total
+        } else {
+            set high [reach [largest $next] $unit $bound [expr {$total - ($k - 1)}]]
+        }
+        if {$high < $low} {
+            return ""
+        }
+        set errors [early_errors $prepared $low $high $total]
+        if {$pass eq "step"} {
+            set next [step $next $errors $low $high $unit $bound [dict get $lowest [expr {$k + 1}]]]
+        } else {
+            set next [falling $next $errors $low $high $unit $bound]
+        }
+        dict set tables $k $next
+        if {[largest $next] eq ""} {
+            return ""
+        }
+    }
+    return $tables
+}
+
 # The weight set of least worst excess er(k) - q(k) among the sets whose
 # levels suffice, with every excess at most limit. Of sets whose worst excess
 # is the same to within tie, those whose weights never rise from one
@@ -319,36 +353,11 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
                 continue
             }
             set bound [expr {$found eq "" ? $limit : min($limit, $found + $tie)}]
-            set lowest [dict create 1 $total]
-            for {set k 2} {$k <= $switch} {incr k} {
-                dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
-            }
-            set next $late_values
-            set trial $tables
-            set reached 1
-            for {set k [expr {$switch - 1}]} {$k >= 1} {incr k -1} {
-                set low [dict get $lowest $k]
-                if {$k == 1} {
-                    set high $total
-                } else {
-                    set high [reach [largest $next] $unit $bound [expr {$total - ($k - 1)}]]
-                }
-                if {$high < $low} {
-                    set reached 0
-                    break
-                }
-                set errors [early_errors $prepared $low $high $total]
-                set next [step $next $errors $low $high $unit $bound [dict get $lowest [expr {$k + 1}]]]
-                dict set trial $k $next
-                if {[largest $next] eq ""} {
-                    set reached 0
-                    break
-                }
-            }
-            if {!$reached} {
+            set trial [early_tables $prepared $total $late_values $tables $bound step]
+            if {$trial eq ""} {
                 continue
             }
-            set value [entry $next $total]
+            set value [entry [dict get $trial 1] $total]
             dict set reached_values $total $value
             if {[better $value $found]} {
                 set found $value
@@ -388,29 +397,8 @@ proc ::coirra::search::best {conditions {limit 0.5} {cap ""}} {
             if {$value > $bound} {
                 continue
             }
-            set lowest [dict create 1 $total]
-            for {set k 2} {$k < $switch} {incr k} {
-                dict set lowest $k [expr {max($steps - $k, [floor_after [dict get $lowest [expr {$k - 1}]] $unit $bound])}]
-            }
-            set next $settled
-            set trial $falls
-            for {set k [expr {$switch - 1}]} {$k >= 1} {incr k -1} {
-                set low [dict get $lowest $k]
-                if {$k == 1} {
-                    set high $total
-                } else {
-                    set high [reach [largest $next] $unit $bound [expr {$total - ($k - 1)}]]
-                }
-                if {$high < $low} {
-                    break
-                }
-                set next [falling $next [early_errors $prepared $low $high $total] $low $high $unit $bound]
-                dict set trial $k $next
-                if {[largest $next] eq ""} {
-                    break
-                }
-            }
-            if {$k == 0} {
+            set trial [early_tables $prepared $total $settled $falls $bound falling]
+            if {$trial ne ""} {
                 set falling_total $total
                 set falls $trial
                 break
