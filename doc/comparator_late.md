@@ -54,7 +54,7 @@ where Cx is the capacitance at xn and Con that at on. For 0.3 mV at 125 C (kT = 
 The integral is measured on the schematic by `tclsh tools/integration.tcl` (0.5 mV input, each corner of the specification at both common modes). Each of its decks runs on its own and is kept under build/integration.
 
 <!-- results integration -->
-Written by `tclsh tools/results.tcl` from the table of `make integration` (schematic netlist). The study ended 2026-12-24 01:35 UTC, on cells/comparator_late.spice, signoff/sar_adc.limits.toml, tools/integration.tcl, lib/coirra/integration.tcl and lib/coirra/config.tcl as committed in cee1cf1c57eb.
+Written by `tclsh tools/results.tcl` from the table of `make integration` (schematic netlist). The study ended 2026-12-24 01:35 UTC, on cells/comparator_late.spice, signoff/sar_adc.limits.toml, tools/integration.tcl, lib/coirra/integration.tcl and lib/coirra/config.tcl as committed in e74c50f7e7d0.
 
 | corner | vcm (V) | vdd (V) | temp (C) | window (ps) | G (fF) | gm/Id (1/V) | vn, gamma = 1 (uV rms) | latch common mode at the end (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ inp and inn run on Metal2 across the whole width of the cell, between two tail t
 The tables below give the wiring capacitance of the matched nets and the coupling of the clock to the inputs in the resistive extraction of the sign-off run that each names. The nets of a pair are close but not equal. The difference of each pair, in percent of its mean, is the figure that the row late_wiring_match holds to at most 1 %. The matching bench (benches/comparator_matching.tcl) reads the same extracted netlist and prints the largest of these differences.
 
 <!-- results wiring comparator_late xn,xp on,op sp,sn inp,inn -->
-Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in cee1cf1c57eb, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
+Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in e74c50f7e7d0, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
 
 | nets | wiring capacitance (fF) | difference (% of mean) |
 |---|---|---|
@@ -132,7 +132,7 @@ Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff 
 The clock crosses inp and inn once each, so both couplings are small and close. Their difference, in the last line, is the figure that the row late_clock_coupling_match holds to at most 0.01 fF.
 
 <!-- results coupling comparator_late clk inp inn -->
-Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in cee1cf1c57eb, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
+Written by `tclsh tools/results.tcl` from the extracted netlist of the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in e74c50f7e7d0, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
 
 | from | to | coupling capacitance (fF) |
 |---|---|---|
@@ -155,7 +155,7 @@ signoff run signoff/sar_adc.toml holds comparator_late to the kit's DRC deck, LV
 A decision is taken as right when, just before clk falls, outp and outn are at full levels (above 0.9 vdd and below 0.1 vdd) with the sign of the input and rdy is high. The decision time is the slowest time from the rising clock to the rising rdy, both at vdd / 2, over the 1 mV periods. The level at ready (outputs_at_ready_vdd) is taken where rdy first rises through vdd / 2 in each period. It is the part of the swing that each output has made towards the level that the input's sign gives it (v / vdd for the output that ends high, 1 - v / vdd for the one that ends low), and the figure is the smallest over both outputs and every period. A period in which rdy does not rise leaves the figure out and fails the run. The rows late_decisions, late_decision_time and late_outputs_at_ready are the project's own. With the ready of the first drawing (the OR of sp and sn), `signoff run signoff/sar_adc.toml` gave -0.1315 at ss and 0.72 V on the extracted cell, because the rising output was still below vss when rdy rose.
 
 <!-- results signoff late_decisions late_decision_time late_outputs_at_ready -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in cee1cf1c57eb, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in e74c50f7e7d0, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
 
 | corner | vcm | late_decisions | late_decision_time | late_outputs_at_ready |
 |---|---|---|---|---|
@@ -176,7 +176,7 @@ The bisection ends at a bracket of 2 mV / 2^14 = 1.2e-7 V, because the balance p
 A decision that never resolves is held by an operating point instead of a transient. The same bench solves the cell with clk high and both inputs at vcm, which finds the latch at rest between its two states, and prints rdy there as a fraction of vdd (balance_ready_vdd). The operating point must put on and op within 0.01 vdd of each other and between 0.1 vdd and 0.9 vdd, so that a latch that has decided, or one held in reset, fails the bench instead of passing it. The project's row late_balance_ready holds rdy at or below 0.1 vdd there, the level that the decision benches take as a full low. In the signoff run of the table below, the bench printed sp and sn at 0.032 V to 0.038 V at the resting point, at every corner and common mode. The rows late_slow_outputs_at_ready, late_slow_decision_time and late_balance_ready are the project's own. On the schematic with the first drawing's ready, `signoff sim signoff/sar_adc.toml comparator_slow --schematic` gave -0.077 to -0.068 of vdd at every corner.
 
 <!-- results signoff late_slow_outputs_at_ready late_slow_decision_time late_balance_ready -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in cee1cf1c57eb, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in e74c50f7e7d0, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
 
 | corner | vcm | late_slow_outputs_at_ready | late_slow_decision_time | late_balance_ready |
 |---|---|---|---|---|
@@ -193,7 +193,7 @@ Written by `tclsh tools/results.tcl` from the figures of the extracted netlists 
 The matching rows come from the capacitors of the extracted netlist, which are the same at every corner.
 
 <!-- results signoff late_wiring_match late_clock_coupling_match -->
-Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in cee1cf1c57eb, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
+Written by `tclsh tools/results.tcl` from the figures of the extracted netlists in the `signoff run signoff/sar_adc.toml` that ended 2026-12-24 01:20 UTC (signoff 1.6c, verdict OPEN). Its inputs were benches/comparator_decision.sp, cells/comparator_late.spice and tests/faults/redundant_step_dropped.patch as committed in e74c50f7e7d0, and build/gds/comparator_late.gds with sha256 0b385bfd0c44eec24e2dfebceca2f6242dcb9268ac4aa48647811477734060ec.
 
 | corner | late_wiring_match | late_clock_coupling_match |
 |---|---|---|

@@ -20,7 +20,7 @@ The paper prints the magnitude of er(k). A printed value matches when the recomp
 ## Values
 
 <!-- results reference tests/fixtures/reference_tables.tsv -->
-Written by `tclsh tools/results.tcl` from reference_tables.tsv and the weight engine (table mode). Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from reference_tables.tsv and the weight engine (table mode). Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | table | k | column | printed | recomputed | match |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ Tables 3, 5 and 6 are reproduced in full. In Table 4 the errors of comparisons 5
 With one comparator, er(k) is the weight still to be connected at comparison k times the offset, and the tolerance is the weight remaining after k less Cu(k), plus one. Each printed er(k) therefore bounds the remaining weight to one or two integers, and each printed tolerance ties two neighbouring remaining weights together. A search of every combination (package coirra::paper) finds exactly one integer weight set that gives all twenty printed values.
 
 <!-- results implied tests/fixtures/reference_tables.tsv 4 -->
-Written by `tclsh tools/results.tcl` from reference_tables.tsv: every integer weight set that gives the printed er and tolerance of table 4 (1 found). Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from reference_tables.tsv: every integer weight set that gives the printed er and tolerance of table 4 (1 found). Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | weights | Cu(1) | Cu(2) | Cu(3) | Cu(4) | Cu(5) | Cu(6) | Cu(7) | Cu(8) | Cu(9) | Cu(10) | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Written by `tclsh tools/results.tcl` from reference_tables.tsv: every integer we
 The implied set differs from the printed weights in Cu(1) to Cu(5) only. Its total of 571 units also matches the paper's statement that the search has levels from -60 to 1083 (2 x 571 + 2 = 1144 levels), while the printed weights total 513 units and give 1028 levels. The printed er and tolerance columns are therefore consistent with the 571-unit set and with no other integer set, and the printed Cu(1) to Cu(5) do not belong to it. The engine's figures for the implied set follow.
 
 <!-- results budget --weights 270,142,75,40,21,11,6,3,2,1 --vos-late 55m --mode table -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 270,142,75,40,21,11,6,3,2,1 --vos-late 55m --mode table`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 270,142,75,40,21,11,6,3,2,1 --vos-late 55m --mode table`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|

@@ -43,7 +43,7 @@ With several offset cases, each figure takes its worst: the largest maximum, the
 With one comparator at +-55 mV, the binary weights of Table 3 of the reference paper (ten comparisons) lose codes at the ends and inside, and their DNL is far outside 0.5 LSB.
 
 <!-- results linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --vos-late -55m:55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --vos-late -55m:55m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --vos-late -55m:55m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 
 The redundant set that `coirra search --vos-late 55m` finds holds DNL and INL inside their rows at both signs, with every code and both end codes. Its largest DNL is the offset share of the budget, 0.5 LSB less the margin that the weight engine document gives for the same set.
 
 <!-- results linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late -55m:55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late -55m:55m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 268,144,76,40,21,11,6,3,2,1 --vos-late -55m:55m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 
 For offset ranges of +-a on the early and +-b on the late comparator, the table gives the latest switch-over step for which the search finds a set, the offset share of the budget at that step (0.5 LSB less the margin), and the largest |DNL| of the behavioural loop with that set, over the four corners of the box. A later switch-over gives more of the comparisons to the early comparator. With both comparators at +-55 mV, the early comparator can make only the first comparison.
 
 <!-- results switchmap 5m,10m,20m,40m,55m 5m,10m,20m,40m,55m -->
-Written by `tclsh tools/results.tcl` from `::coirra::search::map` and `::coirra::convert::linearity` at offsets of +-a on the early and +-b on the late comparator. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `::coirra::search::map` and `::coirra::convert::linearity` at offsets of +-a on the early and +-b on the late comparator. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | a (V) | b (V) | latest s | offset share (LSB) | largest abs DNL of the loop (LSB) | weights |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The loop and the budget agree where the margin is positive. Where the margin is 
 Section 5 of the reference paper converts with an early comparator at +8 mV (1 mV of 3 sigma noise) and a late one at -7 mV (0.2 mV of 3 sigma noise). With the binary weights of Table 5 and the switch at comparison 10, the last comparison decides against a residue that the offset step between the comparators has moved by much more than its weight, so it carries no information and every other code is missing.
 
 <!-- results linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 
 <!-- end results -->
 
 <!-- results ramp --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096 -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra ramp --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra ramp --weights 256,128,64,32,16,8,4,2,1 --steps 10 --switch 10 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | figure | value |
 |---|---|
@@ -167,7 +167,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra ramp --weights 256,1
 The weights of Table 6 repeat the weight 16 and switch to the late comparator at comparison 6. The loop corrects the offset step, and with the noise of both comparators no output of the ramp differs from the ideal converter by more than one LSB.
 
 <!-- results linearity --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | early offset (V) | late offset (V) | offset (LSB) | DNL max | DNL min | INL max | INL min | missing codes | end codes | gain error (LSB) | codes spanned |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -188,7 +188,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra linearity --weights 
 <!-- end results -->
 
 <!-- results ramp --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096 -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra ramp --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra ramp --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late -7m --noise-early 333.3333u --noise-late 66.6667u --seed 1 --count 4096`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | figure | value |
 |---|---|
@@ -214,7 +214,7 @@ The array area counts n = 2 x (Cs + total) units on a grid of ceil(sqrt(n)) colu
 The unit of a switch-over step is the smallest plate at which no seed's worst |DNL| exceeds 0.45 LSB, which leaves margin to the 0.5 LSB of the DNL rows. Of the steps that have a unit, the one of least capacitor energy is picked, and where energies lie within 1 % of each other the late comparator alone (s = 1) is kept. A step with no unit at any plate is not picked, and the study fails where no step has one.
 
 <!-- results study -->
-Written by `tclsh tools/results.tcl` from the tables of `make study` (behavioural converter, cap_cmim figures of cap_typ). The study ended 2026-12-24 01:35 UTC, and its record hashes tools/study.tcl, lib/coirra/study.tcl, lib/coirra/convert.tcl, lib/coirra/search.tcl, lib/coirra/budget.tcl, lib/coirra/config.tcl, signoff/sar_adc.toml, signoff/sar_adc.limits.toml and cells/cdac_study.tsv as committed in cee1cf1c57eb and the kit files ngspice/models/cornerCAP.lib, ngspice/models/capacitors_mod.lib, ngspice/models/capacitors_mod_mismatch.lib and klayout/tech/drc/rule_decks/sg13g2_tech_default.json of /opt/pdk/ihp-sg13g2/libs.tech.
+Written by `tclsh tools/results.tcl` from the tables of `make study` (behavioural converter, cap_cmim figures of cap_typ). The study ended 2026-12-24 02:09 UTC, and its record hashes tools/study.tcl, lib/coirra/study.tcl, lib/coirra/convert.tcl, lib/coirra/search.tcl, lib/coirra/budget.tcl, lib/coirra/config.tcl, signoff/sar_adc.toml, signoff/sar_adc.limits.toml and cells/cdac_study.tsv as committed in e74c50f7e7d0 and the kit files ngspice/models/cornerCAP.lib, ngspice/models/capacitors_mod.lib, ngspice/models/capacitors_mod_mismatch.lib and klayout/tech/drc/rule_decks/sg13g2_tech_default.json of /opt/pdk/ihp-sg13g2/libs.tech.
 
 | plate (um) | unit (fF) | sigma (%) | s | Cp (units) | weights | total (units) | margin (LSB) | DNL max (LSB) | DNL min (LSB) | INL max (LSB) | INL min (LSB) | seeds | seeds within 0.45 LSB | seeds within 0.5 LSB | seeds with abs(INL) within 1 LSB | energy (pJ) | area (um2) | unit chosen |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -60,7 +60,7 @@ Numbers take the SPICE suffixes t, g, meg, k, m, u, n, p and f in either case (5
 The printed weights of Table 4 of the reference paper with one comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, so the margin is 0.335 LSB, but the 513 units of weight give 1028 levels against 1138.75 needed, so the set is not accepted. The Reference tables document gives the weights behind the printed errors.
 
 <!-- results budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237,127,69,37,20,11,6,3,2,1 --vos-late 55m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 237
 The weights of Table 6 with both comparators independent in the ranges of section 5 (+-8 mV with 1 mV of 3 sigma noise early, +-7 mV late) and 0.4 mV of late noise. The late noise leaves every er(k) as it is and appears as transition noise.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256
 The same set in table mode puts 3 x 0.4 mV x Csum(k) into every late er(k), which fails at every late comparison. This is the case that keeps the late noise out of the design budget.
 
 <!-- results budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra budget --weights 256,128,64,32,16,16,8,4,2,1 --switch 6 --vos-early 8m --vos-late 7m --noise-early 333.3333u --noise-late 0.4m --mode table`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ Where no set meets the budget, the command prints one line on stderr and exits 1
 One comparator in +-55 mV. The worst excess is 0.165 LSB at k = 9, as in the printed Table 4 set, and 572 units give the levels that 2 Dos needs.
 
 <!-- results search --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units). Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-late 55m`. The weights are 268, 144, 76, 40, 21, 11, 6, 3, 2, 1 (a total of 572 units). Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
@@ -188,7 +188,7 @@ With Cp = 30 units the margin stays 0.335 LSB and the total rises to 574 units (
 `coirra search --switch all` prints the map of switch-over steps instead of one set: a header line `s margin total weights` and one line for each s from 1 to M with the best margin, its total and its weights, or `none` where no set meets the budget. With both comparators independent in +-55 mV the early comparator can take at most the first decision.
 
 <!-- results map --vos-early 55m --vos-late 55m -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 55m --vos-late 55m --switch all`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | s | margin (LSB) | total (units) | weights |
 |---|---|---|---|
@@ -209,7 +209,7 @@ Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 5
 At the conditions of section 5 of the reference paper (early +8 mV with 1 mV of 3 sigma noise, late -7 mV with 0.2 mV of 3 sigma noise) the early comparator can take up to five decisions. The margin falls from s = 6, where the early error must be absorbed by a weight repeated in the middle of the array.
 
 <!-- results map --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all`. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra search --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u --switch all`. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | s | margin (LSB) | total (units) | weights |
 |---|---|---|---|
@@ -236,7 +236,7 @@ The rule is the second generator, after section 3.2 of the reference paper. It s
 The conditions of section 5 give the weights of Table 6 and the switch at comparison 6. A repeated 8 leaves an excess of 8.29 LSB at k = 6 (tests/search.test, hand-rule-tolerance), and a repeated 32 also meets the budget (rule-least-repeat).
 
 <!-- results rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u -->
-Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6. Its sources are those of commit cee1cf1c57eb (2026-12-24).
+Written by `tclsh tools/results.tcl` from `tclsh bin/coirra rule --vos-early 8m:8m --vos-late -7m:-7m --noise-early 333.3333u --noise-late 66.6667u`. The weights are 256, 128, 64, 32, 16, 16, 8, 4, 2, 1 with the switch at comparison 6. Its sources are those of commit e74c50f7e7d0 (2026-12-24).
 
 | k | Cu(k) | Csum(k) | Qos(k) (LSB) | er(k) (LSB) | q(k) (LSB) | er - q (LSB) |
 |---|---|---|---|---|---|---|
