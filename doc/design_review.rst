@@ -219,7 +219,13 @@ These cases were found on the extracted netlist and the drawing of the signed-of
      - The offset estimate counted the input pair only (3 sigma about 7 mV), while a 40-seed Monte Carlo on the extracted cell gave a sigma near 3 mV. The 30 fF needed at each drain held only with the latch node ignored. The noise hand figure at tt was 10 to 25 % below a probit fit of the same input-pair noise.
      - low
      - The offset estimate adds the cross-coupled nmos divided by the gain of the integration (4.0 mV sigma at 0.72 V and 3.0 mV at 0.48 V, tt). The drain capacitance needed is about 24 fF with the latch node counted. The document states the limits of the hand figure.
-     - doc/comparator_late.md, Sizing. The offset and noise rows are built by the offset and noise issues of release 2 (pending sar_adc:spec:late_offset, sar_adc:spec:late_noise).
+     - Late comparator, Sizing. The offset and noise rows are built by the offset and noise issues of release 2 (pending sar_adc:spec:late_offset, sar_adc:spec:late_noise).
+   * - L7
+     - Shortest reset and register setup not stated
+     - A reset far under 2.5 ns, or a register clocked by rdy itself, can give a wrong decision.
+     - medium
+     - Two sentences in Operation.
+     - Late comparator, Operation. No bench runs either case.
 
 Review of the release 3 plan
 ----------------------------

@@ -15,9 +15,9 @@ The late comparator (cell comparator_late) makes the low-noise decisions of the 
 
 ## Operation
 
-While clk is low, the four pmos reset devices hold the drains of the input pair (xn, xp) and the latch nodes (on, op) at vdd, both buffer outputs (sp, sn) are low and the NOR latch keeps the previous decision. When clk rises, the tail conducts and the input pair discharges xn and xp at rates set by inp and inn. The cross-coupled nmos devices then pass the imbalance to on and op, and the cross-coupled pmos devices regenerate it to full levels. With inp above inn, xn and on fall first, so sp rises, which pulls outn low, and outp rises once outn is low.
+While clk is low, the four pmos reset devices hold the drains of the input pair (xn, xp) and the latch nodes (on, op) at vdd, both buffer outputs (sp, sn) are low and the NOR latch keeps the previous decision. clk must stay low for at least 2.5 ns, the shortest reset that the benches run. A much shorter reset fails at the slow corner, where the outputs keep the previous decision in place of the new one. When clk rises, the tail conducts and the input pair discharges xn and xp at rates set by inp and inn. The cross-coupled nmos devices then pass the imbalance to on and op, and the cross-coupled pmos devices regenerate it to full levels. With inp above inn, xn and on fall first, so sp rises, which pulls outn low, and outp rises once outn is low.
 
-rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rdy rises after it, and when a decision repeats the one before, the held output is already high and rdy follows sp alone. The buffers have a strong nmos and a weak pmos, which puts their threshold below the level at which a balanced latch rests (the threshold of its own inverters). While the latch has not resolved, sp and sn both stay low, rdy stays low and the NOR latch keeps the previous decision. So rdy cannot rise with an output between levels, however slow the decision is. Two benches hold this on the extracted cell, and an operating point at the latch's resting point holds rdy low for a decision that does not resolve at all (Verification below).
+rdy is sp.outp + sn.outn. The rising output is the last step of the chain, so rdy rises after it, and when a decision repeats the one before, the held output is already high and rdy follows sp alone. rdy rises too soon after the outputs for the setup of a register, so a register that stores outp or outn on rdy needs its clock delayed by at least its setup time. The buffers have a strong nmos and a weak pmos, which puts their threshold below the level at which a balanced latch rests (the threshold of its own inverters). While the latch has not resolved, sp and sn both stay low, rdy stays low and the NOR latch keeps the previous decision. So rdy cannot rise with an output between levels, however slow the decision is. Two benches hold this on the extracted cell, and an operating point at the latch's resting point holds rdy low for a decision that does not resolve at all (Verification below).
 
 ## Devices
 
