@@ -224,7 +224,7 @@ These cases were found on the extracted netlist and the drawing of the signed-of
      - Shortest reset and register setup not stated
      - A reset far under 2.5 ns, or a register clocked by rdy itself, can give a wrong decision.
      - medium
-     - Two sentences in Operation.
+     - Operation states both conditions.
      - Late comparator, Operation. No bench runs either case.
 
 Review of the release 3 plan
